@@ -41,7 +41,7 @@ C {lab_pin.sym} -20 1300 0 0 {name=l16 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1330 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {quarter unit} 40 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MB4 L=2 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MB4 L=2 W=24 nf=2 mult=1 ad=3.48 pd=25.16 as=6.96 ps=50.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l20 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 1130 0 0 {name=l21 sig_type=std_logic lab=vcp}
@@ -184,7 +184,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 1000 0 0 {name=CF1 model=cap_mim_m3_1 W=16
 C {lab_pin.sym} 900 970 0 0 {name=l117 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 900 1030 0 0 {name=l118 sig_type=std_logic lab=vss}
 T {vfb decoupling} 920 945 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 300 1500 0 0 {name=RB6 L=45 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 1500 0 0 {name=RB6 W=0.35 L=45 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1470 0 0 {name=l119 sig_type=std_logic lab=vcnsrc}
 C {lab_pin.sym} 300 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1500 0 0 {name=l121 sig_type=std_logic lab=vss}

@@ -14,12 +14,12 @@ C {devices/iopin.sym} -400 -40 0 0 {name=p_vbn lab=vbn}
 C {devices/iopin.sym} -400 0 0 0 {name=p_vbp lab=vbp}
 C {devices/iopin.sym} -400 40 0 0 {name=p_vcp lab=vcp}
 C {devices/iopin.sym} -400 80 0 0 {name=p_vcn lab=vcn}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.25 W=600 nf=240 mult=1 ad=87 pd=669.6 as=88.45 ps=680.76 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.25 W=840 nf=336 mult=1 ad=121.8 pd=937.4 as=122.2 ps=951.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=fold}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=vss}
-T {input, 600/0.25 for 1/f} 40 145 0 0 0.2 0.2 {}
+T {input, 840/0.25 for 1/f} 40 145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 L=1 W=576 nf=72 mult=1 ad=85.04 pd=607.73 as=85.04 ps=607.73 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=src2}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=vbpf}
@@ -43,13 +43,13 @@ C {lab_pin.sym} 280 300 0 0 {name=l17 sig_type=std_logic lab=vcnf}
 C {lab_pin.sym} 320 330 0 0 {name=l18 sig_type=std_logic lab=load}
 C {lab_pin.sym} 320 300 0 0 {name=l19 sig_type=std_logic lab=vss}
 T {load cascode, low Vdsat} 340 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M4 L=1 W=104 nf=26 mult=1 ad=16.24 pd=120.12 as=16.24 ps=120.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 500 0 0 {name=M4 L=1 W=64 nf=16 mult=1 ad=10 pd=74 as=10 ps=74 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 470 0 0 {name=l20 sig_type=std_logic lab=load}
 C {lab_pin.sym} 280 500 0 0 {name=l21 sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 320 530 0 0 {name=l22 sig_type=std_logic lab=src4}
 C {lab_pin.sym} 320 500 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {13x MN0, 130 uA} 340 445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 300 700 0 0 {name=Rs4 W=0.35 L=14 mult=13 model=res_high_po spiceprefix=X}
+T {8x MN0, 80 uA} 340 445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 300 700 0 0 {name=Rs4 W=0.35 L=14 mult=8 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 300 670 0 0 {name=l24 sig_type=std_logic lab=src4}
 C {lab_pin.sym} 300 730 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 700 0 0 {name=l26 sig_type=std_logic lab=vss}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 880 -600 0 0 {name=l46 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 -570 0 0 {name=l47 sig_type=std_logic lab=vbnl}
 C {lab_pin.sym} 920 -600 0 0 {name=l48 sig_type=std_logic lab=vdd}
 T {vbp unit, 10 uA} 940 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 900 0 0 0 {name=Rvbp L=400 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 900 0 0 0 {name=Rvbp W=0.35 L=400 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 0 {name=l49 sig_type=std_logic lab=vbpl}
 C {lab_pin.sym} 900 30 0 0 {name=l50 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 880 0 0 0 {name=l51 sig_type=std_logic lab=vss}
@@ -97,21 +97,21 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 200 0 0 {name=Cvbp model=cap_mim_m3_1 W=30
 C {lab_pin.sym} 900 170 0 0 {name=l52 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 900 230 0 0 {name=l53 sig_type=std_logic lab=vdd}
 T {corner near 200 kHz} 920 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1200 0 0 0 {name=Rvcp L=100 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1200 0 0 0 {name=Rvcp W=0.35 L=100 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1200 -30 0 0 {name=l54 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 1200 30 0 0 {name=l55 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 1180 0 0 0 {name=l56 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 200 0 0 {name=Cvcp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1200 170 0 0 {name=l57 sig_type=std_logic lab=vcpf}
 C {lab_pin.sym} 1200 230 0 0 {name=l58 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1500 0 0 0 {name=Rvcn L=300 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=Rvcn W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1500 -30 0 0 {name=l59 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 1500 30 0 0 {name=l60 sig_type=std_logic lab=vcnf}
 C {lab_pin.sym} 1480 0 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 200 0 0 {name=Cvcn model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 170 0 0 {name=l62 sig_type=std_logic lab=vcnf}
 C {lab_pin.sym} 1500 230 0 0 {name=l63 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po_0p35.sym} 1800 0 0 0 {name=Rvbn L=300 mult=1 model=res_high_po_0p35 spiceprefix=X}
+C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=Rvbn W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 1800 -30 0 0 {name=l64 sig_type=std_logic lab=vbnl}
 C {lab_pin.sym} 1800 30 0 0 {name=l65 sig_type=std_logic lab=vbnf}
 C {lab_pin.sym} 1780 0 0 0 {name=l66 sig_type=std_logic lab=vss}
