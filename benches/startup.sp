@@ -15,10 +15,11 @@ Rbias vdd ibias 1G
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(smp) v(in) v(xdut.pre) v(xdut.xfbbias.vfb)
+save v(smp) v(in) v(xdut.pre) v(xdut.xfbbias.vfb) v(xdut.xfbbias.vrep)
 tran 10n 250u 0 100n uic
 let pre = v(xdut.pre)
 let vfb = v(xdut.xfbbias.vfb)
-wrdata startup.dat v(smp) v(in) pre vfb
+let vrep = v(xdut.xfbbias.vrep)
+wrdata startup.dat v(smp) v(in) pre vfb vrep
 .endc
 .end

@@ -235,12 +235,14 @@ def bench_stability(folder):
 
 
 def bench_startup(folder, tolerance=1e-3):
-    table = read_table(Path(folder) / "startup.dat", ["time", "v(smp)", "v(in)", "pre", "vfb"])
+    table = read_table(Path(folder) / "startup.dat", ["time", "v(smp)", "v(in)", "pre", "vfb", "vrep"])
     t = table["time"]
     settled = max(settle_time(t, table["v(smp)"], tolerance), settle_time(t, table["pre"] - table["v(in)"], tolerance),
                   settle_time(t, table["vfb"], tolerance))
     idle = t >= t[0] + 0.8 * (t[-1] - t[0])
-    return {"settle_us": 1e6 * settled, "vfb_min_v": float(np.min(table["vfb"][idle]))}
+    offset = table["vrep"][idle] - table["v(in)"][idle]
+    return {"settle_us": 1e6 * settled, "vfb_min_v": float(np.min(table["vfb"][idle])),
+            "vrep_offset_mv": 1e3 * float(np.mean(offset))}
 
 
 def _rising_edges(t, level):

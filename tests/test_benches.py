@@ -99,12 +99,13 @@ def test_stability_bench(tmp_path):
     assert figures["pm_shaper_deg"] == pytest.approx(60, abs=0.2)
 
 
-def write_startup(folder, pre_tau, vfb_tau):
+def write_startup(folder, pre_tau, vfb_tau, vrep=0.8):
     t = np.linspace(0, 250e-6, 5001)
     vfb = 0.2 + 0.3 * np.exp(-t / vfb_tau)
     smp = 0.6 - 0.6 * np.exp(-t / 5e-6)
     pre = 0.8 + 0.1 * np.exp(-t / pre_tau)
-    rows = ["time v(smp) v(in) pre vfb"] + [f"{a:.9e} {b:.9e} 0.8 {c:.9e} {d:.9e}" for a, b, c, d in zip(t, smp, pre, vfb)]
+    rows = ["time v(smp) v(in) pre vfb vrep"]
+    rows += [f"{a:.9e} {b:.9e} 0.8 {c:.9e} {d:.9e} {vrep:.9e}" for a, b, c, d in zip(t, smp, pre, vfb)]
     (folder / "startup.dat").write_text("\n".join(rows) + "\n")
 
 
@@ -115,6 +116,22 @@ def test_startup_bench_takes_the_slowest_signal(tmp_path):
     assert figures["vfb_min_v"] == pytest.approx(0.2, abs=1e-3)
     write_startup(tmp_path, 5e-6, 20e-6)
     assert measure.bench_startup(tmp_path)["settle_us"] == pytest.approx(20 * math.log(0.3 / 1e-3), rel=0.02)
+
+
+def test_startup_bench_replica_offset_sign(tmp_path):
+    write_startup(tmp_path, 5e-6, 5e-6, vrep=0.813)
+    assert measure.bench_startup(tmp_path)["vrep_offset_mv"] == pytest.approx(13, abs=0.01)
+    write_startup(tmp_path, 5e-6, 5e-6, vrep=0.794)
+    assert measure.bench_startup(tmp_path)["vrep_offset_mv"] == pytest.approx(-6, abs=0.01)
+
+
+def test_startup_bench_without_replica_fails(tmp_path):
+    write_startup(tmp_path, 5e-6, 5e-6)
+    text = (tmp_path / "startup.dat").read_text().splitlines()
+    stripped = [" ".join(line.split()[:-1]) for line in text]
+    (tmp_path / "startup.dat").write_text("\n".join(stripped) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(tmp_path)
 
 
 def test_main_reports_missing_files(tmp_path, capsys):

@@ -46,7 +46,7 @@ C {lab_pin.sym} 20 1070 0 0 {name=l19 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 1100 0 0 {name=l20 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 1130 0 0 {name=l21 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 1100 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {fold near 1.1 V at ss_cold} 40 1045 0 0 0.2 0.2 {}
+T {wide, cascode headroom at 1.62 V} 40 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MB5 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 1100 0 0 {name=l24 sig_type=std_logic lab=vbp}
@@ -59,18 +59,18 @@ C {lab_pin.sym} 280 1300 0 0 {name=l28 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 320 1330 0 0 {name=l29 sig_type=std_logic lab=vcnsrc}
 C {lab_pin.sym} 320 1300 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {load cascode gate, above Rs4 drop} 340 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MR2 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 0 0 0 {name=MR2 L=1 W=4.8 nf=1 mult=1 ad=1.392 pd=10.18 as=1.392 ps=10.18 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -30 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 0 0 0 {name=l32 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 620 30 0 0 {name=l33 sig_type=std_logic lab=xrep}
 C {lab_pin.sym} 620 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
-T {M2 copy, trimmed to input density} 640 -55 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MR1 L=0.25 W=5 nf=2 mult=1 ad=0.725 pd=5.58 as=1.45 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {M2 copy, trimmed for zero offset} 640 -55 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MR1 L=0.25 W=7.5 nf=3 mult=1 ad=1.45 pd=11.16 as=1.45 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=xrep}
 C {lab_pin.sym} 580 300 0 0 {name=l36 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 620 330 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l38 sig_type=std_logic lab=vss}
-T {two input fingers, M1/120} 640 245 0 0 0.2 0.2 {}
+T {three input fingers, M1/112} 640 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MR3 L=0.35 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 -30 0 0 {name=l39 sig_type=std_logic lab=xrep}
 C {lab_pin.sym} 880 0 0 0 {name=l40 sig_type=std_logic lab=vcp}
@@ -88,7 +88,7 @@ C {lab_pin.sym} 920 470 0 0 {name=l47 sig_type=std_logic lab=rload}
 C {lab_pin.sym} 880 500 0 0 {name=l48 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 920 530 0 0 {name=l49 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 920 500 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {M4 scaled 1/120} 940 445 0 0 0.2 0.2 {}
+T {M4 scaled 1/150} 940 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 300 0 0 {name=CR model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 270 0 0 {name=l51 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1100 330 0 0 {name=l52 sig_type=std_logic lab=vss}
@@ -109,18 +109,18 @@ C {lab_pin.sym} 420 870 0 0 {name=l61 sig_type=std_logic lab=nas2}
 C {lab_pin.sym} 380 900 0 0 {name=l62 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 930 0 0 {name=l63 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 900 0 0 {name=l64 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MN2 L=4 W=12 nf=12 mult=1 ad=1.74 pd=15.48 as=2.03 ps=18.06 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 500 0 0 {name=MN2 L=4 W=18 nf=18 mult=1 ad=2.61 pd=23.22 as=2.9 ps=25.8 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 470 0 0 {name=l65 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} -20 500 0 0 {name=l66 sig_type=std_logic lab=nap}
 C {lab_pin.sym} 20 530 0 0 {name=l67 sig_type=std_logic lab=nap}
 C {lab_pin.sym} 20 500 0 0 {name=l68 sig_type=std_logic lab=vdd}
-T {twelve units} 40 445 0 0 0.2 0.2 {}
+T {eighteen units} 40 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 500 0 0 {name=MN3 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 470 0 0 {name=l69 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 500 0 0 {name=l70 sig_type=std_logic lab=nap}
 C {lab_pin.sym} 320 530 0 0 {name=l71 sig_type=std_logic lab=nan}
 C {lab_pin.sym} 320 500 0 0 {name=l72 sig_type=std_logic lab=vdd}
-T {one unit, 1/12} 340 445 0 0 0.2 0.2 {}
+T {one unit, 1/18} 340 445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 700 0 0 {name=MN4 L=4 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 670 0 0 {name=l73 sig_type=std_logic lab=nan}
 C {lab_pin.sym} 280 700 0 0 {name=l74 sig_type=std_logic lab=nan}
