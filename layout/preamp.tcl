@@ -114,6 +114,9 @@ proc mos {name type w l nf cx cy gate_net gate_y straps body_net body_y {pads al
     }
 
     # drain and source straps: {net stripe_list y_offset}
+    # A strap named body stays inside the ring and lands on the body tap, which
+    # keeps a second long strap away from the drain strap.
+    set ring_x [expr {$cx - [half_width $nf $l] + 0.085}]
     foreach {net stripes y} $straps {
         set xs {}
         foreach j $stripes {
@@ -121,11 +124,16 @@ proc mos {name type w l nf cx cy gate_net gate_y straps body_net body_y {pads al
             via via1 $sx [expr {$cy + $y}]
             lappend xs $sx
         }
-        strap $net [tcl::mathfunc::min {*}$xs] [expr {$cy + $y}]
+        if {$net eq "body"} {
+            via via1 $ring_x [expr {$cy + $y}]
+            rect metal2 [expr {$ring_x - 0.13}] [expr {$cy + $y - 0.16}] \
+                [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$cy + $y + 0.16}]
+        } else {
+            strap $net [tcl::mathfunc::min {*}$xs] [expr {$cy + $y}]
+        }
     }
 
     # body tap
-    set ring_x [expr {$cx - [half_width $nf $l] + 0.085}]
     set by [expr {$cy + $body_y}]
     via via1 $ring_x $by
     strap $body_net $ring_x $by
@@ -164,7 +172,7 @@ set m1_l $size(m1_l)
 for {set row 0} {$row < $size(m1_rows)} {incr row} {
     set cy [expr {$y + $row * 4.74}]
     set spine [mos xm1_$row n $m1_w $m1_l $nf $m1_cx $cy "" 0 \
-        [list fold $fold_stripes 0.5 vss $vss_stripes -0.5] vss [expr {$m1_w / 2.0 + 0.41}] alternate]
+        [list fold $fold_stripes 0.5 body $vss_stripes -0.5] vss [expr {$m1_w / 2.0 + 0.41}] alternate]
     set pad [expr {$m1_w / 2.0 + 0.39}]
     set s0 [stripe_x $m1_cx $nf $m1_l 0]
     set g0 [gate_x $m1_cx $nf $m1_l 0]
@@ -290,7 +298,7 @@ foreach {name from to} {rvbp vbpl vbpf rvcp vcp vcpf rvcn vcn vcnf rvbn vbnl vbn
         set side [expr {$k % 2 == 0 ? 1 : -1}]
         pad_bar [lindex $xs $k] [lindex $xs [expr {$k + 1}]] $cy $l $side
     }
-    set ty [expr {$l / 2.0 + 0.3 + $level * 0.46}]
+    set ty [expr {$l / 2.0 + 0.3 + $level * 0.5}]
     via via1 [lindex $xs 0] [expr {$cy - $ty}]
     strap $from [lindex $xs 0] [expr {$cy - $ty}]
     via via1 [lindex $xs end] [expr {$cy + $ty}]
