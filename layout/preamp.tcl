@@ -3,7 +3,7 @@
 # device sizes (per finger for MOS, per segment for filter resistors)
 array set size {
     m1_w 2.5   m1_l 0.25  m1_rows 8  m1_fingers 42
-    m2_w 8     m2_l 1     m2_fingers 36
+    m2_w 8     m2_l 1     m2_rows 4  m2_fingers 18
     m3_w 5     m3_l 0.35  m3_fingers 12
     m4_w 4     m4_l 1     m4_fingers 8
     m5_w 2     m5_l 0.5   m5_fingers 26
@@ -43,38 +43,50 @@ proc put {inst cx cy} {
     select clear
 }
 
-# channel of m3 trunks, one per net, to the right of every device
-set nets {fold pre load src2 src4 srcp srcn vbpf vcpf vcnf vbnf vbpl vbnl vdd vss vbn vbp vcp vcn cf}
-set channel_x 112.0
+# MOS geometry
+proc pitch {l} { return [expr {$l + 0.29}] }
+proc half_width {nf l} { return [expr {$nf / 2.0 * [pitch $l] + 0.655}] }
+proc stripe_x {cx nf l j} { return [expr {$cx + ($j - $nf / 2.0) * [pitch $l]}] }
+proc gate_x {cx nf l i} { return [expr {$cx + ($i - ($nf - 1) / 2.0) * [pitch $l]}] }
+
+# m3 trunks
+# fold, pre, cf and src2 get their own short trunks beside the input, cascode
+# and source devices. Every other net runs up a shared channel on the right.
+set nets {load src4 srcp srcn vbpf vcpf vcnf vbnf vbpl vbnl vdd vss vbn vbp vcp vcn}
+set channel_x 78.0
 set pitch_trunk 1.2
 set i 0
 foreach net $nets {
     set trunk($net) [expr {$channel_x + $i * $pitch_trunk}]
-    set taps($net) {}
     incr i
 }
+set m1_width [expr {2 * [half_width [expr {$size(m1_fingers) + 2}] $size(m1_l)]}]
+set trunk(fold) [expr {$m1_width + 2.4}]
+set trunk(pre) [expr {$trunk(fold) + 2.0}]
+set channel_count [llength $nets]
+set trunk(cf) [expr {$trunk(pre) + 1.5}]
+set trunk(src2) -1.6
+lappend nets fold pre cf src2
+foreach net $nets { set taps($net) {} }
 
-# m2 strap from x at height y to the net's trunk
-proc strap {net x y} {
+# m2 strap over x0..x1 at height y, run on to the net's trunk
+proc strap {net x0 y {x1 ""}} {
     global trunk taps
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$trunk($net) + 0.2}] [expr {$y + 0.16}]
+    if {$x1 eq ""} {set x1 $x0}
+    set left [tcl::mathfunc::min [expr {$x0 - 0.13}] [expr {$trunk($net) - 0.2}]]
+    set right [tcl::mathfunc::max [expr {$x1 + 0.13}] [expr {$trunk($net) + 0.2}]]
+    rect metal2 $left [expr {$y - 0.16}] $right [expr {$y + 0.16}]
     via via2 $trunk($net) $y 0.4 0.4
     lappend taps($net) $y
 }
 
 proc strap4 {net x y} {
     global trunk taps
-    rect metal4 $x [expr {$y - 0.25}] [expr {$trunk($net) - 0.2}] [expr {$y + 0.25}]
+    rect metal4 $x [expr {$y - 0.25}] $trunk($net) [expr {$y + 0.25}]
     via via3 $trunk($net) $y 0.4 0.4
-    rect metal4 [expr {$trunk($net) - 0.3}] [expr {$y - 0.25}] [expr {$trunk($net) + 0.2}] [expr {$y + 0.25}]
+    rect metal4 [expr {$trunk($net) - 0.3}] [expr {$y - 0.25}] [expr {$trunk($net) + 0.3}] [expr {$y + 0.25}]
     lappend taps($net) $y
 }
-
-# MOS geometry
-proc pitch {l} { return [expr {$l + 0.29}] }
-proc half_width {nf l} { return [expr {$nf / 2.0 * [pitch $l] + 0.655}] }
-proc stripe_x {cx nf l j} { return [expr {$cx + ($j - $nf / 2.0) * [pitch $l]}] }
-proc gate_x {cx nf l i} { return [expr {$cx + ($i - ($nf - 1) / 2.0) * [pitch $l]}] }
 
 # Place one MOS with its guard ring, and draw gate bars, the gate spine on the
 # right and vias from the chosen stripes up to m2 straps.  Body tap metal is on
@@ -129,7 +141,7 @@ proc mos {name type w l nf cx cy gate_net gate_y straps body_net body_y {pads al
             rect metal2 [expr {$ring_x - 0.13}] [expr {$cy + $y - 0.16}] \
                 [expr {[tcl::mathfunc::max {*}$xs] + 0.13}] [expr {$cy + $y + 0.16}]
         } else {
-            strap $net [tcl::mathfunc::min {*}$xs] [expr {$cy + $y}]
+            strap $net [tcl::mathfunc::min {*}$xs] [expr {$cy + $y}] [tcl::mathfunc::max {*}$xs]
         }
     }
 
@@ -191,12 +203,67 @@ label in c metal1
 port make 1
 set y [expr {$in_top + 4.0}]
 
-# load cascode
+# cascodes beside the fold trunk, Cf above the load cascode
+# M5 sits 3 um below M3 so that the gate and body straps of M3 pass above it.
+set nf $size(m3_fingers)
+set cy3 [expr {$y + $size(m3_w) / 2.0 + 4.0}]
+mos xm3 plvt $size(m3_w) $size(m3_l) $nf [half_width $nf $size(m3_l)] $cy3 vcpf 0 \
+    [list pre [evens $nf] 1.0 fold [odds $nf] -1.0] vdd [expr {$size(m3_w) / 2.0 + 0.45}]
 set nf $size(m5_fingers)
-set cy [expr {$y + $size(m5_w) / 2.0 + 1.0}]
-mos xm5 n $size(m5_w) $size(m5_l) $nf [half_width $nf $size(m5_l)] $cy vcnf 0 \
+set cy5 [expr {$cy3 - 3.0}]
+set x5 [expr {$trunk(pre) + 2.0 + [half_width $nf $size(m5_l)]}]
+mos xm5 n $size(m5_w) $size(m5_l) $nf $x5 $cy5 vcnf 0 \
     [list pre [evens $nf] 0.55 load [odds $nf] -0.55] vss [expr {$size(m5_w) / 2.0 + 0.41}]
-set y [expr {$cy + $size(m5_w) / 2.0 + 4.0}]
+
+set side $size(cf)
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w $side l $side
+set cx [expr {$trunk(cf) + 3.0 + $side / 2.0}]
+set cy [expr {$cy3 + $size(m3_w) / 2.0 + 2.5 + $side / 2.0}]
+put xcf $cx $cy
+strap4 cf [expr {$cx - $side / 2.0 - 0.035}] $cy
+set strip [expr {$cx + $side / 2.0 + 0.67}]
+set over [expr {$cy + $side / 2.0 + 1.2}]
+rect metal4 [expr {$strip - 0.24}] [expr {$cy + $side / 2.0}] [expr {$strip + 0.24}] [expr {$over + 0.25}]
+strap4 pre [expr {$strip + 0.24}] $over
+set y [expr {$over + 2.0}]
+
+# source array: M2 rows around MP0, MN1 at the end of the middle row
+set nf $size(m2_fingers)
+set hw2 [half_width $nf $size(m2_l)]
+set body [expr {$size(m2_w) / 2.0 + 0.45}]
+set step [expr {$size(m2_w) + 4.5}]
+set cy [expr {$y + $size(m2_w) / 2.0 + 1.5}]
+for {set row 0} {$row < $size(m2_rows)} {incr row} {
+    if {$row == $size(m2_rows) / 2} {
+        mos xmp0 p $size(mp0_w) $size(mp0_l) 1 $hw2 $cy vbpl -1.75 \
+            [list vbpl 0 2.5 srcp 1 -2.5] vdd $body
+        mos xmn1 p $size(mn1_w) $size(mn1_l) 1 [expr {$trunk(pre) + 6.0}] $cy vbp 1.75 \
+            [list vbnl 0 3.4 vdd 1 -3.4] vdd $body
+        set cy [expr {$cy + $step}]
+    }
+    mos xm2_$row p $size(m2_w) $size(m2_l) $nf $hw2 $cy vbpf 0 \
+        [list fold [evens $nf] 1.0 src2 [odds $nf] -1.0] vdd $body
+    set cy [expr {$cy + $step}]
+}
+set y [expr {$cy - $step + $size(m2_w) / 2.0 + 3.0}]
+
+# source degeneration: Rp0 in the middle of the Rs2 units
+set nx [expr {$size(rs2_count) + 1}]
+set l $size(rs2_l)
+set cy [expr {$y + $l / 2.0 + 3.0}]
+set xs [res_array xrs2 $l $nx [expr {($nx - 1) * 0.83 / 2.0 + 1.5}] $cy]
+set mid [expr {$nx / 2}]
+pad_bar [lindex $xs 0] [lindex $xs end] $cy $l 1
+via via1 [lindex $xs end] [expr {$cy + $l / 2.0 + 1.75}]
+strap vdd [lindex $xs end] [expr {$cy + $l / 2.0 + 1.75}]
+pad_bar [lindex $xs 0] [lindex $xs [expr {$mid - 1}]] $cy $l -1
+pad_bar [lindex $xs [expr {$mid + 1}]] [lindex $xs end] $cy $l -1
+via via1 [lindex $xs [expr {$mid - 1}]] [expr {$cy - $l / 2.0 - 1.75}]
+via via1 [lindex $xs end] [expr {$cy - $l / 2.0 - 1.75}]
+strap src2 [lindex $xs [expr {$mid - 1}]] [expr {$cy - $l / 2.0 - 1.75}] [lindex $xs end]
+via via1 [lindex $xs $mid] [expr {$cy - $l / 2.0 - 0.4}]
+strap srcp [lindex $xs $mid] [expr {$cy - $l / 2.0 - 0.4}]
+set y [expr {$cy + $l / 2.0 + 4.0}]
 
 # sink row: M4 halves around the MN0 reference
 set nf $size(m4_fingers)
@@ -238,50 +305,29 @@ mos xmp1 n $size(mp1_w) $size(mp1_l) 1 [half_width 1 $size(mp1_l)] $cy vbn 0 \
     [list vbpl 0 1.0 vss 1 -1.0] vss [expr {$size(mp1_w) / 2.0 + 0.41}]
 set y [expr {$cy + $size(mp1_w) / 2.0 + 4.0}]
 
-# source row: M2 halves around MP0, MN1 at the end
-set nf $size(m2_fingers)
-set cy [expr {$y + $size(m2_w) / 2.0 + 1.5}]
-set hw2 [half_width $nf $size(m2_l)]
-set hwp [half_width 1 $size(mp0_l)]
-set x2a $hw2
-set xp0 [expr {$x2a + $hw2 + 2.0 + $hwp}]
-set x2b [expr {$xp0 + $hwp + 2.0 + $hw2}]
-set xn1 [expr {$x2b + $hw2 + 2.0 + $hwp}]
-set body [expr {$size(m2_w) / 2.0 + 0.45}]
-foreach {inst cx} [list xm2a $x2a xm2b $x2b] {
-    mos $inst p $size(m2_w) $size(m2_l) $nf $cx $cy vbpf 0 \
-        [list fold [evens $nf] 1.0 src2 [odds $nf] -1.0] vdd $body
-}
-mos xmp0 p $size(mp0_w) $size(mp0_l) 1 $xp0 $cy vbpl -1.75 \
-    [list vbpl 0 2.5 srcp 1 -2.5] vdd $body
-mos xmn1 p $size(mn1_w) $size(mn1_l) 1 $xn1 $cy vbp 1.75 \
-    [list vbnl 0 3.4 vdd 1 -3.4] vdd $body
-set y [expr {$cy + $size(m2_w) / 2.0 + 3.0}]
-
-# source degeneration: Rp0 in the middle of the Rs2 units
-set nx [expr {$size(rs2_count) + 1}]
-set l $size(rs2_l)
+# sink degeneration: Rn0 in the middle of the Rs4 units
+set nx [expr {$size(rs4_count) + 1}]
+set l $size(rs4_l)
 set cy [expr {$y + $l / 2.0 + 3.0}]
-set xs [res_array xrs2 $l $nx 50.0 $cy]
+set xs [res_array xrs4 $l $nx 20.0 $cy]
 set mid [expr {$nx / 2}]
-pad_bar [lindex $xs 0] [lindex $xs end] $cy $l 1
-via via1 [lindex $xs end] [expr {$cy + $l / 2.0 + 1.75}]
-strap vdd [lindex $xs end] [expr {$cy + $l / 2.0 + 1.75}]
-pad_bar [lindex $xs 0] [lindex $xs [expr {$mid - 1}]] $cy $l -1
-pad_bar [lindex $xs [expr {$mid + 1}]] [lindex $xs end] $cy $l -1
-via via1 [lindex $xs [expr {$mid - 1}]] [expr {$cy - $l / 2.0 - 1.75}]
+pad_bar [lindex $xs 0] [lindex $xs end] $cy $l -1
 via via1 [lindex $xs end] [expr {$cy - $l / 2.0 - 1.75}]
-strap src2 [lindex $xs [expr {$mid - 1}]] [expr {$cy - $l / 2.0 - 1.75}]
-via via1 [lindex $xs $mid] [expr {$cy - $l / 2.0 - 0.4}]
-strap srcp [lindex $xs $mid] [expr {$cy - $l / 2.0 - 0.4}]
+strap vss [lindex $xs end] [expr {$cy - $l / 2.0 - 1.75}]
+pad_bar [lindex $xs 0] [lindex $xs [expr {$mid - 1}]] $cy $l 1
+pad_bar [lindex $xs [expr {$mid + 1}]] [lindex $xs end] $cy $l 1
+via via1 [lindex $xs [expr {$mid - 1}]] [expr {$cy + $l / 2.0 + 1.75}]
+via via1 [lindex $xs end] [expr {$cy + $l / 2.0 + 1.75}]
+strap src4 [lindex $xs [expr {$mid - 1}]] [expr {$cy + $l / 2.0 + 1.75}]
+via via1 [lindex $xs $mid] [expr {$cy + $l / 2.0 + 0.4}]
+strap srcn [lindex $xs $mid] [expr {$cy + $l / 2.0 + 0.4}]
 set y [expr {$cy + $l / 2.0 + 4.0}]
 
-# PMOS cascode
-set nf $size(m3_fingers)
-set cy [expr {$y + $size(m3_w) / 2.0 + 1.0}]
-mos xm3 plvt $size(m3_w) $size(m3_l) $nf [half_width $nf $size(m3_l)] $cy vcpf 0 \
-    [list pre [evens $nf] 1.0 fold [odds $nf] -1.0] vdd [expr {$size(m3_w) / 2.0 + 0.45}]
-set y [expr {$cy + $size(m3_w) / 2.0 + 4.0}]
+# vbn unit
+set cy [expr {$y + $size(mp1_w) / 2.0 + 1.0}]
+mos xmp1 n $size(mp1_w) $size(mp1_l) 1 [half_width 1 $size(mp1_l)] $cy vbn 0 \
+    [list vbpl 0 1.0 vss 1 -1.0] vss [expr {$size(mp1_w) / 2.0 + 0.41}]
+set y [expr {$cy + $size(mp1_w) / 2.0 + 4.0}]
 
 # bias filter resistors, each an odd number of segments joined by m1
 # An odd count puts the two ends on opposite sides, so the strings can share
@@ -311,9 +357,9 @@ set y_top [expr {$cy + 15.0}]
 # MIM capacitors, right of the channel
 # The bottom plate is reached through the kit's m4 strip on the right edge,
 # which is led over the top of the capacitor to keep clear of the top plate strap.
-set cap_x [expr {$channel_x + [llength $nets] * $pitch_trunk + 4.0}]
+set cap_x [expr {$channel_x + $channel_count * $pitch_trunk + 4.0}]
 set y 0.0
-foreach {name top bottom side} [list xcf cf pre $size(cf) xcvbp vbpf vdd $size(cfilter) \
+foreach {name top bottom side} [list xcvbp vbpf vdd $size(cfilter) \
         xcvcp vcpf vdd $size(cfilter) xcvcn vcnf vss $size(cfilter) xcvbn vbnf vss $size(cfilter)] {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
     set cx [expr {$cap_x + $side / 2.0 + 1.0}]
@@ -342,6 +388,12 @@ foreach net {cf pre vdd vss vbn vbp vcp vcn} {
     label $net c metal3
     port make $index
     incr index
+}
+foreach net {fold src2 vbpf vcpf vcnf vbnf load} {
+    set x $trunk($net)
+    set y0 [lindex [lsort -real $taps($net)] 0]
+    box [expr {$x - 0.2}]um [expr {$y0 - 0.3}]um [expr {$x + 0.2}]um [expr {$y0 + 0.3}]um
+    label $net c metal3
 }
 
 # write the cell
