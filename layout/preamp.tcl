@@ -62,7 +62,7 @@ foreach net $nets {
 }
 set m1_width [expr {2 * [half_width [expr {$size(m1_fingers) + 2}] $size(m1_l)]}]
 set trunk(fold) [expr {$m1_width + 2.4}]
-set trunk(pre) [expr {$trunk(fold) + 2.0}]
+set trunk(pre) [expr {$trunk(fold) + 3.0 + 2 * [half_width $size(m3_fingers) $size(m3_l)]}]
 set channel_count [llength $nets]
 set trunk(cf) [expr {$trunk(pre) + 1.5}]
 set trunk(src2) -1.6
@@ -203,11 +203,12 @@ label in c metal1
 port make 1
 set y [expr {$in_top + 4.0}]
 
-# cascodes beside the fold trunk, Cf above the load cascode
+# cascodes between the fold and pre trunks, Cf above the load cascode
 # M5 sits 3 um below M3 so that the gate and body straps of M3 pass above it.
 set nf $size(m3_fingers)
 set cy3 [expr {$y + $size(m3_w) / 2.0 + 4.0}]
-mos xm3 plvt $size(m3_w) $size(m3_l) $nf [half_width $nf $size(m3_l)] $cy3 vcpf 0 \
+set x3 [expr {$trunk(fold) + 1.5 + [half_width $nf $size(m3_l)]}]
+mos xm3 plvt $size(m3_w) $size(m3_l) $nf $x3 $cy3 vcpf 0 \
     [list pre [evens $nf] 1.0 fold [odds $nf] -1.0] vdd [expr {$size(m3_w) / 2.0 + 0.45}]
 set nf $size(m5_fingers)
 set cy5 [expr {$cy3 - 3.0}]
