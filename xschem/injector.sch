@@ -81,28 +81,28 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} -120 1750 0 0 {name=Cstart model=cap_mim_m3_1 
 C {lab_pin.sym} -120 1720 0 1 {name=l41 lab=vstart}
 C {lab_pin.sym} -120 1780 0 1 {name=l42 lab=vss}
 T {holds vstart at entry} -80 1730 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=Cunit0a model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 -500 0 0 {name=Cunit0a model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -530 0 1 {name=l43 lab=in}
-C {lab_pin.sym} 0 -470 0 1 {name=l44 lab=plate0}
-T {unit 11 fF} 40 -520 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -500 0 0 {name=Cunit1a model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 -470 0 1 {name=l44 lab=bottom0a}
+T {MIM unit, top on in} 40 -520 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 120 -500 0 0 {name=Cunit1a model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 120 -530 0 1 {name=l45 lab=in}
-C {lab_pin.sym} 120 -470 0 1 {name=l46 lab=plate1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -500 0 0 {name=Cunit1b model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {lab_pin.sym} 120 -470 0 1 {name=l46 lab=bottom1a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 240 -500 0 0 {name=Cunit1b model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 240 -530 0 1 {name=l47 lab=in}
-C {lab_pin.sym} 240 -470 0 1 {name=l48 lab=plate1}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -500 0 0 {name=Cunit2a model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {lab_pin.sym} 240 -470 0 1 {name=l48 lab=bottom1b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 360 -500 0 0 {name=Cunit2a model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 360 -530 0 1 {name=l49 lab=in}
-C {lab_pin.sym} 360 -470 0 1 {name=l50 lab=plate2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -500 0 0 {name=Cunit2b model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {lab_pin.sym} 360 -470 0 1 {name=l50 lab=bottom2a}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 480 -500 0 0 {name=Cunit2b model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 480 -530 0 1 {name=l51 lab=in}
-C {lab_pin.sym} 480 -470 0 1 {name=l52 lab=plate2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=Cunit2c model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {lab_pin.sym} 480 -470 0 1 {name=l52 lab=bottom2b}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 -500 0 0 {name=Cunit2c model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 -530 0 1 {name=l53 lab=in}
-C {lab_pin.sym} 600 -470 0 1 {name=l54 lab=plate2}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=Cunit2d model=cap_mim_m3_1 W=2.19 L=2.19 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 -470 0 1 {name=l54 lab=bottom2c}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 720 -500 0 0 {name=Cunit2d model=cap_mim_m3_1 W=4.12 L=4.12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 720 -530 0 1 {name=l55 lab=in}
-C {lab_pin.sym} 720 -470 0 1 {name=l56 lab=plate2}
+C {lab_pin.sym} 720 -470 0 1 {name=l56 lab=bottom2d}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -300 0 0 {name=Mpass0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -330 0 1 {name=l57 lab=vinj}
 C {lab_pin.sym} 280 -300 0 0 {name=l58 lab=ramp0}
@@ -457,3 +457,77 @@ C {lab_pin.sym} 3280 500 0 0 {name=l288 lab=ramp2}
 C {lab_pin.sym} 3320 530 0 1 {name=l289 lab=vss}
 C {lab_pin.sym} 3320 500 0 1 {name=l290 lab=vss}
 T {gate cap sets ramp slew} 3360 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -20 -800 0 0 {name=Mgate0a L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 0 -830 0 1 {name=l292 lab=plate0}
+C {lab_pin.sym} -40 -800 0 0 {name=l293 lab=bottom0a}
+C {lab_pin.sym} 0 -770 0 1 {name=l294 lab=plate0}
+C {lab_pin.sym} 0 -800 0 1 {name=l295 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} -20 -1000 0 0 {name=Mkeep0a L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 0 -1030 0 1 {name=l296 lab=vdd}
+C {lab_pin.sym} -40 -1000 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} 0 -970 0 1 {name=l298 lab=bottom0a}
+C {lab_pin.sym} 0 -1000 0 1 {name=l299 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 100 -800 0 0 {name=Mgate1a L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -830 0 1 {name=l300 lab=plate1}
+C {lab_pin.sym} 80 -800 0 0 {name=l301 lab=bottom1a}
+C {lab_pin.sym} 120 -770 0 1 {name=l302 lab=plate1}
+C {lab_pin.sym} 120 -800 0 1 {name=l303 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=Mkeep1a L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 120 -1030 0 1 {name=l304 lab=vdd}
+C {lab_pin.sym} 80 -1000 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 120 -970 0 1 {name=l306 lab=bottom1a}
+C {lab_pin.sym} 120 -1000 0 1 {name=l307 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 220 -800 0 0 {name=Mgate1b L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -830 0 1 {name=l308 lab=plate1}
+C {lab_pin.sym} 200 -800 0 0 {name=l309 lab=bottom1b}
+C {lab_pin.sym} 240 -770 0 1 {name=l310 lab=plate1}
+C {lab_pin.sym} 240 -800 0 1 {name=l311 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -1000 0 0 {name=Mkeep1b L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 240 -1030 0 1 {name=l312 lab=vdd}
+C {lab_pin.sym} 200 -1000 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 240 -970 0 1 {name=l314 lab=bottom1b}
+C {lab_pin.sym} 240 -1000 0 1 {name=l315 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 340 -800 0 0 {name=Mgate2a L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 -830 0 1 {name=l316 lab=plate2}
+C {lab_pin.sym} 320 -800 0 0 {name=l317 lab=bottom2a}
+C {lab_pin.sym} 360 -770 0 1 {name=l318 lab=plate2}
+C {lab_pin.sym} 360 -800 0 1 {name=l319 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 340 -1000 0 0 {name=Mkeep2a L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 360 -1030 0 1 {name=l320 lab=vdd}
+C {lab_pin.sym} 320 -1000 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 360 -970 0 1 {name=l322 lab=bottom2a}
+C {lab_pin.sym} 360 -1000 0 1 {name=l323 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 460 -800 0 0 {name=Mgate2b L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -830 0 1 {name=l324 lab=plate2}
+C {lab_pin.sym} 440 -800 0 0 {name=l325 lab=bottom2b}
+C {lab_pin.sym} 480 -770 0 1 {name=l326 lab=plate2}
+C {lab_pin.sym} 480 -800 0 1 {name=l327 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 460 -1000 0 0 {name=Mkeep2b L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 -1030 0 1 {name=l328 lab=vdd}
+C {lab_pin.sym} 440 -1000 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 480 -970 0 1 {name=l330 lab=bottom2b}
+C {lab_pin.sym} 480 -1000 0 1 {name=l331 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 580 -800 0 0 {name=Mgate2c L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 -830 0 1 {name=l332 lab=plate2}
+C {lab_pin.sym} 560 -800 0 0 {name=l333 lab=bottom2c}
+C {lab_pin.sym} 600 -770 0 1 {name=l334 lab=plate2}
+C {lab_pin.sym} 600 -800 0 1 {name=l335 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 580 -1000 0 0 {name=Mkeep2c L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 600 -1030 0 1 {name=l336 lab=vdd}
+C {lab_pin.sym} 560 -1000 0 0 {name=l337 lab=vdd}
+C {lab_pin.sym} 600 -970 0 1 {name=l338 lab=bottom2c}
+C {lab_pin.sym} 600 -1000 0 1 {name=l339 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 700 -800 0 0 {name=Mgate2d L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -830 0 1 {name=l340 lab=plate2}
+C {lab_pin.sym} 680 -800 0 0 {name=l341 lab=bottom2d}
+C {lab_pin.sym} 720 -770 0 1 {name=l342 lab=plate2}
+C {lab_pin.sym} 720 -800 0 1 {name=l343 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -1000 0 0 {name=Mkeep2d L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 720 -1030 0 1 {name=l344 lab=vdd}
+C {lab_pin.sym} 680 -1000 0 0 {name=l345 lab=vdd}
+C {lab_pin.sym} 720 -970 0 1 {name=l346 lab=bottom2d}
+C {lab_pin.sym} 720 -1000 0 1 {name=l347 lab=vdd}
+T {gate caps in inversion, in series with the units} 0 -880 0 0 0.2 0.2 {}
+T {keepers, off devices} 0 -1080 0 0 0.2 0.2 {}
+T {The keeper is an off pfet, so its leakage pulls the bottom plate back to vdd over tens of us
+or more and never within a pulse. A switch here would take the charge back.} 0 -1140 0 0 0.2 0.2 {}
