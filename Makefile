@@ -12,7 +12,12 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlist cosim ctl-bench ctl-reset ctl-flow venv check test clean
+DRAWN := preamp fbbias
+GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
+PEX := $(patsubst %,build/pex/%.spice,$(DRAWN))
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlist layout pictures pex crossings cosim ctl-bench ctl-reset ctl-flow venv check test clean
 
 all: netlist cosim venv
 	signoff sim signoff/pintail.toml pulse --corner tt
@@ -25,6 +30,29 @@ build/netlist/%.spice: xschem/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# drawn core: GDS from the Magic scripts, and the netlists that the benches simulate
+layout: $(GDS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
+
+# small pictures for the datasheet, committed
+pictures: $(GDS)
+	for cell in $(DRAWN); do klayout -zz -r layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png; done
+
+# Magic's extraction through signoff, then high-po resistors back to res_high_po and fingers merged
+pex: $(PEX)
+
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice pintail/pex.py
+	signoff extract layout/extract.toml $*
+	$(PYTHON) -m pintail.pex --merge build/extracted/$*.spice $@
+
+# short benches at the crossings of the operating range, outside CI; results in build/crossings
+crossings: netlist cosim pex venv
+	crossings/run.sh
 
 cosim: build/cosim/pintail_testctl.vvp
 
@@ -57,7 +85,7 @@ $(VENV)/.installed: requirements.txt
 check: venv
 	$(PYTHON) -m pytest -q tests
 
-test: netlist cosim check
+test: netlist cosim pex check
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; \

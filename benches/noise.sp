@@ -14,9 +14,10 @@ foreach capacitance 5p 10p 20p
   reset
   tran 0.05n 150n
   wrdata noise_pulse_{$capacitance}.dat v(smp)
-  noise v(smp) Icharge dec 20 100 10G
+  noise v(smp) Icharge dec 20 100 10G 1
   let rms = onoise_total
   echo "$&rms" > noise_rms_{$capacitance}.txt
+  print all > noise_devices_{$capacitance}.txt
 end
 .endc
 .end

@@ -3,15 +3,15 @@
 # Device sizes: name model W L nf
 set sizes {
     XMF    pfet_01v8      4     0.25  1
-    XMR1   nfet_01v8      5     0.25  2
-    XMR2   pfet_01v8      4     1     1
+    XMR1   nfet_01v8      7.5   0.25  3
+    XMR2   pfet_01v8      4.8   1     1
     XMR3   pfet_01v8_lvt  0.5   0.35  1
     XMR4   nfet_01v8      0.43  1     1
     XMR5   nfet_01v8      0.42  0.5   1
     XMN1a  nfet_01v8      0.42  4     1
     XMN1b  nfet_01v8      0.42  4     1
     XMN1c  nfet_01v8      0.42  4     1
-    XMN2   pfet_01v8      12    4     12
+    XMN2   pfet_01v8      18    4     18
     XMN3   pfet_01v8      1     4     1
     XMN4   nfet_01v8      1     4     1
     XMN5   nfet_01v8      1     4     1

@@ -2,6 +2,7 @@
 
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -16,6 +17,9 @@ LINEARITY_CHARGES = ["0.25", "0.5", "1", "2", "4", "6", "8", "10"]
 NOISE_CAPACITANCES = {"5p": 5, "10p": 10, "20p": 20}
 UNIT_MIP = 10.95e-15 * 0.5 / 3.84522e-15
 STROBE_WINDOW = (-5e-9, 120e-9)
+
+# the preamp's poly resistors in ngspice's noise listing, body and heads of each
+PREAMP_RESISTORS = r"onoise_total_r\.xdut\.xpreamp\.\S+\.(rbody|rhead)"
 SAMPLE_DELAY = 5e-9
 
 
@@ -195,6 +199,32 @@ def bench_leakage(folder):
     return {"peak_drop_pct": 100 * (clean - leaky) / clean, "peak_leaky_mv": 1e3 * leaky}
 
 
+def noise_share(path, pattern):
+    """Share in percent of the output noise power from the devices whose listing name matches pattern.
+
+    path is ngspice's `print all` of the integrated noise plot; each device's entry is its rms output
+    noise, and the powers add.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name}: missing")
+    entries = {}
+    for line in path.read_text().splitlines():
+        words = line.split("=")
+        if len(words) != 2:
+            continue
+        name = words[0].strip().lower()
+        try:
+            entries[name] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path.name}: not a number for {name}") from None
+    total = entries.get("onoise_total")
+    if total is None or not math.isfinite(total) or total <= 0:
+        raise MeasureError(f"{path.name}: no positive onoise_total")
+    chosen = [value for name, value in entries.items() if re.fullmatch(pattern, name)]
+    return 100 * sum(value ** 2 for value in chosen) / total ** 2
+
+
 def bench_noise(folder):
     folder = Path(folder)
     figures, capacitances, charges = {}, [], []
@@ -205,6 +235,7 @@ def bench_noise(folder):
         capacitances.append(picofarads)
         charges.append(electrons)
     figures["enc_slope_e_per_pf"] = slope(capacitances, charges)
+    figures["preamp_resistor_pct"] = noise_share(folder / "noise_devices_10p.txt", PREAMP_RESISTORS)
     return figures
 
 

@@ -45,13 +45,47 @@ def test_leakage_bench_sign(tmp_path):
     assert measure.bench_leakage(tmp_path)["peak_drop_pct"] == pytest.approx(-11.11, rel=1e-3)
 
 
+def write_noise_devices(path, total, entries):
+    lines = [f"onoise_total = {total:.6e}"] + [f"onoise_total_{name} = {value:.6e}" for name, value in entries.items()]
+    path.write_text("\n".join(lines) + "\n")
+
+
+NOISE_DEVICES = {
+    "r.xdut.xpreamp.xrs2.rbody": 3e-4,
+    "r.xdut.xpreamp.xrs2.rbody_thermal": 3e-4,
+    "r.xdut.xpreamp.xrs2.rhead": 4e-4,
+    "r.xdut.xshaper.xr1_1.rbody": 1e-3,
+    "m.xdut.xpreamp.xm1.msky130_fd_pr__nfet_01v8": 2e-3,
+}
+
+
 def test_noise_bench(tmp_path):
     for name, rms in {"5p": 1.8e-3, "10p": 2.4e-3, "20p": 3.6e-3}.items():
         write_pulse(tmp_path, f"noise_pulse_{name}.dat", crrc(0.048))
         (tmp_path / f"noise_rms_{name}.txt").write_text(f"{rms:.6E}\n")
+    write_noise_devices(tmp_path / "noise_devices_10p.txt", 2.5e-3, NOISE_DEVICES)
     figures = measure.bench_noise(tmp_path)
     assert figures["enc_10pf_e"] == pytest.approx(1200, rel=1e-3)
     assert figures["enc_slope_e_per_pf"] == pytest.approx(60, rel=1e-3)
+    # body and head of the preamp's resistor, 0.5 mV rms of 2.5 mV: 4% of the power
+    assert figures["preamp_resistor_pct"] == pytest.approx(4, rel=1e-3)
+
+
+def test_noise_share_silent_resistors(tmp_path):
+    silent = {name: value for name, value in NOISE_DEVICES.items() if "xpreamp.xrs2" not in name}
+    write_noise_devices(tmp_path / "devices.txt", 2.5e-3, silent)
+    assert measure.noise_share(tmp_path / "devices.txt", measure.PREAMP_RESISTORS) == 0
+
+
+def test_noise_share_garbled_or_missing_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.noise_share(tmp_path / "devices.txt", measure.PREAMP_RESISTORS)
+    (tmp_path / "devices.txt").write_text("onoise_total = 2.5e-3\nonoise_total_r.xdut.xpreamp.xr1.rbody = abc\n")
+    with pytest.raises(measure.MeasureError):
+        measure.noise_share(tmp_path / "devices.txt", measure.PREAMP_RESISTORS)
+    write_noise_devices(tmp_path / "devices.txt", 0.0, NOISE_DEVICES)
+    with pytest.raises(measure.MeasureError):
+        measure.noise_share(tmp_path / "devices.txt", measure.PREAMP_RESISTORS)
 
 
 def test_noise_bench_garbled_rms_fails(tmp_path):

@@ -189,11 +189,3 @@ C {lab_pin.sym} 300 1470 0 0 {name=l119 sig_type=std_logic lab=vcnsrc}
 C {lab_pin.sym} 300 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1500 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {copies the M4 source drop} 320 1445 0 0 0.2 0.2 {}
-C {capa.sym} -400 600 0 0 {name=Cw_vfb m=1 value=5f}
-C {lab_pin.sym} -400 570 0 0 {name=lw0a lab=vfb}
-C {lab_pin.sym} -400 630 0 0 {name=lw0b lab=vss}
-T {wire estimate, feedback gate} -380 590 0 0 0.2 0.2 {}
-C {capa.sym} -400 720 0 0 {name=Cw_vrep m=1 value=10f}
-C {lab_pin.sym} -400 690 0 0 {name=lw1a lab=vrep}
-C {lab_pin.sym} -400 750 0 0 {name=lw1b lab=vss}
-T {wire estimate, replica source} -380 710 0 0 0.2 0.2 {}

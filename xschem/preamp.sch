@@ -123,15 +123,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=Cf model=cap_mim_m3_1 W=14 L
 C {lab_pin.sym} 600 70 0 0 {name=l69 sig_type=std_logic lab=cf}
 C {lab_pin.sym} 600 130 0 0 {name=l70 sig_type=std_logic lab=pre}
 T {Cf 400 fF} 620 45 0 0 0.2 0.2 {}
-C {capa.sym} -400 600 0 0 {name=Cw_in m=1 value=60f}
-C {lab_pin.sym} -400 570 0 0 {name=lw0a lab=in}
-C {lab_pin.sym} -400 630 0 0 {name=lw0b lab=vss}
-T {wire estimate, input gate and strip bond} -380 590 0 0 0.2 0.2 {}
-C {capa.sym} -400 720 0 0 {name=Cw_pre m=1 value=25f}
-C {lab_pin.sym} -400 690 0 0 {name=lw1a lab=pre}
-C {lab_pin.sym} -400 750 0 0 {name=lw1b lab=vss}
-T {wire estimate, output to shaper and fbbias} -380 710 0 0 0.2 0.2 {}
-C {capa.sym} -400 840 0 0 {name=Cw_fold m=1 value=10f}
-C {lab_pin.sym} -400 810 0 0 {name=lw2a lab=fold}
-C {lab_pin.sym} -400 870 0 0 {name=lw2b lab=vss}
-T {wire estimate, folding node} -380 830 0 0 0.2 0.2 {}
