@@ -46,7 +46,7 @@ pictures: $(GDS)
 # Magic's extraction through signoff, then high-po resistors back to res_high_po and fingers merged
 pex: $(PEX)
 
-build/pex/%.spice: build/gds/%.gds build/netlist/%.spice pintail/pex.py
+build/pex/%.spice: build/gds/%.gds build/netlist/%.spice pintail/pex.py $(VENV)/.installed
 	signoff extract layout/extract.toml $*
 	$(PYTHON) -m pintail.pex --merge build/extracted/$*.spice $@
 

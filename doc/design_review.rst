@@ -5,7 +5,8 @@ The channel plan was reviewed before any circuit was drawn, and a second set of 
 later from the plan and the specification alone. Each row gives the failing case, how serious it
 is, what the design does about it, and the bench or test that shows it. Rows 1 to 13 come from the
 first review, and rows R1 to R3 from the second, whose cases were found by reading alone and were
-then run where a circuit or the logic existed.
+then run where a circuit or the logic existed. Rows C1 to C5 come from runs of the first channel
+at five corners, and rows P1, P3 and P4 from the review of the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -40,8 +41,9 @@ then run where a circuit or the logic existed.
      - The full-scale injection misses 10% at the capacitor corners, because an 11 fF MIM unit
        moves by +20.7 and -18.1% while Cf cancels.
      - serious
-     - None within the kit's devices and a bench step. The row stays binding and its attempts are
-       recorded in ``doc/attempts/inj_fullscale.rst``.
+     - Each unit is a MIM in series with an nfet gate capacitor, which moves the other way with the
+       oxide, so the MIM carries about 0.3 of the spread (attempt 2 in
+       ``doc/attempts/inj_fullscale.rst``).
      - ``injection`` at every corner
    * - 5
      - Peaking at 20 pF misses at the slow corners with 11 ns shaping, because the preamp rise and
@@ -113,3 +115,60 @@ then run where a circuit or the logic existed.
      - The old period is finished and ``inj_en`` drops. If the synchronized ``test_en`` is then
        high, ``period`` is sampled and the run restarts from code 0 with a full lead period.
      - ``ctl_bench`` runs the case (period 255, fall at count 20, period 16, rise at count 60)
+   * - C1
+     - At ff_hot_low (1.62 V), 50 nA of leakage lowered the 1 MIP peak by 13.2%. ``pre`` rose
+       0.14 V and squeezed the PMOS cascode into triode, while the source M2 kept 0.3 V to spare.
+     - serious
+     - The ``vcp`` diode is 24 um wide instead of 3, which moves about 0.2 V from M2 to the cascode.
+     - ``leakage_50na`` at ff_hot_low, and the crossings at 1.62 V
+   * - C2
+     - ENC at 10 pF was 1458 e at ff_hot_low on the schematic, too close to 1500 e for the
+       extracted core.
+     - serious
+     - 50 uA moved from the cascode branch into the input device, and the input widened to
+       840/0.25 for its 1/f noise. The shaper's gain, raised for the extracted core, also lowers
+       the later stages' share.
+     - ``enc_10pf`` at every corner, on the extracted core
+   * - C3
+     - ``res_high_po_0p35`` is behavioural and silent in ``.noise``. The preamp's bias filters used
+       it, and a drawn 0.35 um resistor extracts under that name.
+     - serious
+     - The schematics use ``res_high_po`` at W = 0.35, and ``pintail.pex`` writes each extracted
+       fixed-width resistor back as ``res_high_po`` with its w and l.
+     - project row ``preamp_resistor_noise`` (1% or more of the output noise at 10 pF), and the
+       tests of ``pintail.pex``
+   * - C4
+     - ``vrep`` sat 13 to 14 mV above ``in``, so Mf conducted about 1.5 times less than a replica
+       unit.
+     - minor
+     - The replica device runs at the input device's current density (three 2.5 um fingers and a
+       4.8 um source), and the nA mirror's ratio is 1:18 to keep Mf's conductance.
+     - ``startup`` prints ``vrep_offset_mv`` at every corner
+   * - C5
+     - Two causes were open: the 16% injection excess of the first preamp, and corner figures of
+       ``inj_fullscale`` 2 to 3% inside the MIM analysis.
+     - minor
+     - The excess is coupling of the injector's fire into the shared ``vbp`` through an unfiltered
+       preamp source. The corner gap is the channel's gain at 12 MIP and 8.2 MIP against 10 MIP.
+       Both are shown in ``doc/attempts/inj_fullscale.rst``.
+     - ``injection`` at every corner
+   * - P1
+     - A drawn 0.35 um high-po resistor extracts as ``res_high_po_0p35`` and falls silent, so the
+       extracted ENC would read about 3% low.
+     - serious
+     - As C3. The drawn cells are simulated from ``build/pex``, which ``make pex`` writes from
+       Magic's extraction with the resistors written back.
+     - project row ``preamp_resistor_noise`` on the extracted core
+   * - P3
+     - One device per finger makes the extracted channel about four times larger, and CI could pass
+       30 minutes.
+     - serious
+     - ``pintail.pex --merge`` joins the fingers of each device into one instance with the width
+       summed and ``nf`` kept, never ``m``.
+     - measured CI time in the README
+   * - P4
+     - The crossings left out the passives against the transistors and the injector's ramps.
+     - serious
+     - ``make crossings`` runs ``pulse``, ``leakage``, ``startup`` and ``injection`` at 36 crossings,
+       among them ss with R and C low and ff with R and C high.
+     - ``doc/crossings.rst``

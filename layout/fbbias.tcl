@@ -2,7 +2,7 @@
 
 # Device sizes: name model W L nf
 set sizes {
-    XMF    pfet_01v8      4     0.25  1
+    XMF    pfet_01v8      4     0.18  1
     XMR1   nfet_01v8      7.5   0.25  3
     XMR2   pfet_01v8      4.8   1     1
     XMR3   pfet_01v8_lvt  0.5   0.35  1
@@ -19,14 +19,17 @@ set sizes {
     XMB1   nfet_01v8      4     1     1
     XMB2   pfet_01v8      8     1     1
     XMB3   nfet_01v8      1     1     1
-    XMB4   pfet_01v8      24    2     2
+    XMB4   pfet_01v8_lvt  2     0.35  1
     XMB5   pfet_01v8      2     1     1
     XMB6   nfet_01v8      0.42  2.5   1
 }
 # The replica units XMR10..XMR17 and the array dummies take the size of XMF.
 
-# Resistor: name, ends, W, L, series segments
-set resistor {XRB6 vss vcnsrc 0.35 45 5}
+# Resistors: name, ends, W, L, series segments (odd, so the ends land on opposite sides)
+set resistors {
+    {XRB6 vss vcnsrc 0.35 45 5}
+    {XRB4 vdd srcb4 0.35 250 25}
+}
 
 # MIM capacitors: name, top plate, bottom plate, W, L
 set capacitors {
@@ -54,7 +57,7 @@ set pins {
     XMB1   vbp    ibias  vss     vss
     XMB2   vbp    vbp    vdd     vdd
     XMB3   vcp    ibias  vss     vss
-    XMB4   vcp    vcp    vdd     vdd
+    XMB4   vcp    vcp    srcb4   vdd
     XMB5   vcn    vbp    vdd     vdd
     XMB6   vcn    vcn    vcnsrc  vss
 }
@@ -62,7 +65,7 @@ set ports {in pre ibias vbp vdd vss vcp vcn}
 
 # Rows from the bottom up
 set rows {
-    {XRB6}
+    {XRB6 XRB4}
     {XMB0 XMB1 XMB3 XMR4 XMR5 XMR1 XMB6}
     {XMB2 XMB4 XMB5 XMR2 XMR3}
     {XMN1a XMN1b XMN1c XMN4 XMN5}
@@ -152,7 +155,8 @@ set row_items {}
 foreach row $rows {
     set items {}
     foreach name $row {
-        if {$name eq [lindex $resistor 0]} {
+        set resistor [lsearch -inline -index 0 $resistors $name]
+        if {$resistor ne ""} {
             lassign $resistor rname first last rw rl segments
             set seg_l [expr {double($rl) / $segments}]
             set below $first

@@ -41,12 +41,12 @@ C {lab_pin.sym} -20 1300 0 0 {name=l16 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1330 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l18 sig_type=std_logic lab=vss}
 T {quarter unit} 40 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 1100 0 0 {name=MB4 L=2 W=24 nf=2 mult=1 ad=3.48 pd=25.16 as=6.96 ps=50.32 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 1070 0 0 {name=l19 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MB4 L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 1070 0 0 {name=l19 sig_type=std_logic lab=srcb4}
 C {lab_pin.sym} -20 1100 0 0 {name=l20 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 1130 0 0 {name=l21 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 1100 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {wide, cascode headroom at 1.62 V} 40 1045 0 0 0.2 0.2 {}
+T {M3 at its density, tracks its Vsg} 40 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MB5 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 1100 0 0 {name=l24 sig_type=std_logic lab=vbp}
@@ -133,49 +133,49 @@ C {lab_pin.sym} 580 700 0 0 {name=l78 sig_type=std_logic lab=nan}
 C {lab_pin.sym} 620 730 0 0 {name=l79 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 700 0 0 {name=l80 sig_type=std_logic lab=vss}
 T {sinks I_rep from vfb} 640 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MF L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 900 700 0 0 {name=MF L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 920 670 0 0 {name=l81 sig_type=std_logic lab=in}
 C {lab_pin.sym} 880 700 0 0 {name=l82 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 920 730 0 0 {name=l83 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 920 700 0 0 {name=l84 sig_type=std_logic lab=in}
 T {feedback, well on in, L for vfb} 940 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=MR10 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 700 0 0 {name=MR10 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 670 0 0 {name=l85 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1180 700 0 0 {name=l86 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1220 730 0 0 {name=l87 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1220 700 0 0 {name=l88 sig_type=std_logic lab=vrep}
 T {replica unit, same as MF} 1240 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=MR11 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 700 0 0 {name=MR11 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 670 0 0 {name=l89 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1380 700 0 0 {name=l90 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1420 730 0 0 {name=l91 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1420 700 0 0 {name=l92 sig_type=std_logic lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MR12 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1600 700 0 0 {name=MR12 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 670 0 0 {name=l93 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1580 700 0 0 {name=l94 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1620 730 0 0 {name=l95 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1620 700 0 0 {name=l96 sig_type=std_logic lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MR13 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1800 700 0 0 {name=MR13 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 670 0 0 {name=l97 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1780 700 0 0 {name=l98 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1820 730 0 0 {name=l99 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 1820 700 0 0 {name=l100 sig_type=std_logic lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=MR14 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 700 0 0 {name=MR14 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 670 0 0 {name=l101 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 1980 700 0 0 {name=l102 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 2020 730 0 0 {name=l103 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 2020 700 0 0 {name=l104 sig_type=std_logic lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=MR15 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2200 700 0 0 {name=MR15 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2220 670 0 0 {name=l105 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2180 700 0 0 {name=l106 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 2220 730 0 0 {name=l107 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 2220 700 0 0 {name=l108 sig_type=std_logic lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 700 0 0 {name=MR16 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 700 0 0 {name=MR16 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 670 0 0 {name=l109 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2380 700 0 0 {name=l110 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 2420 730 0 0 {name=l111 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 2420 700 0 0 {name=l112 sig_type=std_logic lab=vrep}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 700 0 0 {name=MR17 L=0.25 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2600 700 0 0 {name=MR17 L=0.18 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2620 670 0 0 {name=l113 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 2580 700 0 0 {name=l114 sig_type=std_logic lab=vfb}
 C {lab_pin.sym} 2620 730 0 0 {name=l115 sig_type=std_logic lab=vfb}
@@ -189,3 +189,8 @@ C {lab_pin.sym} 300 1470 0 0 {name=l119 sig_type=std_logic lab=vcnsrc}
 C {lab_pin.sym} 300 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1500 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {copies the M4 source drop} 320 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=RB4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 600 1470 0 0 {name=l122 sig_type=std_logic lab=srcb4}
+C {lab_pin.sym} 600 1530 0 0 {name=l123 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 580 1500 0 0 {name=l124 sig_type=std_logic lab=vss}
+T {M2 headroom above the Rs2 drop} 620 1445 0 0 0.2 0.2 {}

@@ -71,7 +71,7 @@ capacitance is close to Cox. Each gate node has a keeper, a pfet_01v8 of 0.42/2 
 ``vdd``. It is an off device whose leakage sets the gate node to ``vdd`` at DC and pulls it back
 only over tens of microseconds, so it takes back no visible part of a pulse. A switch in its place
 would return the charge within the pulse. The nfet width was set so that code 7 lands on the strip
-peak at tt. Figures from the schematic at commit 0662bb7 (this branch), same command:
+peak at tt. Figures from the schematic at commit 0662bb7, same command:
 
 ============  ==================  =================  =================
 Corner        Full scale (%)      Steps (% FS)       Capacitor corner
