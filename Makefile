@@ -31,15 +31,15 @@ build/netlist/%.spice: xschem/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/netlist $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# drawn core: GDS from the Magic scripts, and the netlists that the benches simulate
-layout: $(GDS)
+# drawn core: GDS from the Magic scripts, with the pictures for the datasheet
+layout: $(GDS) pictures
 
 build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
 
-# small pictures for the datasheet, committed
+# small pictures, committed
 pictures: $(GDS)
 	for cell in $(DRAWN); do klayout -zz -r layout/picture.py -rd gds=build/gds/$$cell.gds -rd png=doc/img/$$cell.png; done
 

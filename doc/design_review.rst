@@ -119,7 +119,8 @@ at five corners, and rows P1, P3 and P4 from the review of the plan for the draw
      - At ff_hot_low (1.62 V), 50 nA of leakage lowered the 1 MIP peak by 13.2%. ``pre`` rose
        0.14 V and squeezed the PMOS cascode into triode, while the source M2 kept 0.3 V to spare.
      - serious
-     - The ``vcp`` diode is 24 um wide instead of 3, which moves about 0.2 V from M2 to the cascode.
+     - ``vcp`` comes from one cascode finger (lvt 5/0.35) at the cascode's current per finger over a
+       78 um res_high_po, so the cascode's headroom tracks its own Vsg and M2's tracks the Rs2 drop.
      - ``leakage_50na`` at ff_hot_low, and the crossings at 1.62 V
    * - C2
      - ENC at 10 pF was 1458 e at ff_hot_low on the schematic, too close to 1500 e for the

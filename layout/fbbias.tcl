@@ -18,8 +18,8 @@ set sizes {
     XMB0   nfet_01v8      4     1     1
     XMB1   nfet_01v8      4     1     1
     XMB2   pfet_01v8      8     1     1
-    XMB3   nfet_01v8      1     1     1
-    XMB4   pfet_01v8_lvt  2     0.35  1
+    XMB3   nfet_01v8      2.6   1     1
+    XMB4   pfet_01v8_lvt  5     0.35  1
     XMB5   pfet_01v8      2     1     1
     XMB6   nfet_01v8      0.42  2.5   1
 }
@@ -28,7 +28,7 @@ set sizes {
 # Resistors: name, ends, W, L, series segments (odd, so the ends land on opposite sides)
 set resistors {
     {XRB6 vss vcnsrc 0.35 45 5}
-    {XRB4 vdd srcb4 0.35 250 25}
+    {XRB4 vdd srcb4 0.35 78 3}
 }
 
 # MIM capacitors: name, top plate, bottom plate, W, L

@@ -35,18 +35,18 @@ C {lab_pin.sym} 280 300 0 0 {name=l12 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 330 0 0 {name=l13 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 300 0 0 {name=l14 sig_type=std_logic lab=vdd}
 T {vbp diode unit} 340 245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MB3 L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1300 0 0 {name=MB3 L=1 W=2.6 nf=1 mult=1 ad=0.754 pd=5.78 as=0.754 ps=5.78 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 0 {name=l15 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} -20 1300 0 0 {name=l16 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1330 0 0 {name=l17 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1300 0 0 {name=l18 sig_type=std_logic lab=vss}
-T {quarter unit} 40 1245 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MB4 L=0.35 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {6.5 uA, 0.65 of a vbn unit} 40 1245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1100 0 0 {name=MB4 L=0.35 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1070 0 0 {name=l19 sig_type=std_logic lab=srcb4}
 C {lab_pin.sym} -20 1100 0 0 {name=l20 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 1130 0 0 {name=l21 sig_type=std_logic lab=vcp}
 C {lab_pin.sym} 20 1100 0 0 {name=l22 sig_type=std_logic lab=vdd}
-T {M3 at its density, tracks its Vsg} 40 1045 0 0 0.2 0.2 {}
+T {one M3 finger at its current} 40 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 1100 0 0 {name=MB5 L=1 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 1070 0 0 {name=l23 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 280 1100 0 0 {name=l24 sig_type=std_logic lab=vbp}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 300 1470 0 0 {name=l119 sig_type=std_logic lab=vcnsrc}
 C {lab_pin.sym} 300 1530 0 0 {name=l120 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 1500 0 0 {name=l121 sig_type=std_logic lab=vss}
 T {copies the M4 source drop} 320 1445 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=RB4 W=0.35 L=250 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 600 1500 0 0 {name=RB4 W=0.35 L=78 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 600 1470 0 0 {name=l122 sig_type=std_logic lab=srcb4}
 C {lab_pin.sym} 600 1530 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1500 0 0 {name=l124 sig_type=std_logic lab=vss}
