@@ -19,7 +19,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 
 .PHONY: all netlist layout pictures pex crossings cosim ctl-bench ctl-reset ctl-flow venv check test clean
 
-all: netlist cosim venv
+all: netlist cosim venv pex
 	signoff sim signoff/pintail.toml pulse --corner tt
 
 netlist: $(NETLISTS)

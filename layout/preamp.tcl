@@ -306,30 +306,6 @@ mos xmp1 n $size(mp1_w) $size(mp1_l) 1 [half_width 1 $size(mp1_l)] $cy vbn 0 \
     [list vbpl 0 1.0 vss 1 -1.0] vss [expr {$size(mp1_w) / 2.0 + 0.41}]
 set y [expr {$cy + $size(mp1_w) / 2.0 + 4.0}]
 
-# sink degeneration: Rn0 in the middle of the Rs4 units
-set nx [expr {$size(rs4_count) + 1}]
-set l $size(rs4_l)
-set cy [expr {$y + $l / 2.0 + 3.0}]
-set xs [res_array xrs4 $l $nx 20.0 $cy]
-set mid [expr {$nx / 2}]
-pad_bar [lindex $xs 0] [lindex $xs end] $cy $l -1
-via via1 [lindex $xs end] [expr {$cy - $l / 2.0 - 1.75}]
-strap vss [lindex $xs end] [expr {$cy - $l / 2.0 - 1.75}]
-pad_bar [lindex $xs 0] [lindex $xs [expr {$mid - 1}]] $cy $l 1
-pad_bar [lindex $xs [expr {$mid + 1}]] [lindex $xs end] $cy $l 1
-via via1 [lindex $xs [expr {$mid - 1}]] [expr {$cy + $l / 2.0 + 1.75}]
-via via1 [lindex $xs end] [expr {$cy + $l / 2.0 + 1.75}]
-strap src4 [lindex $xs [expr {$mid - 1}]] [expr {$cy + $l / 2.0 + 1.75}]
-via via1 [lindex $xs $mid] [expr {$cy + $l / 2.0 + 0.4}]
-strap srcn [lindex $xs $mid] [expr {$cy + $l / 2.0 + 0.4}]
-set y [expr {$cy + $l / 2.0 + 4.0}]
-
-# vbn unit
-set cy [expr {$y + $size(mp1_w) / 2.0 + 1.0}]
-mos xmp1 n $size(mp1_w) $size(mp1_l) 1 [half_width 1 $size(mp1_l)] $cy vbn 0 \
-    [list vbpl 0 1.0 vss 1 -1.0] vss [expr {$size(mp1_w) / 2.0 + 0.41}]
-set y [expr {$cy + $size(mp1_w) / 2.0 + 4.0}]
-
 # bias filter resistors, each an odd number of segments joined by m1
 # An odd count puts the two ends on opposite sides, so the strings can share
 # the via levels on their end pads.
