@@ -29,12 +29,12 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 lab=sinkgate}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
 T {sink diode, weak inversion} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MS L=1 W=300 nf=1 mult=1 ad=87 pd=600.58 as=87 ps=600.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MS L=1 W=270 nf=1 mult=1 ad=78.3 pd=540.58 as=78.3 ps=540.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=sinkgate}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
-T {10x diode, 100 uA} 1000 40 0 0 0.2 0.2 {}
+T {9x diode, 90 uA} 1000 40 0 0 0.2 0.2 {}
 C {capa.sym} -400 600 0 0 {name=Cw_out m=1 value=30f}
 C {lab_pin.sym} -400 570 0 0 {name=lw0a lab=out}
 C {lab_pin.sym} -400 630 0 0 {name=lw0b lab=vss}

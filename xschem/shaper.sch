@@ -42,30 +42,30 @@ C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=n2}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=n2}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=vdd}
 T {lvt load, 20 uA} 1320 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1600 0 0 0 {name=M5 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=vdd}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=n1}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=nm}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vdd}
-T {mirror x1.5, 30 uA} 1640 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M6 L=0.5 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {mirror x2, 40 uA} 1640 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 260 0 0 {name=M6 L=0.5 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l25 lab=vdd}
 C {lab_pin.sym} -20 260 0 0 {name=l26 lab=n2}
 C {lab_pin.sym} 20 290 0 1 {name=l27 lab=sh}
 C {lab_pin.sym} 20 260 0 1 {name=l28 lab=vdd}
-T {output source x1.5} 40 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=M7 L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {output source x2, swing and speed} 40 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 320 260 0 0 {name=M7 L=1 W=64 nf=2 mult=1 ad=9.28 pd=66 as=9.28 ps=66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l29 lab=nm}
 C {lab_pin.sym} 300 260 0 0 {name=l30 lab=nm}
 C {lab_pin.sym} 340 290 0 1 {name=l31 lab=vss}
 C {lab_pin.sym} 340 260 0 1 {name=l32 lab=vss}
 T {output mirror diode} 360 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=M8 L=1 W=24 nf=1 mult=1 ad=6.96 pd=48.58 as=6.96 ps=48.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 260 0 0 {name=M8 L=1 W=64 nf=2 mult=1 ad=9.28 pd=66 as=9.28 ps=66 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l33 lab=sh}
 C {lab_pin.sym} 620 260 0 0 {name=l34 lab=nm}
 C {lab_pin.sym} 660 290 0 1 {name=l35 lab=vss}
 C {lab_pin.sym} 660 260 0 1 {name=l36 lab=vss}
-T {wide, sh swings to 0.17 V} 680 300 0 0 0.2 0.2 {}
+T {wide, low Vdsat for the 10 MIP swing} 680 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 960 260 0 0 {name=MR1 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l37 lab=vdd}
 C {lab_pin.sym} 940 260 0 0 {name=l38 lab=vbp}
@@ -189,10 +189,10 @@ C {sky130_fd_pr/res_high_po.sym} 320 1820 0 0 {name=R1_4 W=0.35 L=30 model=res_h
 C {lab_pin.sym} 320 1790 0 1 {name=l115 lab=mid}
 C {lab_pin.sym} 320 1850 0 1 {name=l116 lab=sum}
 C {lab_pin.sym} 300 1820 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=C2 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=C2 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 1 {name=l118 lab=sum}
 C {lab_pin.sym} 640 1850 0 1 {name=l119 lab=fb}
-T {C2, one unit, bottom plate on sh} 680 1860 0 0 0.2 0.2 {}
+T {C2, 3.8 um, sets the gain with C1} 680 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 1820 0 0 {name=R2_1 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1790 0 1 {name=l120 lab=sum}
 C {lab_pin.sym} 960 1850 0 1 {name=l121 lab=fb1}

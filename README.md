@@ -26,67 +26,61 @@ further.
 
 ## Results
 
-The figures below come from one `signoff run signoff/pintail.toml`, made by `.ci/run` on a clean
-clone of this repository on 2026-12-20 (8 cores). Every analog figure is from the schematic
-(transistor netlists with junction areas and estimated wire loads). No layout is drawn yet, so
-nothing is extracted, and no figure comes from the model, which is not built yet. The tt column
-gives the value at the typical corner (two values where the row is taken at two detector
-capacitances, 5 and 20 pF).
-"Worst" is the value nearest to or furthest past its limit over the four corners (tt, ss_cold,
-ss_hot and ff_hot) or over the ten mismatch samples at tt. `vfb_min`, `stray_pulse` and
-`ctl_reset_idle` are the project's own rows, the rest are the specification's.
+The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
+clone of this repository at commit {{COMMIT}} on {{DATE}} (8 cores). The preamp and the feedback
+bias are drawn, and every analog row is simulated with their extracted netlists (Magic,
+capacitance only, written by `make pex`); the shaper, buffer and injector are still simulated from
+their schematics, with junction areas and estimated wire loads. `signoff` labels such a run "on the
+schematic", because part of the channel is not drawn yet. The source column says "extracted core"
+for these rows. No figure comes from the model, which is not built yet. The tt column gives the
+value at the typical corner (two values where the row is taken at two detector capacitances, 5 and
+20 pF). "Worst" is the value nearest to or furthest past its limit over the five corners (tt,
+ss_cold, ss_hot, ff_hot and ff_hot_low) or over the ten mismatch samples at tt.
+`vfb_min`, `stray_pulse`, `preamp_resistor_noise` and `ctl_reset_idle` are the project's own rows,
+and `preamp_charge_gain` and `fbbias_vfb` are the rows on each drawn cell alone
+(`signoff/core.toml`); the rest are the specification's.
 
-| Row | Limit | tt | Worst (where) | Status | Source |
-|---|---|---|---|---|---|
-| `enc_10pf` | ≤ 1500 e | 1238 | 1432 (ff_hot) | met | schematic |
-| `peaking_20pf` | ≤ 25 ns | 19.3 | 23.8 (ss_hot cdet=20p) | met | schematic |
-| `residue_50ns` | ≤ 40 % | 9.67, 13.8 | 24.5 (ss_hot cdet=20p) | met | schematic |
-| `linearity` | ≤ 2 % FS | 0.686 | 1.76 (ff_hot) | met | schematic |
-| `leakage_50na` | ≤ 10 % | 3.21 | 5.3 (ss_hot) | met | schematic |
-| `inj_fullscale` | ≤ 10 % | 0.137 | 19 (ss_cold) | missed at 3 of 4 | schematic |
-| `inj_steps` | ≤ 2 % FS | 0.696 | 1.36 (ss_hot) | met | schematic |
-| `power` | ≤ 1.8 mW | 1.74 | 1.74 (tt) | met | schematic |
-| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 47.8 | 47.8 (tt cdet=10p) | met | schematic |
-| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.469 | 0.416 (ss_hot) | met | schematic |
-| `testmode` | ≥ 8 strobes | 8 | 8 (tt) | met | schematic |
-| `pm_preamp` | ≥ 60 deg | 82.1, 112 | 80.3 (ss_cold cdet=5p) | met | schematic |
-| `pm_shaper` | ≥ 60 deg | 89.5 | 84.5 (ss_cold) | met | schematic |
-| `startup` | ≤ 200 us | 63 | 96.4 (ss_cold) | met | schematic |
-| `linearity_mm` | ≤ 2 % FS |  | 0.749 (tt sample 4) | met | schematic |
-| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.466 (tt sample 10) | met | schematic |
-| `leakage_50na_mm` | ≤ 10 % |  | 3.39 (tt sample 10) | met | schematic |
-| `inj_fullscale_mm` | ≤ 10 % |  | 0.377 (tt sample 5) | met | schematic |
-| `inj_steps_mm` | ≤ 2 % FS |  | 0.755 (tt sample 4) | met | schematic |
-| `model_agreement` | ≤ 5 % | | | not measured | |
-| `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
-| `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
-| `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
-| `ctl_setup_slow` | ≥ 0 ns | 3.96 | one run | met | OpenROAD flow |
-| `ctl_hold_slow` | ≥ 0 ns | 0.416 | one run | met | OpenROAD flow |
-| `ctl_setup_fast` | ≥ 0 ns | 4.55 | one run | met | OpenROAD flow |
-| `ctl_hold_fast` | ≥ 0 ns | 0.16 | one run | met | OpenROAD flow |
-| `enc_slope` | ≤ 60 e/pF | 80.9 | 94.9 (ff_hot) | stretch, missed at 4 of 4 | schematic |
-| `pileup` | ≤ 5 % | | | not measured | |
-| `vfb_min` | ≥ 0.1 V | 0.179 | 0.123 (ss_cold) | met | schematic |
-| `stray_pulse` | ≤ 0.25 MIP | 0.089 | 0.147 (ss_hot) | met | schematic |
-| `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
+{{TABLE}}
 
 The ENC is a `.noise` estimate at the sampling capacitor with the injector off, divided by the
 simulated peak per electron. ngspice's devices are silent in transient, so no figure here includes
-noise in a pulse. The full-scale injection row is missed at the three capacitor corners by the
-kit's MIM spread alone (see `doc/attempts/inj_fullscale.rst`), and the stretch slope row is missed
-at every corner. The controller's setup and hold slacks are taken at the kit's ss 100 C 1.60 V and
-ff -40 C 1.95 V Liberty with a 5% derate on cells and nets.
+noise in a pulse. The stretch slope row is missed at every corner. The controller's setup and hold
+slacks are taken at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5% derate on
+cells and nets.
+
+The short benches were also run at 36 crossings of the operating range (`make crossings`, outside
+CI); the figures and the misses are in `doc/crossings.rst`.
+
+## Drawn core
+
+The preamp and the feedback bias are drawn by one Magic Tcl script each (`layout/preamp.tcl`,
+`layout/fbbias.tcl`) from the kit's device generators. Both pass Magic's and KLayout's DRC with no
+error and match their schematics in LVS (`signoff run signoff/core.toml`).
+
+| Cell | Area | Matching |
+|---|---|---|
+| `preamp` | {{PREAMP_AREA}} um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise |
+| `fbbias` | {{FBBIAS_AREA}} um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies |
+
+![preamp layout](doc/img/preamp.png)
+![fbbias layout](doc/img/fbbias.png)
+
+The cells are simulated from `build/pex/CELL.spice`. `make pex` takes Magic's extraction from
+`signoff extract` and `pintail.pex` rewrites it: every fixed-width high-po resistor, which the
+extraction names `res_high_po_0p35` and which is silent in `.noise`, goes back to `res_high_po`
+with its w and l, and the fingers of each device are merged into one instance with the width
+summed and `nf` set to the finger count. The planted layout fault `mf_well_vdd` (Mf's well on vdd)
+is caught by LVS.
 
 ## Blocks and ports
 
 | Block | Source | Function |
 |---|---|---|
-| `preamp` | `xschem/preamp.sch` | NMOS-input folded cascode, input 600/0.25, Cf 400 fF (cap_mim_m3_1), degenerated source and sink |
-| `fbbias` | `xschem/fbbias.sch` | Mf and eight replica units (pfet_01v8 4/0.25), input-level replica, nA mirror, every bias voltage |
+| `preamp` | `xschem/preamp.sch`, `layout/preamp.tcl` | NMOS-input folded cascode, input 840/0.25, Cf 400 fF (cap_mim_m3_1), degenerated source and sink, filtered bias gates |
+| `fbbias` | `xschem/fbbias.sch`, `layout/fbbias.tcl` | Mf and eight replica units (pfet_01v8 4/0.18), input-level replica, nA mirror, every bias voltage |
 | `shaper` | `xschem/shaper.sch` | CR differentiator into an integrator on one current-mirror OTA, res_high_po and MIM |
 | `buffer` | `xschem/buffer.sch` | nfet_03v3_nvt source follower with a weak-inversion sink |
-| `injector` | `xschem/injector.sch` | seven 10.95 fF MIM units (1-2-4) with fast fire and slow ramps |
+| `injector` | `xschem/injector.sch` | seven units (1-2-4), each a 36.6 fF MIM in series with an nfet gate capacitor, with fast fire and slow ramps |
 | channel | `spice/channel.spice` | wiring of the five cells |
 | controller | `rtl/pintail_testctl.sv` | test-mode sequencer, clocked by the bunch clock |
 
@@ -107,15 +101,21 @@ negative-going. Pulse heights are quoted as magnitudes from the baseline.
 Two commands on a fresh machine do all the set-up:
 
 - `make` netlists the schematics, builds the controller for co-simulation, installs the Python
-  environment in `.venv`, and runs the `pulse` bench at tt with its figures printed.
+  environment in `.venv`, draws and extracts the core, and runs the `pulse` bench at tt with its
+  figures printed.
 - `make test` runs everything that CI runs: the build, the project's own tests (pytest), the
   controller's Icarus benches, `signoff run` on every configuration in `signoff/`, and it prints
   `signoff/pending`.
 
+Other targets: `make layout` writes the GDS of the drawn cells (never committed) and their
+pictures in `doc/img`, `make pex` the netlists that the benches simulate, and `make crossings` the
+short benches at the crossings of the operating range (about 40 minutes on 8 cores, outside CI).
+
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice
-with XSPICE and d_cosim, xschem, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts in
-`$FLOW_HOME`, the sky130A PDK in `$PDK_ROOT`, and Python 3 with venv. `.ci/run` installs what comes
-from Debian and PyPI and fails at once when one of the others is missing.
+with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with
+OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A PDK in `$PDK_ROOT`, and Python 3 with venv.
+`.ci/run` installs what comes from Debian and PyPI and fails at once when one of the others is
+missing.
 
 Only a run of `signoff` whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`, with its reason. While designing, one bench
@@ -124,13 +124,18 @@ is run at one corner with `signoff sim signoff/pintail.toml BENCH --corner tt`.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is
-not built yet, and CI prints it. The full-scale injection row is analysed in
+not built yet, and CI prints it: the model and its agreement row, the tester, the circuit and
+logic faults, and the datasheet. The full-scale injection row and its attempts are in
 `doc/attempts/inj_fullscale.rst`. Design failures met on the way, with their causes and fixes, are
 in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## Run time
 
-The whole of `.ci/run` took 476 s and 516 s of wall time in two runs on this machine's 8 cores,
-from a clean clone, and `signoff run` reported 420 s and 453 s for its spec check, which runs the
-benches in parallel. Both runs gave the same figures. The controller's flow alone took 2 to 3
-minutes on 2 and on 8 cores. A 2-core machine has not run the whole of CI yet.
+Magic extracts one device per finger, 629 devices for the preamp alone. Right after the first
+extraction, one `pulse` run at tt (three detector capacitances in parallel) took 39 s of wall time
+and 106 s of CPU against 5 s and 13 s on the schematic, and one `testmode` run at tt took 10.5
+minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes, so `pintail.pex`
+merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
+0.01%, and `testmode` 2.6 minutes.
+
+{{CITIME}}
