@@ -108,6 +108,28 @@ capacitor adds its channel-to-body and junction capacitance to that plate. In te
 the sampled code-7 step is 403.5 mV against 473.3 mV for attempt 1, which is the expected ratio
 within 2%.
 
+Attempt 2 on the drawn core
+---------------------------
+
+The injector is unchanged since attempt 2, while the preamp and the feedback bias were drawn and
+the shaper's gain was raised around it. Figures from ``signoff run signoff/pintail.toml`` in the
+clean-clone CI run at commit 9965fdb (preamp and feedback bias extracted, injector schematic):
+
+============  ==================  =================
+Corner        Full scale (%)      Steps (% FS)
+============  ==================  =================
+tt            0.08                0.72
+ss_cold       3.05                0.36
+ss_hot        2.77                0.54
+ff_hot        3.35                1.22
+ff_hot_low    4.71                1.05
+============  ==================  =================
+
+Ten mismatch samples at tt give 0.02 to 0.46% (full scale) and 0.60 to 0.84% FS (steps). At the
+36 crossings of ``doc/crossings.rst`` the worst full-scale error is 5.71%, at ss with R and C low
+(1.62 V, 70 C), where the MIM and the transistors sit at opposite corners. The row is met at every
+corner, so no third attempt was made.
+
 Causes found on the way
 -----------------------
 

@@ -27,12 +27,12 @@ further.
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit {{COMMIT}} on {{DATE}} (8 cores). The preamp and the feedback
+clone of this repository at commit 9965fdb on 2026-12-20 (8 cores). The preamp and the feedback
 bias are drawn, and every analog row is simulated with their extracted netlists (Magic,
 capacitance only, written by `make pex`); the shaper, buffer and injector are still simulated from
-their schematics, with junction areas and estimated wire loads. `signoff` labels such a run "on the
-schematic", because part of the channel is not drawn yet. The source column says "extracted core"
-for these rows. No figure comes from the model, which is not built yet. The tt column gives the
+their schematics, with junction areas and estimated wire loads. signoff's own table reads "on the
+schematic" for these rows and notes that the shaper, buffer and injector come from SPICE; the
+source column here says "extracted core". No figure comes from the model, which is not built yet. The tt column gives the
 value at the typical corner (two values where the row is taken at two detector capacitances, 5 and
 20 pF). "Worst" is the value nearest to or furthest past its limit over the five corners (tt,
 ss_cold, ss_hot, ff_hot and ff_hot_low) or over the ten mismatch samples at tt.
@@ -40,7 +40,43 @@ ss_cold, ss_hot, ff_hot and ff_hot_low) or over the ten mismatch samples at tt.
 and `preamp_charge_gain` and `fbbias_vfb` are the rows on each drawn cell alone
 (`signoff/core.toml`); the rest are the specification's.
 
-{{TABLE}}
+| Row | Limit | tt | Worst (where) | Status | Source |
+|---|---|---|---|---|---|
+| `enc_10pf` | ≤ 1500 e | 1194 | 1395 (ff_hot_low) | met | extracted core |
+| `peaking_20pf` | ≤ 25 ns | 19.6 | 24.0 (ss_hot cdet=20p) | met | extracted core |
+| `residue_50ns` | ≤ 40 % | 10.2, 14.5 | 25.0 (ss_hot cdet=20p) | met | extracted core |
+| `linearity` | ≤ 2 % FS | 0.756 | 1.77 (ff_hot) | met | extracted core |
+| `leakage_50na` | ≤ 10 % | 2.87 | 5.10 (ss_cold) | met | extracted core |
+| `inj_fullscale` | ≤ 10 % | 0.082 | 4.71 (ff_hot_low) | met | extracted core |
+| `inj_steps` | ≤ 2 % FS | 0.718 | 1.22 (ff_hot) | met | extracted core |
+| `power` | ≤ 1.8 mW | 1.764 | 1.764 (tt) | met | extracted core |
+| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.9 | 49.9 (tt cdet=10p) | met | extracted core |
+| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.489 | 0.438 (ss_hot) | met | extracted core |
+| `testmode` | ≥ 8 strobes | 8 | 8 (every corner) | met | extracted core |
+| `pm_preamp` | ≥ 60 deg | 78.2, 110 | 75.9 (ss_cold cdet=5p) | met | extracted core |
+| `pm_shaper` | ≥ 60 deg | 94.5 | 89.7 (ss_cold) | met | extracted core |
+| `startup` | ≤ 200 us | 104 | 162 (ss_cold) | met | extracted core |
+| `linearity_mm` | ≤ 2 % FS |  | 0.852 (tt sample 1) | met | extracted core |
+| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.484 (tt sample 1) | met | extracted core |
+| `leakage_50na_mm` | ≤ 10 % |  | 2.96 (tt sample 8) | met | extracted core |
+| `inj_fullscale_mm` | ≤ 10 % |  | 0.461 (tt sample 3) | met | extracted core |
+| `inj_steps_mm` | ≤ 2 % FS |  | 0.839 (tt sample 1) | met | extracted core |
+| `model_agreement` | ≤ 5 % |  |  | not measured |  |
+| `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
+| `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
+| `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
+| `ctl_setup_slow` | ≥ 0 ns | 3.96 | one run | met | OpenROAD flow |
+| `ctl_hold_slow` | ≥ 0 ns | 0.416 | one run | met | OpenROAD flow |
+| `ctl_setup_fast` | ≥ 0 ns | 4.55 | one run | met | OpenROAD flow |
+| `ctl_hold_fast` | ≥ 0 ns | 0.16 | one run | met | OpenROAD flow |
+| `enc_slope` | ≤ 60 e/pF | 73.0 | 86.4 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
+| `pileup` | ≤ 5 % |  |  | not measured |  |
+| `vfb_min` | ≥ 0.1 V | 0.319 | 0.241 (ss_cold) | met | extracted core |
+| `stray_pulse` | ≤ 0.25 MIP | 0.065 | 0.170 (ss_hot) | met | extracted core |
+| `preamp_resistor_noise` | ≥ 1 % | 4.75 | 4.49 (ss_cold) | met | extracted core |
+| `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
+| `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.20 | 1.96 (ss_hot) | met | extracted cell |
+| `fbbias_vfb` | ≥ 0.1 V | 0.319 | 0.241 (ss_cold) | met | extracted cell |
 
 The ENC is a `.noise` estimate at the sampling capacitor with the injector off, divided by the
 simulated peak per electron. ngspice's devices are silent in transient, so no figure here includes
@@ -49,18 +85,19 @@ slacks are taken at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a
 cells and nets.
 
 The short benches were also run at 36 crossings of the operating range (`make crossings`, outside
-CI); the figures and the misses are in `doc/crossings.rst`.
+CI). Every row of those benches is met at all 36; the figures are in `doc/crossings.rst`.
 
 ## Drawn core
 
 The preamp and the feedback bias are drawn by one Magic Tcl script each (`layout/preamp.tcl`,
 `layout/fbbias.tcl`) from the kit's device generators. Both pass Magic's and KLayout's DRC with no
-error and match their schematics in LVS (`signoff run signoff/core.toml`).
+error and match their schematics in LVS (`signoff run signoff/core.toml`, in the CI run above).
+Magic extracts 1536 fF of wiring capacitance in the preamp and 674 fF in the feedback bias.
 
 | Cell | Area | Matching |
 |---|---|---|
-| `preamp` | {{PREAMP_AREA}} um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise |
-| `fbbias` | {{FBBIAS_AREA}} um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies |
+| `preamp` | 30,890 um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise |
+| `fbbias` | 12,575 um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies |
 
 ![preamp layout](doc/img/preamp.png)
 ![fbbias layout](doc/img/fbbias.png)
@@ -109,7 +146,7 @@ Two commands on a fresh machine do all the set-up:
 
 Other targets: `make layout` writes the GDS of the drawn cells (never committed) and their
 pictures in `doc/img`, `make pex` the netlists that the benches simulate, and `make crossings` the
-short benches at the crossings of the operating range (about 40 minutes on 8 cores, outside CI).
+short benches at the crossings of the operating range (30 minutes on 8 cores, outside CI).
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice
 with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with
@@ -138,4 +175,8 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-{{CITIME}}
+The whole of `.ci/run` then took 642 s of wall time on this machine's 8 cores, from a clean clone
+with an empty HOME, of which `signoff run signoff/pintail.toml` reported 562 s for its spec check
+(it runs the benches in parallel) and `signoff run signoff/core.toml` about 40 s with DRC, LVS and
+the layout fault. The controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core
+machine has not run the whole of CI yet.
