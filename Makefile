@@ -51,7 +51,7 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice pintail/pex.py $(VENV)/
 	$(PYTHON) -m pintail.pex --merge build/extracted/$*.spice $@
 
 # short benches at the crossings of the operating range, outside CI; results in build/crossings
-crossings: netlist cosim pex venv
+crossings: netlist cosim pex
 	crossings/run.sh
 
 cosim: build/cosim/pintail_testctl.vvp

@@ -11,7 +11,7 @@ def read_table(path):
     rows = []
     for line in path.read_text().splitlines():
         cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
-        if len(cells) != 8 or cells[0] in ("Row", "---") or set(cells[0]) <= {"-"}:
+        if len(cells) != 8 or cells[0] == "Row" or set(cells[0]) <= {"-"}:
             continue
         about, limit, worst, unit, _, _, _, status = cells
         rows.append((about, limit, f"{worst} {unit}", status))
