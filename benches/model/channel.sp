@@ -1,0 +1,18 @@
+* pintail-front model block run: the whole channel, 1 MIP on a 10 pF strip
+.param cdet=10p qmip=1 ileak=0 tq=20n en=0 b0=0 b1=0 b2=0 tfire=1 acq=1
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/spice/channel.spice
+.include @ROOT@/benches/supply.inc
+.include @ROOT@/benches/fixture.inc
+Xdut in out ibias vinj inj_en inj_fire0 inj_fire1 inj_fire2 vdd vss channel
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(smp) v(xdut.pre) v(xdut.sh)
+tran 0.05n 200n
+wrdata channel_pulse.dat v(smp) v(xdut.pre) v(xdut.sh)
+.endc
+.end

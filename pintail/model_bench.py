@@ -1,0 +1,238 @@
+"""Model bench: block runs of the channel at one corner, the fit, and the model against the transistors."""
+
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from pintail import model
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = {"dir": "SIGNOFF_DIR", "header": "SIGNOFF_HEADER", "netlist": "SIGNOFF_NETLIST"}
+    found = {}
+    for key, name in names.items():
+        value = os.environ.get(name)
+        if not value:
+            raise BenchError(f"{name} is not set; run this bench through signoff")
+        found[key] = Path(value)
+    for key in ("header", "netlist"):
+        if not found[key].is_file():
+            raise BenchError(f"{found[key]}: missing")
+    return found
+
+
+def run_deck(name, place, params=None):
+    """Write one block deck into the run folder with its includes resolved, and run ngspice on it."""
+    text = (DECKS / f"{name}.sp").read_text()
+    values = {"HEADER": place["header"], "NETLIST": place["netlist"], "ROOT": ROOT}
+    values.update({key: f"{value:.6g}" for key, value in (params or {}).items()})
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    if "@" in text:
+        raise BenchError(f"{name}.sp: a placeholder is left: " + text[text.index("@"):][:40])
+    folder = place["dir"]
+    deck = folder / f"model_{name}.sp"
+    deck.write_text(text)
+    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+    log = folder / f"model_{name}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
+        lines = [line for line in text.splitlines() if "rror" in line][:5]
+        raise BenchError(f"{deck.name}: ngspice failed (exit {result.returncode}): " + " | ".join(lines))
+    return folder
+
+
+def read_columns(path, names):
+    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) and return the named columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path.name}: missing")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise BenchError(f"{path.name}: fewer than two rows")
+    header = [name.lower() for name in lines[0]]
+    rows = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(header):
+            raise BenchError(f"{path.name}:{number}: {len(fields)} fields, the header has {len(header)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: not a number: {' '.join(fields)}") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path.name}: holds nan or inf")
+    if np.any(np.diff(data[:, 0]) <= 0):
+        raise BenchError(f"{path.name}: the first column does not rise")
+    columns = []
+    for name in names:
+        if name not in header:
+            raise BenchError(f"{path.name}: no column {name}")
+        columns.append(data[:, header.index(name)])
+    return columns
+
+
+def uniform(t, values, step, length):
+    grid = np.arange(0.0, length, step)
+    if t[0] > 0 or t[-1] < grid[-1]:
+        raise BenchError(f"the record covers {t[0]:.3g} to {t[-1]:.3g} s, not 0 to {length:.3g} s")
+    return grid, np.interp(grid, t, values)
+
+
+def baseline(t, values, before=19e-9):
+    idle = t < before
+    if np.count_nonzero(idle) < 10:
+        raise BenchError("no idle stretch before the step")
+    return float(np.mean(values[idle]))
+
+
+CAPACITANCES = {"5p": 5e-12, "10p": 10e-12, "20p": 20e-12}
+STEP = 0.05e-9
+
+
+def fit(folder):
+    """Every parameter of the model from the block runs in ``folder``, and the fit's residuals."""
+    folder = Path(folder)
+    residuals = {}
+
+    # feedback transistor: static leakage sweep
+    low = read_columns(folder / "preamp_static_low.dat", ["i-sweep", "v(pre)"])
+    high = read_columns(folder / "preamp_static_high.dat", ["i-sweep", "v(pre)"])
+    current, pre = (np.concatenate(pair) for pair in zip(low, high))
+    if np.any(np.diff(current) <= 0):
+        raise BenchError("the two leakage sweeps overlap")
+    idle = float(np.interp(0.0, current, pre))
+    params, residuals["feedback"] = model.fit_feedback(current, pre - idle)
+
+    # preamp: 1 MIP at three strips
+    inverse, rises, zeros, poles = [], [], [], []
+    for name, cdet in CAPACITANCES.items():
+        t, pre = read_columns(folder / f"preamp_pulse_{name}.dat", ["time", "v(pre)"])
+        level = baseline(t, pre)
+        grid, record = uniform(t, pre - level, STEP, 390e-9)
+        values, residuals[f"preamp_{name}"] = model.fit_preamp(grid, record, cdet, params)
+        inverse.append(values[0] - cdet / 1e30)
+        rises.append(values[1])
+        zeros.append(values[2])
+        poles.append(values[3])
+    params.update(model.fit_gain_line(list(CAPACITANCES.values()), inverse, rises))
+    params.update(settle_zero_s=zeros[1], settle_pole_s=poles[1])
+
+    # shaper: small and large steps from the source
+    steps = {}
+    for name in ("10m", "100m"):
+        t, source, out = read_columns(folder / f"shaper_step_{name}.dat", ["time", "v(pre)", "v(sh)"])
+        grid, drive = uniform(t, source - baseline(t, source), STEP, 390e-9)
+        steps[name] = (drive, uniform(t, out - baseline(t, out), STEP, 390e-9)[1])
+    shaper, residuals["shaper"] = model.fit_shaper(grid, *steps["10m"], *steps["100m"])
+    params.update(shaper)
+    t, _, out = read_columns(folder / "shaper_step_10m.dat", ["time", "v(pre)", "v(sh)"])
+    shaper_idle = baseline(t, out)
+
+    # buffer: static sweep about the shaper's idle level, then a small step
+    sweep, sampled = read_columns(folder / "buffer_static.dat", ["v-sweep", "v(smp)"])
+    out_idle = float(np.interp(shaper_idle, sweep, sampled))
+    t, source, out = read_columns(folder / "buffer_step.dat", ["time", "v(sh)", "v(smp)"])
+    grid, drive = uniform(t, source - baseline(t, source), STEP, 95e-9)
+    _, response = uniform(t, out - baseline(t, out), STEP, 95e-9)
+    buffer, residuals["buffer"] = model.fit_buffer(sweep - shaper_idle, sampled - out_idle, grid, drive, response)
+    params.update(buffer, buffer_offset_v=out_idle - shaper_idle)
+
+    # noise densities
+    spectra = {}
+    for name, cdet in CAPACITANCES.items():
+        frequency, density = read_columns(folder / f"preamp_noise_{name}.dat", ["frequency", "inoise_spectrum"])
+        spectra[cdet] = density
+    noise, residuals["input_noise"] = model.fit_input_noise(frequency, spectra)
+    params.update(noise)
+    frequency, density = read_columns(folder / "shaper_noise.dat", ["frequency", "onoise_spectrum"])
+    params["shaper_noise_v2_hz"] = model.shaper_noise_table(frequency, density)
+    return params, residuals, {"pre_idle_v": idle, "sh_idle_v": shaper_idle, "out_idle_v": out_idle}
+
+
+def channel_peak(folder):
+    t, sampled = read_columns(Path(folder) / "channel_pulse.dat", ["time", "v(smp)"])
+    signal = baseline(t, sampled) - sampled
+    return float(np.max(signal))
+
+
+# largest rms misfit of a block's record, as a share of its peak, that the bench accepts
+FIT_LIMITS = {"preamp_5p": 0.02, "preamp_10p": 0.02, "preamp_20p": 0.02, "shaper": 0.02, "buffer": 0.03,
+              "feedback": 0.5, "input_noise": 0.5}
+
+
+def measure(folder):
+    """Fit the model in ``folder`` and compare it with the channel run; figures as a dict."""
+    params, residuals, levels = fit(folder)
+    for name, limit in FIT_LIMITS.items():
+        if not residuals[name] <= limit:
+            raise BenchError(f"the {name} fit misses its record by {residuals[name]:.3g} (at most {limit})")
+    transistors = channel_peak(folder)
+    figures = model.figures(params)
+    peak = figures["peak_1mip_mv"] / 1e3
+    figures.update({
+        "peak_err_pct": 100 * abs(peak - transistors) / transistors,
+        "channel_peak_mv": 1e3 * transistors,
+        "pileup_drop_pct": model.pileup(params)[0],
+        "inl_pct": model.nonlinearity(params)[0],
+        "enc_5pf_e": model.enc_e(params, 5e-12),
+        "enc_20pf_e": model.enc_e(params, 20e-12),
+        "buffer_gain": params["buffer_gain"],
+        "buffer_offset_mv": 1e3 * params["buffer_offset_v"],
+    })
+    params.update(levels)
+    return figures, params
+
+
+def main():
+    try:
+        place = environment()
+        run_deck("preamp", place)
+        t, pre = read_columns(place["dir"] / "preamp_pulse_10p.dat", ["time", "v(pre)"])
+        run_deck("shaper", place, {"PRE_IDLE": baseline(t, pre)})
+        t, _, out = read_columns(place["dir"] / "shaper_step_10m.dat", ["time", "v(pre)", "v(sh)"])
+        idle = baseline(t, out)
+        run_deck("buffer", place, {"SH_IDLE": idle, "SWEEP_LOW": idle - 0.85, "SWEEP_HIGH": idle + 0.1})
+        run_deck("channel", place)
+        figures, params = measure(place["dir"])
+    except (BenchError, model.ModelError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        return 1
+    (place["dir"] / "model_params.json").write_text(json.dumps(params, indent=1) + "\n")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+def store(run, target, corner="tt"):
+    """Copy a run's fitted set to the stored one, with a line that says which run made it."""
+    params = json.loads((Path(run) / "model_params.json").read_text())
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
+                           text=True).stdout.strip()
+    date = subprocess.run(["date", "-u", "+%Y-%m-%d"], capture_output=True, text=True).stdout.strip()
+    params = {"source": f"generated by `make model-params`: model bench at {corner}, extracted core, "
+                        f"commit {commit}{' with local changes' if dirty else ''}, {date}",
+              "corner": corner, **params}
+    Path(target).write_text(json.dumps(params, indent=1) + "\n")
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["store"]:
+        store(sys.argv[2], sys.argv[3])
+        sys.exit(0)
+    sys.exit(main())
