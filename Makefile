@@ -17,7 +17,7 @@ GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 PEX := $(patsubst %,build/pex/%.spice,$(DRAWN))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all netlist layout pictures pex crossings cosim ctl-bench ctl-reset ctl-flow venv check test clean
+.PHONY: all netlist layout pictures pex crossings cosim ctl-bench ctl-reset ctl-flow venv check test clean model-params model-plots
 
 all: netlist cosim venv pex
 	signoff sim signoff/pintail.toml pulse --corner tt
@@ -53,6 +53,15 @@ build/pex/%.spice: build/gds/%.gds build/netlist/%.spice pintail/pex.py $(VENV)/
 # short benches at the crossings of the operating range, outside CI; results in build/crossings
 crossings: netlist cosim pex
 	crossings/run.sh
+
+# the model's stored parameter set: the model bench at tt, then its plots
+model-params: netlist cosim pex venv
+	rm -rf build/model-params
+	signoff sim signoff/pintail.toml model --corner tt --samples 0 --out build/model-params
+	$(PYTHON) -m pintail.model_bench store build/model-params/spec/model/tt pintail/data/model_tt.json
+
+model-plots: venv
+	$(PYTHON) -m pintail.model --out doc/img
 
 cosim: build/cosim/pintail_testctl.vvp
 

@@ -49,7 +49,8 @@ PARAMETERS = {
     "rise_s": "s", "rise_s_per_f": "s/F", "settle_zero_s": "s", "settle_pole_s": "s",
     "mf_current_a": "A", "mf_forward_v": "V", "mf_reverse_v": "V",
     "shaper_gain": "", "shaper_cr_s": "s", "shaper_rc_s": "s", "shaper_amp_s": "s", "shaper_compression_per_v": "1/V",
-    "buffer_gain": "", "buffer_curvature_per_v": "1/V", "buffer_offset_v": "V",
+    "shaper_compression_per_v2": "1/V^2",
+    "buffer_gain": "", "buffer_transfer_v": "table of [V, V]", "buffer_offset_v": "V",
     "buffer_pole_s": "s", "buffer_settle_s": "s", "buffer_settle_share": "",
     "noise_white_v2_hz": "V^2/Hz", "noise_flicker_v2": "V^2", "noise_input_f": "F", "noise_parallel_a2_hz": "A^2/Hz",
     "shaper_noise_v2_hz": "table of [Hz, V^2/Hz]",
@@ -147,13 +148,26 @@ def shaper_system(params):
 
 
 def shaper_compression(params, y):
-    """Output of the shaper's amplifier against its linear swing y: y + c y^2."""
-    return y + params["shaper_compression_per_v"] * y * y
+    """Output of the shaper's amplifier against its linear swing y: y + c_2 y^2 + c_3 y^3.
+
+    The output stage's sink leaves saturation near the bottom of the swing, so large pulses come
+    out short of their linear height.
+    """
+    return y + params["shaper_compression_per_v"] * y ** 2 + params["shaper_compression_per_v2"] * y ** 3
 
 
 def buffer_static(params, x):
-    """Follower's static transfer about the shaper's idle level: b_1 x + b_2 x^2."""
-    return params["buffer_gain"] * x + params["buffer_curvature_per_v"] * x * x
+    """Follower's static transfer about the shaper's idle level, read from its table.
+
+    The follower is linear (gain b_1) until its sink leaves saturation near the bottom of the
+    swing, and the knee is too sharp for a short polynomial, so the swept transfer is kept as a
+    table of [input, output] steps from idle and read between points.
+    """
+    table = np.asarray(params["buffer_transfer_v"], float)
+    x = np.asarray(x, float)
+    if np.any(x < table[0, 0]) or np.any(x > table[-1, 0]):
+        raise ModelError("the shaper swings beyond the buffer's swept range")
+    return np.interp(x, table[:, 0], table[:, 1])
 
 
 def buffer_system(params):
@@ -374,47 +388,57 @@ def fit_gain_line(capacitances, inverse_gains, rises):
             "rise_s": float(rise_intercept), "rise_s_per_f": float(rise_slope)}
 
 
-def fit_shaper(t, small_in, small_out, large_in, large_out):
-    """CR-RC constants from a small step and the compression from a large one, at the shaper's output."""
+def fit_shaper(t, inputs, outputs, small=1):
+    """CR-RC constants from the small drive, then the compression from the larger ones.
+
+    ``inputs`` and ``outputs`` map each drive's size to its record at the shaper's input and output,
+    as steps from idle.
+    """
     step = t[1] - t[0]
-    top = float(np.max(np.abs(small_out)))
+    top = float(np.max(np.abs(outputs[small])))
+    large = [size for size in inputs if size != small]
+    if not large:
+        raise ModelError("the shaper needs a large drive for its compression")
 
     def linear(x, u):
         params = {"shaper_gain": math.exp(x[0]), "shaper_cr_s": math.exp(x[1]), "shaper_rc_s": math.exp(x[2]),
                   "shaper_amp_s": math.exp(x[3])}
         return filter_zpk(shaper_system(params), u, step), params
 
-    compression = 0.0
+    bend = {"shaper_compression_per_v": 0.0, "shaper_compression_per_v2": 0.0}
     x = [math.log(5.0), math.log(15e-9), math.log(5e-9), math.log(2e-9)]
     for _ in range(3):
         def residual(x):
-            return (shaper_compression({"shaper_compression_per_v": compression}, linear(x, small_in)[0]) - small_out) / top
+            return (shaper_compression(bend, linear(x, inputs[small])[0]) - outputs[small]) / top
         result = optimize.least_squares(residual, x, diff_step=1e-4)
         x = result.x
-        swing = linear(x, large_in)[0]
-        index = int(np.argmax(np.abs(swing)))
-        peak, measured = swing[index], large_out[int(np.argmax(np.abs(large_out)))]
-        compression = float((measured - peak) / peak ** 2)
-    params = linear(x, small_in)[1]
-    params["shaper_compression_per_v"] = compression
+        swings = np.concatenate([linear(x, inputs[size])[0] for size in large])
+        measured = np.concatenate([outputs[size] for size in large])
+        basis = np.column_stack([swings ** 2, swings ** 3])
+        second, third = np.linalg.lstsq(basis, measured - swings, rcond=None)[0]
+        bend = {"shaper_compression_per_v": float(second), "shaper_compression_per_v2": float(third)}
+    params = dict(linear(x, inputs[small])[1], **bend)
     return params, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def fit_buffer(sweep_in, sweep_out, t, step_in, step_out, span=(-0.8, 0.05)):
-    """Static gain and curvature from a sweep, then the output's two poles from a small step."""
-    keep = (sweep_in >= span[0]) & (sweep_in <= span[1])
-    if np.count_nonzero(keep) < 10:
+def fit_buffer(sweep_in, sweep_out, t, step_in, step_out, step=0.01):
+    """Static transfer from a sweep (steps from idle), its slope at idle, then the output's poles from a small step."""
+    sweep_in, sweep_out = np.asarray(sweep_in, float), np.asarray(sweep_out, float)
+    if len(sweep_in) < 10 or sweep_in[0] > -0.5 or sweep_in[-1] < 0.02:
         raise ModelError("the buffer sweep does not cover the output swing")
-    curvature, gain, _ = np.polyfit(sweep_in[keep], sweep_out[keep], 2)
-    static = {"buffer_gain": float(gain), "buffer_curvature_per_v": float(curvature)}
-    step = t[1] - t[0]
+    points = np.arange(math.ceil(sweep_in[0] / step) * step, sweep_in[-1] + 1e-9, step)
+    table = np.column_stack([points, np.interp(points, sweep_in, sweep_out)])
+    near = np.abs(sweep_in) <= 0.02
+    static = {"buffer_transfer_v": table.tolist(),
+              "buffer_gain": float(np.polyfit(sweep_in[near], sweep_out[near], 1)[0])}
+    dt = t[1] - t[0]
     drive = buffer_static(static, step_in)
     top = float(np.max(np.abs(step_out)))
 
     def residual(x):
         params = dict(static, buffer_pole_s=math.exp(x[0]), buffer_settle_s=math.exp(x[1]),
                       buffer_settle_share=1 / (1 + math.exp(-x[2])))
-        return (filter_zpk(buffer_system(params), drive, step) - step_out) / top
+        return (filter_zpk(buffer_system(params), drive, dt) - step_out) / top
 
     result = optimize.least_squares(residual, [math.log(1e-9), math.log(10e-9), 0.0], diff_step=1e-4)
     static.update(buffer_pole_s=math.exp(result.x[0]), buffer_settle_s=math.exp(result.x[1]),
@@ -480,7 +504,7 @@ def plot(params, folder):
 
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    note = f"model, {params.get('source', 'stored set')}"
+    note = f"model, {params.get('corner', '')} set of pintail/data (make model-params)"
     step = 0.05e-9
     t = np.arange(0.0, 150e-9, step)
 

@@ -37,7 +37,7 @@ def run_deck(name, place, params=None):
     """Write one block deck into the run folder with its includes resolved, and run ngspice on it."""
     text = (DECKS / f"{name}.sp").read_text()
     values = {"HEADER": place["header"], "NETLIST": place["netlist"], "ROOT": ROOT}
-    values.update({key: f"{value:.6g}" for key, value in (params or {}).items()})
+    values.update({key: value if isinstance(value, (str, Path)) else f"{value:.6g}" for key, value in (params or {}).items()})
     for key, value in values.items():
         text = text.replace(f"@{key}@", str(value))
     if "@" in text:
@@ -101,6 +101,7 @@ def baseline(t, values, before=19e-9):
 
 
 CAPACITANCES = {"5p": 5e-12, "10p": 10e-12, "20p": 20e-12}
+SHAPER_DRIVES = (1, 5, 10)
 STEP = 0.05e-9
 
 
@@ -132,15 +133,14 @@ def fit(folder):
     params.update(model.fit_gain_line(list(CAPACITANCES.values()), inverse, rises))
     params.update(settle_zero_s=zeros[1], settle_pole_s=poles[1])
 
-    # shaper: small and large steps from the source
-    steps = {}
-    for name in ("10m", "100m"):
-        t, source, out = read_columns(folder / f"shaper_step_{name}.dat", ["time", "v(pre)", "v(sh)"])
-        grid, drive = uniform(t, source - baseline(t, source), STEP, 390e-9)
-        steps[name] = (drive, uniform(t, out - baseline(t, out), STEP, 390e-9)[1])
-    shaper, residuals["shaper"] = model.fit_shaper(grid, *steps["10m"], *steps["100m"])
+    # shaper: the preamp's recorded step at 1, 5 and 10 MIP
+    inputs, outputs = {}, {}
+    for size in SHAPER_DRIVES:
+        t, source, out = read_columns(folder / f"shaper_step_{size}.dat", ["time", "v(pre)", "v(sh)"])
+        grid, inputs[size] = uniform(t, source - baseline(t, source), STEP, 390e-9)
+        outputs[size] = uniform(t, out - baseline(t, out), STEP, 390e-9)[1]
+    shaper, residuals["shaper"] = model.fit_shaper(grid, inputs, outputs)
     params.update(shaper)
-    t, _, out = read_columns(folder / "shaper_step_10m.dat", ["time", "v(pre)", "v(sh)"])
     shaper_idle = baseline(t, out)
 
     # buffer: static sweep about the shaper's idle level, then a small step
@@ -162,6 +162,15 @@ def fit(folder):
     frequency, density = read_columns(folder / "shaper_noise.dat", ["frequency", "onoise_spectrum"])
     params["shaper_noise_v2_hz"] = model.shaper_noise_table(frequency, density)
     return params, residuals, {"pre_idle_v": idle, "sh_idle_v": shaper_idle, "out_idle_v": out_idle}
+
+
+def drive_source(t, step):
+    """PWL source that replays the preamp's recorded step about pre_idle, times the deck's scale."""
+    times = np.unique(np.concatenate([np.arange(0, 18e-9, 2e-9), np.arange(18e-9, 60e-9, 0.1e-9),
+                                      np.arange(60e-9, 400e-9 + 1e-12, 2e-9)]))
+    values = np.interp(times, t, step)
+    points = [f"+ {time:.4g} {{pre_idle+scale*{value:.6g}}}" for time, value in zip(times, values)]
+    return "Vstep step_source 0 PWL(\n" + "\n".join(points) + "\n+ ) AC 1\n"
 
 
 def channel_peak(folder):
@@ -203,8 +212,11 @@ def main():
         place = environment()
         run_deck("preamp", place)
         t, pre = read_columns(place["dir"] / "preamp_pulse_10p.dat", ["time", "v(pre)"])
-        run_deck("shaper", place, {"PRE_IDLE": baseline(t, pre)})
-        t, _, out = read_columns(place["dir"] / "shaper_step_10m.dat", ["time", "v(pre)", "v(sh)"])
+        idle = baseline(t, pre)
+        drive = place["dir"] / "shaper_drive.inc"
+        drive.write_text(drive_source(t, pre - idle))
+        run_deck("shaper", place, {"PRE_IDLE": idle, "DRIVE": drive})
+        t, _, out = read_columns(place["dir"] / "shaper_step_1.dat", ["time", "v(pre)", "v(sh)"])
         idle = baseline(t, out)
         run_deck("buffer", place, {"SH_IDLE": idle, "SWEEP_LOW": idle - 0.85, "SWEEP_HIGH": idle + 0.1})
         run_deck("channel", place)

@@ -12,7 +12,9 @@ BASE = {
     "rise_s": 0.7e-9, "rise_s_per_f": 100.0, "settle_zero_s": 17e-9, "settle_pole_s": 20e-9,
     "mf_current_a": 1e-9, "mf_forward_v": 0.047, "mf_reverse_v": 0.1,
     "shaper_gain": 16.0, "shaper_cr_s": 16e-9, "shaper_rc_s": 6e-9, "shaper_amp_s": 0.6e-9, "shaper_compression_per_v": 0.08,
-    "buffer_gain": 0.83, "buffer_curvature_per_v": 0.07, "buffer_offset_v": -0.28,
+    "shaper_compression_per_v2": 0.0,
+    "buffer_gain": 0.8, "buffer_offset_v": -0.28,
+    "buffer_transfer_v": [[-0.9, -0.6], [-0.7, -0.555], [-0.6, -0.48], [0.0, 0.0], [0.1, 0.08]],
     "buffer_pole_s": 1.8e-9, "buffer_settle_s": 90e-9, "buffer_settle_share": 0.08,
     "noise_white_v2_hz": 2.6e-18, "noise_flicker_v2": 2e-11, "noise_input_f": 1.2e-12, "noise_parallel_a2_hz": 1.4e-25,
     "shaper_noise_v2_hz": [[100.0, 1e-12], [1e6, 3e-14], [1e8, 1e-14], [1e10, 1e-18]],
@@ -24,7 +26,7 @@ def ideal(**changes):
     """A channel with ideal parts: instant preamp, equal CR and RC, no Mf decay, linear stages."""
     params = dict(BASE, open_loop_gain=1e30, rise_s=1e-13, rise_s_per_f=0.0, settle_zero_s=20e-9, settle_pole_s=20e-9,
                   mf_current_a=1e-30, shaper_cr_s=10e-9, shaper_rc_s=10e-9, shaper_amp_s=1e-13,
-                  shaper_compression_per_v=0.0, buffer_gain=1.0, buffer_curvature_per_v=0.0, buffer_pole_s=1e-13,
+                  shaper_compression_per_v=0.0, shaper_compression_per_v2=0.0, buffer_gain=1.0, buffer_transfer_v=[[-1.0, -1.0], [1.0, 1.0]], buffer_pole_s=1e-13,
                   buffer_settle_share=0.0, noise_flicker_v2=0.0, noise_parallel_a2_hz=0.0,
                   shaper_noise_v2_hz=[[1.0, 1e-60], [1e10, 1e-60]])
     params.update(changes)
@@ -94,7 +96,7 @@ def test_leakage_in_the_hit_polarity_lowers_the_peak():
 
 
 def test_no_pileup_with_feedback_open_and_linear_stages():
-    params = dict(BASE, mf_current_a=1e-30, shaper_compression_per_v=0.0, buffer_curvature_per_v=0.0)
+    params = dict(BASE, mf_current_a=1e-30, shaper_compression_per_v=0.0, shaper_compression_per_v2=0.0, buffer_transfer_v=[[-1.0, -0.8], [1.0, 0.8]])
     drop, peaks = model.pileup(params, length=20e-6)
     assert len(peaks) == 20
     assert drop < 0.05
@@ -166,27 +168,36 @@ def test_fit_gain_line_recovers_open_loop_gain():
         model.fit_gain_line(capacitances, inverse[::-1], rises)
 
 
-def test_fit_shaper_recovers_its_constants():
+def test_fit_shaper_recovers_its_constants_and_compression():
     t = np.arange(0, 390e-9, STEP)
-    small = 0.01 * np.clip((t - 20e-9) / 1e-9, 0, 1)
-    large = 10 * small
-    records = [model.shaper_compression(BASE, model.filter_zpk(model.shaper_system(BASE), u, STEP)) for u in (small, large)]
-    fitted, misfit = model.fit_shaper(t, small, records[0], large, records[1])
+    shape = 0.0095 * np.clip((t - 20e-9) / 5e-9, 0, 1)
+    bent = dict(BASE, shaper_compression_per_v2=0.05)
+    inputs = {size: size * shape for size in (1, 5, 10)}
+    outputs = {size: model.shaper_compression(bent, model.filter_zpk(model.shaper_system(bent), u, STEP))
+               for size, u in inputs.items()}
+    fitted, misfit = model.fit_shaper(t, inputs, outputs)
     for key in ("shaper_gain", "shaper_cr_s", "shaper_rc_s"):
         assert fitted[key] == pytest.approx(BASE[key], rel=0.02)
     assert fitted["shaper_compression_per_v"] == pytest.approx(0.08, rel=0.05)
+    assert fitted["shaper_compression_per_v2"] == pytest.approx(0.05, rel=0.1)
+    with pytest.raises(model.ModelError, match="large drive"):
+        model.fit_shaper(t, {1: inputs[1]}, {1: outputs[1]})
 
 
-def test_fit_buffer_recovers_gain_and_poles():
+def test_fit_buffer_recovers_gain_knee_and_poles():
     sweep = np.linspace(-0.85, 0.1, 200)
     out = model.buffer_static(BASE, sweep)
     t = np.arange(0, 95e-9, STEP)
     drive = np.where(t > 20e-9, -0.01, 0.0)
     record = model.filter_zpk(model.buffer_system(BASE), model.buffer_static(BASE, drive), STEP)
     fitted, misfit = model.fit_buffer(sweep, out, t, drive, record)
-    assert fitted["buffer_gain"] == pytest.approx(0.83, rel=1e-3)
-    assert fitted["buffer_curvature_per_v"] == pytest.approx(0.07, rel=1e-2)
+    assert fitted["buffer_gain"] == pytest.approx(0.8, rel=1e-3)
+    assert model.buffer_static(fitted, -0.7) == pytest.approx(-0.555, abs=1e-3)
     assert fitted["buffer_pole_s"] == pytest.approx(1.8e-9, rel=0.05)
+    with pytest.raises(model.ModelError, match="beyond"):
+        model.buffer_static(fitted, -0.95)
+    with pytest.raises(model.ModelError, match="cover"):
+        model.fit_buffer(sweep[sweep > -0.3], out[sweep > -0.3], t, drive, record)
 
 
 def test_fit_input_noise_recovers_densities():

@@ -1,5 +1,5 @@
-* pintail-front model block run: shaper from a stepped source at the preamp's idle level, loaded by the buffer
-.param step=10m pre_idle=@PRE_IDLE@
+* pintail-front model block run: shaper driven by the preamp's recorded 1 MIP step, scaled, and loaded by the buffer
+.param scale=1 pre_idle=@PRE_IDLE@
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/benches/model/common.inc
@@ -9,8 +9,8 @@ Xpreamp in in pre_idle vdd vss ibias vbp vcp vcn preamp
 Xfbbias in pre_idle ibias vbp vdd vss vcp vcn fbbias
 Cdet in vss 10p
 
-* stepped source in place of the preamp
-Vstep step_source 0 PWL(0 {pre_idle} 20n {pre_idle} 21n {pre_idle+step}) AC 1
+* source in place of the preamp: the step that the preamp block run recorded, times scale
+.include @DRIVE@
 Rstep step_source pre 100
 
 Xshaper pre sh sh ibias vbp vdd vss shaper
@@ -24,16 +24,16 @@ set wr_singlescale
 set wr_vecnames
 save v(pre) v(sh)
 
-* small and large steps
-foreach size 10m 100m
-  alterparam step=$size
+* 1, 5 and 10 MIP
+foreach size 1 5 10
+  alterparam scale=$size
   reset
   tran 0.05n 400n
   wrdata shaper_step_{$size}.dat v(pre) v(sh)
 end
 
 * output noise of the shaper alone, its input held by the source
-alterparam step=0
+alterparam scale=0
 reset
 noise v(sh) Vstep dec 20 100 10G
 setplot previous
