@@ -6,7 +6,8 @@ later from the plan and the specification alone. Each row gives the failing case
 is, what the design does about it, and the bench or test that shows it. Rows 1 to 13 come from the
 first review, and rows R1 to R3 from the second, whose cases were found by reading alone and were
 then run where a circuit or the logic existed. Rows C1 to C5 come from runs of the first channel
-at five corners, and rows P1, P3 and P4 from the review of the plan for the drawn core.
+at five corners, and rows P1 to P5 from the review of the plan for the drawn core, the model and
+the tester.
 
 .. list-table::
    :header-rows: 1
@@ -97,9 +98,10 @@ at five corners, and rows P1, P3 and P4 from the review of the plan for the draw
        die code 7 injects about 12 MIP while Cf lowers the gain by 11.5%, so the fitted gain reads
        7% high and ENC 17% low, and a 1700 e channel passes a 1500 e limit.
      - serious
-     - The tester must take a measured injected-charge factor for each die and apply it to gain
-       and ENC, and be tested with a 20% charge error. The tester is not built yet.
-     - listed as ``tester`` in ``signoff/pending``
+     - The tester takes a measured injected-charge factor for each die (``--charge-factor`` or a
+       factor table) and applies it to the charge of every code, so gain and ENC are both right.
+     - ``tests/test_tester.py``: dies with +20% and -20% charge error, judged right with their
+       factor and misjudged without it
    * - R2
      - A 100 ns plate fall when test mode ends draws up to 38.4 fC out of ``in`` in the hit's
        polarity and makes a pulse of about 2.5 MIP with no strobe flag.
@@ -160,6 +162,17 @@ at five corners, and rows P1, P3 and P4 from the review of the plan for the draw
      - As C3. The drawn cells are simulated from ``build/pex``, which ``make pex`` writes from
        Magic's extraction with the resistors written back.
      - project row ``preamp_resistor_noise`` on the extracted core
+   * - P2
+     - A circuit fault planted in the preamp's or the feedback bias's schematic moves no figure once
+       they are drawn, because the channel simulates their extracted netlists and kind models runs
+       no LVS.
+     - serious
+     - The circuit faults are planted in the shaper's schematic, which is still simulated as drawn
+       in xschem: ``shaper_r2_short`` (half of R2 cut off) and ``shaper_filter_cap`` (the
+       reference filter's capacitor a hundred times too small). The drawn cells carry the layout
+       fault ``mf_well_vdd`` instead.
+     - each fault caught in ``signoff run`` (``hit_1mip_typ``, ``model_enc_10pf``, and LVS in
+       ``signoff/core.toml``)
    * - P3
      - One device per finger makes the extracted channel about four times larger, and CI could pass
        30 minutes.
@@ -173,3 +186,14 @@ at five corners, and rows P1, P3 and P4 from the review of the plan for the draw
      - ``make crossings`` runs ``pulse``, ``leakage``, ``startup`` and ``injection`` at 36 crossings,
        among them ss with R and C low and ff with R and C high.
      - ``doc/crossings.rst``
+   * - P5
+     - The tester's ENC cannot be tested on a transistor record: the test-mode bench gives one
+       noiseless strobe per code, the pulses are negative-going, and a fixed 1500 e flag never
+       fires at a wafer test with no strip (about 500 e).
+     - serious
+     - The tester reads peaks as magnitudes from the code-0 level, takes the test capacitance from
+       the record's header, and refers the 1500 e limit to it through the model's ENC against
+       capacitance. Its transistor record runs two passes of the eight codes, with its expected
+       gain, offset and steps stated.
+     - ``tests/test_tester.py`` (seeded model records, a 1 pF record flagged where the same spread
+       at 10 pF is not, and the transistor record ``tests/cases/tester/testmode_tt.rec``)

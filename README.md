@@ -109,6 +109,26 @@ with its w and l, and the fingers of each device are merged into one instance wi
 summed and `nf` set to the finger count. The planted layout fault `mf_well_vdd` (Mf's well on vdd)
 is caught by LVS.
 
+## Model and tester
+
+`pintail/model.py` is the channel's behavioural model in numpy and scipy, each part written as its
+equation: the preamp's charge gain with a finite open-loop gain, its rise and slow settling, the
+feedback transistor's weak-inversion law, the CR-RC shaper with its amplifier's pole and output
+compression, the buffer's swept transfer and poles, and ENC from the blocks' noise densities
+through the model's own transfer. The `model` bench (`pintail/model_bench.py`, decks in
+`benches/model/`) runs the preamp, the shaper and the buffer alone at one corner, each loaded by
+its next stage, fits every parameter, and compares the model's 1 MIP peak at 10 pF with a run of
+the whole channel that it makes itself. It prints `peak_err_pct` for the `model_agreement` row,
+`pileup_drop_pct` for the stretch row `pileup` (300 us of 1 MIP hits at 1 MHz), and the fitted
+figures. `make model-params` stores the tt fit in `pintail/data/model_tt.json`, and
+`python -m pintail.model` (`make model-plots`) draws the model's plots in `doc/img` from it.
+
+`pintail/tester.py` is the production test of one channel from its test-mode record. It fits gain
+and offset over the eight codes with the die's measured injected-charge factor, estimates ENC from
+the spread of repeated peaks, refers the 1500 e limit to the record's test capacitance through the
+model, and flags a failing channel with every reason. The record format and its use are in the
+datasheet.
+
 ## Blocks and ports
 
 | Block | Source | Function |
