@@ -1,0 +1,101 @@
+import numpy as np
+import pytest
+
+from pintail import datasheet, measure
+
+T = np.arange(0, 150e-9, 0.05e-9)
+
+
+def crrc(amplitude, tau=9e-9, baseline=0.6):
+    x = np.clip((T - measure.CHARGE_START) / tau, 0, None)
+    return baseline - amplitude * x * np.exp(1 - x)
+
+
+def write_table(path, columns):
+    names = list(columns)
+    rows = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in zip(*columns.values())]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_spice_number():
+    assert datasheet.spice_number("-0.7n") == pytest.approx(-0.7e-9)
+    assert datasheet.spice_number("2u") == pytest.approx(2e-6)
+    assert datasheet.spice_number("0") == 0
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.spice_number("abc")
+
+
+def test_leakage_limit_both_signs():
+    currents = [-2e-9, -1e-9, 0, 100e-9, 200e-9]
+    drops = [100, 30, 0, 4, 16]
+    hit = datasheet.leakage_limit(currents, drops, 1)
+    assert hit[0] == pytest.approx(150e-9)
+    assert hit[1:] == (100e-9, 200e-9)
+    reverse = datasheet.leakage_limit(currents, drops, -1)
+    assert reverse[0] == pytest.approx(-1e-9 / 3)
+    assert reverse[1:] == (0, -1e-9)
+
+
+def test_leakage_limit_not_reached_or_no_zero():
+    assert datasheet.leakage_limit([0, 50e-9], [0, 3], 1) is None
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.leakage_limit([10e-9, 50e-9], [1, 3], 1)
+
+
+def write_sweep(folder, peak_of):
+    for text in datasheet.LEAKAGE_CURRENTS:
+        current = datasheet.spice_number(text)
+        amplitude = peak_of(current)
+        smp = crrc(amplitude) if amplitude else np.full_like(T, 0.65)
+        write_table(folder / f"leakage_sweep_{text}.dat",
+                    {"time": T, "v(smp)": smp, "v(in)": np.full_like(T, 0.64), "pre": np.full_like(T, 0.7)})
+
+
+def test_leakage_sweep_dead_channel(tmp_path):
+    write_sweep(tmp_path, lambda current: 0 if current < -1.5e-9 else 0.05 * (1 - 0.16e6 * abs(current)))
+    points = {current: (drop, dead) for current, drop, dead, _ in datasheet.leakage_sweep(tmp_path)}
+    assert points[0] == (pytest.approx(0, abs=1e-9), False)
+    assert points[-2e-9] == (100, True)
+    assert points[500e-9][0] == pytest.approx(8, rel=1e-3)
+    figures = datasheet.leakage_figures(tmp_path)
+    assert figures["drop_hit_50na_pct"] == pytest.approx(0.8, rel=1e-3)
+    assert figures["drop_reverse_50na_pct"] == 100
+    assert figures["hit_limit_na"] == pytest.approx(625, rel=1e-3)
+    assert -2 < figures["reverse_limit_na"] < -1
+
+
+def test_leakage_sweep_missing_point_fails(tmp_path):
+    write_sweep(tmp_path, lambda current: 0.05)
+    (tmp_path / "leakage_sweep_-0.3n.dat").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="-0.3n.dat: missing"):
+        datasheet.leakage_sweep(tmp_path)
+
+
+def write_power(folder, **currents):
+    t = np.linspace(0, 1e-6, 1001)
+    columns = {"time": t, "source": np.full_like(t, 1.8), "supply": np.full_like(t, currents.pop("supply"))}
+    columns.update({block: np.full_like(t, currents[block]) for block in datasheet.BLOCKS})
+    write_table(folder / "power_split.dat", columns)
+
+
+def test_power_split(tmp_path):
+    write_power(tmp_path, supply=1e-3, preamp=700e-6, fbbias=30e-6, shaper=140e-6, buffer=120e-6, injector=0)
+    powers = datasheet.power_split(tmp_path)
+    assert powers["total"] == pytest.approx(1.8)
+    assert powers["preamp"] == pytest.approx(1.26)
+    assert powers["reference"] == pytest.approx(0.018)
+
+
+def test_power_split_not_adding_up_fails(tmp_path):
+    write_power(tmp_path, supply=0.9e-3, preamp=700e-6, fbbias=30e-6, shaper=140e-6, buffer=120e-6, injector=0)
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.power_split(tmp_path)
+    (tmp_path / "power_split.dat").write_text("time source\n0 1.8\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.power_split(tmp_path)
+
+
+def test_plots_fail_without_runs(tmp_path, capsys):
+    assert datasheet.main(["plots", str(tmp_path), str(tmp_path / "img"), "enc"]) == 1
+    assert "no run" in capsys.readouterr().err
+    assert not (tmp_path / "img" / "enc.png").exists()
