@@ -27,5 +27,7 @@ endef
 $(foreach run,$(DATASHEET_RUNS),$(eval $(call datasheet_run,$(run))))
 
 # Every run waits for the one before it, so that make -j never has two signoff runs going at once.
-$(foreach pair,$(join $(wordlist 2,$(words $(DATASHEET_RUNS)),$(DATASHEET_RUNS)),$(addprefix =,$(DATASHEET_RUNS))),\
+DATASHEET_LATER := $(wordlist 2,$(words $(DATASHEET_RUNS)),$(DATASHEET_RUNS))
+DATASHEET_EARLIER := $(wordlist 1,$(words $(DATASHEET_LATER)),$(DATASHEET_RUNS))
+$(foreach pair,$(join $(DATASHEET_LATER),$(addprefix =,$(DATASHEET_EARLIER))),\
   $(eval $(call datasheet_stamp,$(word 1,$(subst =, ,$(pair)))): | $(call datasheet_stamp,$(word 2,$(subst =, ,$(pair))))))
