@@ -102,3 +102,5 @@ test: netlist cosim pex check
 
 clean:
 	rm -rf build
+
+include doc/datasheet.mk

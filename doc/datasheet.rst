@@ -13,9 +13,10 @@ clock, lets a production tester calibrate the channel.
 Every figure below names its source and the run that made it. "Extracted core" means that the preamp
 and the feedback bias are simulated from their extracted layouts (Magic, capacitance only, rewritten
 by ``make pex``) and the shaper, buffer and injector from their schematics, with junction areas and
-estimated wire loads. No figure comes from the model yet. The plots and the figures in the text come
-from one ``make datasheet`` run started on 2026-12-20, with the circuits of commit 58cdd24 and the
-extracted core, called the datasheet run below. The main table's values come from CI.
+estimated wire loads. "Model" means the behavioural model of ``pintail/model.py`` with parameters
+fitted by the ``model`` bench from block runs at the same corner. The plots and the figures in the
+text come from one ``make datasheet`` run started on 2026-12-20, with the circuits of commit 58cdd24
+and the extracted core, called the datasheet run below.
 
 Block diagram
 -------------
@@ -109,11 +110,14 @@ the supply, where the switch keeps its overdrive at ss_cold.
 Main table
 ----------
 
-Every row that CI judges is listed here, with its limit. The values come from the final CI run,
-``signoff run`` of ``signoff/pintail.toml`` (analog rows, controller) and ``signoff/core.toml``
-(rows on each drawn cell alone), and the entries marked pending are filled from it. "Worst" is
-the value nearest to or furthest past the limit over the five corners, or over the ten mismatch
-samples for the rows marked (mm). The rows marked (stretch) gate nothing.
+Every row that CI judges is listed here, with its limit. The transistor figures come from the CI
+run at commit 9965fdb on 2026-12-20 (``.ci/run`` on a clean clone, ``signoff run`` of
+``signoff/pintail.toml`` and ``signoff/core.toml``). The circuits have not changed since, and the
+datasheet run gave the same figures where it repeats them. The model's figures come from the
+``model`` bench, run with ``signoff sim signoff/pintail.toml model --corner C`` at each corner on
+2026-12-21 with the code of commit 1f72912. "Worst" is the value nearest to or furthest past the
+limit over the five corners, or over the ten mismatch samples at tt for the rows marked (mm). The
+rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -129,248 +133,255 @@ samples for the rows marked (mm). The rows marked (stretch) gate nothing.
    * - ``enc_10pf``
      - ENC at 10 pF, ``.noise``, injector off
      - ≤ 1500 e
-     - pending
-     - pending
+     - 1194
+     - 1395 (ff_hot_low)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
-     - pending
-     - pending
+     - 19.6
+     - 24.0 (ss_hot, 20 pF)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
-     - pending
-     - pending
+     - 10.2, 14.5
+     - 25.0 (ss_hot, 20 pF)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
-     - pending
-     - pending
+     - 0.756
+     - 1.77 (ff_hot)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
-     - pending
-     - pending
+     - 2.87
+     - 5.10 (ss_cold)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
-     - pending
-     - pending
+     - 0.082
+     - 4.71 (ff_hot_low)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
-     - pending
-     - pending
+     - 0.718
+     - 1.22 (ff_hot)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
-     - pending
+     - 1.764
      - tt only
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
-     - pending
+     - 49.9
      - tt only
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
-     - pending
-     - pending
+     - 0.489
+     - 0.438 (ss_hot)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
-     - pending
-     - pending
+     - 8
+     - 8 (every corner)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
-     - pending
-     - pending
+     - 78.2, 110
+     - 75.9 (ss_cold, 5 pF)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
-     - pending
-     - pending
+     - 94.5
+     - 89.7 (ss_cold)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
-     - pending
-     - pending
+     - 104
+     - 162 (ss_cold)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
-     - pending
+     - 0.852 (sample 1)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
-     - pending
+     - 0.484 (sample 1)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
-     - pending
+     - 2.96 (sample 8)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
-     - pending
+     - 0.461 (sample 3)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
-     - pending
+     - 0.839 (sample 1)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
-     - pending
-     - pending
+     - 0.78
+     - 0.86 (ff_hot_low)
      - model and extracted core
-     - CI, pintail
+     - model bench, 1f72912
+   * - ``model_enc_10pf``
+     - ENC at 10 pF from the model's noise densities and shaping
+     - ≤ 1500 e
+     - 1225
+     - 1432 (ff_hot_low)
+     - model
+     - model bench, 1f72912
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
-     - pending
+     - 0
      - one run
      - RTL, Icarus
-     - CI, pintail
+     - CI, 9965fdb
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
-     - pending
+     - 0
      - one run
      - RTL, Icarus
-     - CI, pintail
+     - CI, 9965fdb
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
-     - pending
+     - 0
      - one run
      - RTL, Icarus
-     - CI, pintail
+     - CI, 9965fdb
    * - ``ctl_route``
      - routing violations of the controller
      - 0
-     - pending
+     - 0
      - one run
      - routed layout, OpenROAD
-     - CI, pintail
+     - CI, 9965fdb
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
-     - pending
+     - 3.96
      - one run
      - routed layout, OpenROAD
-     - CI, pintail
+     - CI, 9965fdb
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
-     - pending
+     - 0.416
      - one run
      - routed layout, OpenROAD
-     - CI, pintail
+     - CI, 9965fdb
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
-     - pending
+     - 4.55
      - one run
      - routed layout, OpenROAD
-     - CI, pintail
+     - CI, 9965fdb
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
-     - pending
+     - 0.16
      - one run
      - routed layout, OpenROAD
-     - CI, pintail
+     - CI, 9965fdb
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
-     - pending
-     - pending
+     - 0.319
+     - 0.241 (ss_cold)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
-     - pending
-     - pending
+     - 0.065
+     - 0.170 (ss_hot)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
-     - pending
-     - pending
+     - 4.75
+     - 4.49 (ss_cold)
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
-     - pending
-     - pending
+     - 2.20
+     - 1.96 (ss_hot)
      - extracted cell
-     - CI, core
+     - CI, 9965fdb
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
-     - pending
-     - pending
+     - 0.319
+     - 0.241 (ss_cold)
      - extracted cell
-     - CI, core
+     - CI, 9965fdb
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
-     - pending
-     - pending
+     - 73.0
+     - 86.4 (ff_hot_low), missed
      - extracted core
-     - CI, pintail
+     - CI, 9965fdb
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
-     - pending
-     - pending
+     - 3.32
+     - 4.35 (ss_hot)
      - model
-     - CI, pintail
+     - model bench, 1f72912
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -519,8 +530,8 @@ the centre, inside a ring of dummies. ``make layout`` draws the pictures from th
 ==========  ==========  ====================================================
 Cell        Area (um2)  Source
 ==========  ==========  ====================================================
-``preamp``  pending     drawn layout, ``signoff run signoff/core.toml`` (CI)
-``fbbias``  pending     drawn layout, ``signoff run signoff/core.toml`` (CI)
+``preamp``  30,890      drawn layout, ``signoff run signoff/core.toml`` (CI, 9965fdb)
+``fbbias``  12,575      drawn layout, ``signoff run signoff/core.toml`` (CI, 9965fdb)
 ==========  ==========  ====================================================
 
 .. figure:: img/preamp.png
@@ -531,9 +542,141 @@ Cell        Area (um2)  Source
 
    Feedback bias layout.
 
+Model
+-----
+
+The behavioural model (``pintail/model.py``) follows the signal through the same four parts as
+the circuit, and each part is one equation in its docstring:
+
+- the preamp's charge gain, 1/G = C_0 + C_det/A, with a finite open-loop gain A, and its rise,
+  a pole that grows with the strip and a slow pole-zero pair from the shaper's input current;
+- the feedback transistor in weak inversion, I_f(v) = I_0 (exp(v/V_a) - exp(-v/V_b)), whose
+  forward term opens it for a large hit and for leakage in the hit's polarity, and which sets
+  the feedback time constant 1/(G g_f);
+- the CR-RC shaper, -A_s s tau_1 / ((1 + s tau_1)(1 + s tau_2)(1 + s tau_a)), with a cubic
+  compression of its output;
+- the buffer's swept static transfer and its output poles.
+
+ENC comes from the preamp's input-referred noise density (series white and 1/f noise across the
+total input capacitance, and a parallel term) and the shaper's own output density, through the
+model's transfer to the output, divided by the model's peak per electron.
+
+The ``model`` bench fits every parameter from runs of the preamp, the shaper and the buffer
+alone at one corner, each loaded by its next stage. The shaper is driven by the preamp's own
+recorded 1 MIP step at 1, 5 and 10 times its height. The bench also runs the whole channel with
+1 MIP on 10 pF and compares the peaks. The table gives what it printed at each corner (runs on
+2026-12-21, code of commit 1f72912, extracted core). The transistor figures in the last rows come
+from the datasheet run.
+
+==================================  =======  =======  =======  =======  ==========
+Figure                              tt       ss_cold  ss_hot   ff_hot   ff_hot_low
+==================================  =======  =======  =======  =======  ==========
+charge gain at ``pre`` (mV/fC)      2.21     1.97     1.96     2.49     2.43
+open-loop gain A                    794      725      659      798      583
+preamp rise at 10 pF (ns)           1.66     1.66     1.95     1.79     1.90
+shaper CR constant tau_1 (ns)       16.2     22.0     22.6     11.6     12.0
+shaper RC constant tau_2 (ns)       5.97     6.67     7.18     5.39     5.34
+feedback time constant (us)         23.6     41.6     31.7     13.9     14.5
+buffer gain                         0.799    0.799    0.790    0.798    0.789
+model 1 MIP peak (mV)               50.27    46.15    44.47    52.42    49.38
+transistor 1 MIP peak (mV)          49.88    45.85    44.13    51.99    48.96
+``peak_err_pct`` (%)                0.78     0.65     0.76     0.83     0.86
+model peaking time (ns)             17.95    20.35    21.90    16.15    16.55
+model ENC at 5, 10, 20 pF (e)       870,     800,     921,     993,     1002,
+                                    1225,    1110,    1274,    1418,    1432,
+                                    2017     1808     2066     2354     2375
+``.noise`` ENC at 10 pF (e)         1194     1084     1239     1382     1395
+model INL, 0.25 to 10 MIP (% FS)    0.54     0.09     0.09     1.89     1.51
+transistor INL (% FS)               0.76     0.34     0.48     1.77     1.58
+``pileup_drop_pct`` (%)             3.32     4.12     4.35     2.71     2.78
+==================================  =======  =======  =======  =======  ==========
+
+The model's ENC at 10 pF lies 1 to 3% above the ``.noise`` estimate of the whole channel. At tt
+it splits into 1031 e of the preamp's series noise, 247 e of its parallel noise and 614 e of the
+shaper's own noise. The model reads the nonlinearity low at the slow corners, where the
+transistors' INL is itself under 0.5% and comes from effects the model leaves out.
+
+In the pile-up record the peaks fall by up to 4.4% and then hold. The preamp's output rises by
+about 80 mV, until Mf carries the average current of 3.8 nA, and its steady decay between hits
+reaches the shaper as a small offset against the pulse's polarity. There is no pole-zero
+cancellation, so the offset stays.
+
+``python -m pintail.model`` (``make model-plots``) draws the plots below from the stored tt set
+``pintail/data/model_tt.json``, which ``make model-params`` writes from the model bench.
+
+.. figure:: img/model_response.png
+
+   The model's 1 MIP response at the output for 5, 10 and 20 pF strips, tt set, ``make model-plots``.
+
+.. figure:: img/model_enc.png
+
+   The model's ENC against strip capacitance, tt set, ``make model-plots``. The tester refers its
+   ENC limit to the record's test capacitance along this curve.
+
+.. figure:: img/model_pileup.png
+
+   Peak change of 1 MIP hits at 1 MHz over 300 us on a 10 pF strip, tt set, ``make model-plots``.
+
 Tester record format
 --------------------
 
-This section is not written yet. It will describe the injection records that the tester
-procedure in ``pintail/tester.py`` reads, its fit of gain and offset, its ENC estimate from the
-spread of the peaks, and what makes it flag a channel.
+The tester procedure ``pintail/tester.py`` judges one channel from a record of its test mode. The
+tester sets the sampling phase at the pulse's peak and writes one line per strobe. A record is a
+text file that opens with header lines of the form ``# key = value``, and these keys are required.
+
+====================  ========================================================================
+Key                   Meaning
+====================  ========================================================================
+``die``               name of the die, one word
+``vinj``              injection level in volts (0.5 nominal)
+``period``            strobe period in bunch clocks (16 or more)
+``test_capacitance``  capacitance on the channel's input in farads (about 1e-12 on a bare wafer)
+====================  ========================================================================
+
+Other keys are kept and ignored, a ``#`` line with no ``=`` is a comment, and blank lines are
+skipped. Every other line holds three fields: the sample time in seconds, the injection code (0
+to 7) and the sampled output in volts. The codes run 0 to 7 and repeat, and consecutive strobes lie
+``period`` bunch clocks of 25 ns apart, within half a clock. For example::
+
+    # die = W07-D112
+    # vinj = 0.5
+    # period = 32
+    # test_capacitance = 1e-12
+    # time code sample
+    6.1750e-07 0 0.63120
+    1.4175e-06 1 0.56184
+
+A record that breaks any of these rules (a missing or non-numeric field, a code out of order, a
+strobe out of time, a last pass cut short) is refused with its line number, and nothing is
+written.
+
+The tester is run with the die's measured injected-charge factor, the actual over the nominal
+injected charge from the die's capacitance monitor, either for one record or from a table of
+``DIE FACTOR`` lines::
+
+    python -m pintail.tester W07-D112.rec --charge-factor 1.07
+    python -m pintail.tester records/*.rec --factor-table factors.txt --json --output results.json
+
+Code k injects k x 10.95 fF x ``vinj`` x factor. Without the factor, a cap-high die would read
+its gain 7% high and its ENC 17% low. Peaks are magnitudes from the mean code-0 level, because the
+pulses are negative-going. Gain and offset are a least-squares line over the eight code means,
+and ENC is the spread of the repeated peaks, pooled over the codes, divided by the gain. A
+channel is flagged, with every reason, when:
+
+- its gain lies outside 10.40 to 15.60 mV/fC (a 10 MIP peak of 0.4 to 0.6 V);
+- its ENC is above 1500 e referred to the test capacitance along the model's ENC curve (825 e at
+  1 pF with the stored tt set), because with no strip a fixed 1500 e could never be reached;
+- a code's mean lies more than 2% of full scale off the line;
+- a code is missing (a step under half the mean step) or does not rise.
+
+The exit status is 0 for a good die, 1 for a flagged one and 2 for a record that cannot be read.
+A record needs two passes or more for ENC, and a single pass is flagged as "ENC not measured".
+
+The plates' return ramps leave a tail of the reverse polarity after each strobe (see Test mode),
+so the record should be taken at a period of 32 clocks or more. The record
+``tests/cases/tester/testmode_tt.rec`` comes from the transistor channel under the controller at
+tt (two passes, period 32, extracted core, generated by ``tests/cases/tester/make_testmode_record.py``).
+The tester reads it as a good die with a gain of 12.95 mV/fC, an offset of 0.632 V, steps of 66.5
+to 72.5 mV and a nonlinearity of 0.74% at code 7. Its transient is noiseless, yet the tester reads
+223 e of ENC, because the code-0 sample after code 7 still carries 1.8 mV of that tail at period
+32. The test expecting near-zero ENC on this record is kept as a listed miss.

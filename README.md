@@ -24,6 +24,9 @@ further.
    pintail_testctl (SystemVerilog) <-- bunch clock 40 MHz, test_en, period
 ```
 
+The datasheet, with every figure's source and run, the plots, the levels and the tester's record
+format, is [doc/datasheet.rst](doc/datasheet.rst).
+
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
@@ -167,6 +170,9 @@ Two commands on a fresh machine do all the set-up:
 Other targets: `make layout` writes the GDS of the drawn cells (never committed) and their
 pictures in `doc/img`, `make pex` the netlists that the benches simulate, and `make crossings` the
 short benches at the crossings of the operating range (30 minutes on 8 cores, outside CI).
+`make datasheet` runs the benches behind the datasheet's plots at every corner and draws them (about
+28 minutes, outside CI), `make model-params` refits and stores the model's tt set, and
+`make model-plots` draws the model's plots from it.
 
 The project needs these tools on the machine: `signoff` (the project's sign-off command), ngspice
 with XSPICE and d_cosim, xschem, Magic, Netgen, KLayout, Icarus Verilog, OpenROAD with
@@ -181,10 +187,18 @@ is run at one corner with `signoff sim signoff/pintail.toml BENCH --corner tt`.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is
-not built yet, and CI prints it: the model and its agreement row, the tester, the circuit and
-logic faults, and the datasheet. The full-scale injection row and its attempts are in
-`doc/attempts/inj_fullscale.rst`. Design failures met on the way, with their causes and fixes, are
-in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+not built yet, and CI prints it. Every part is now built and every binding row is met, so it holds
+no row. The stretch row `enc_slope` is missed at every corner (86.4 e/pF at worst against 60) and
+gates nothing. The full-scale injection row's two attempts are in `doc/attempts/inj_fullscale.rst`.
+Design failures met on the way, with their causes and fixes, are in `doc/design_notes.rst`, and the
+review of the plan is in `doc/design_review.rst`.
+
+One of the project's own test cases fails and stays in as a listed miss (an expected failure in
+pytest, which does not fail CI):
+
+| Test | What it expects | What it gets |
+|---|---|---|
+| `tests/test_tester.py::test_transistor_record_enc_near_zero` | ENC near zero from the noiseless transistor record | 223 e, because the code-0 sample after code 7 still carries 1.8 mV of the plates' return tail at a period of 32 clocks |
 
 ## Run time
 
