@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from pintail import model
+from pintail.measure import MeasureError, read_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECKS = ROOT / "benches" / "model"
@@ -57,33 +58,12 @@ def run_deck(name, place, params=None):
 
 
 def read_columns(path, names):
-    """Read an ngspice wrdata table (wr_singlescale, wr_vecnames) and return the named columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path.name}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 3:
-        raise BenchError(f"{path.name}: fewer than two rows")
-    header = [name.lower() for name in lines[0]]
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise BenchError(f"{path.name}:{number}: {len(fields)} fields, the header has {len(header)}")
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise BenchError(f"{path.name}:{number}: not a number: {' '.join(fields)}") from None
-    data = np.array(rows)
-    if not np.all(np.isfinite(data)):
-        raise BenchError(f"{path.name}: holds nan or inf")
-    if np.any(np.diff(data[:, 0]) <= 0):
-        raise BenchError(f"{path.name}: the first column does not rise")
-    columns = []
-    for name in names:
-        if name not in header:
-            raise BenchError(f"{path.name}: no column {name}")
-        columns.append(data[:, header.index(name)])
-    return columns
+    """The named columns of an ngspice wrdata table (wr_singlescale, wr_vecnames)."""
+    try:
+        table = read_table(path, names)
+    except MeasureError as error:
+        raise BenchError(str(error)) from None
+    return [table[name] for name in names]
 
 
 def uniform(t, values, step, length):

@@ -295,20 +295,20 @@ def swap_lines(text, a, b):
     return "\n".join(lines) + "\n"
 
 
-def swap_times(text, a, b):
+def swap_field(text, a, b, column):
     lines, first = data_lines(text)
     fields_a, fields_b = lines[first + a].split(), lines[first + b].split()
-    fields_a[0], fields_b[0] = fields_b[0], fields_a[0]
+    fields_a[column], fields_b[column] = fields_b[column], fields_a[column]
     lines[first + a], lines[first + b] = " ".join(fields_a), " ".join(fields_b)
     return "\n".join(lines) + "\n"
+
+
+def swap_times(text, a, b):
+    return swap_field(text, a, b, 0)
 
 
 def swap_codes(text, a, b):
-    lines, first = data_lines(text)
-    fields_a, fields_b = lines[first + a].split(), lines[first + b].split()
-    fields_a[1], fields_b[1] = fields_b[1], fields_a[1]
-    lines[first + a], lines[first + b] = " ".join(fields_a), " ".join(fields_b)
-    return "\n".join(lines) + "\n"
+    return swap_field(text, a, b, 1)
 
 
 def edit_line(text, index, change):
