@@ -127,10 +127,9 @@ def leakage_step(params, current):
 
 
 def _solve(function, low, high):
-    from scipy.optimize import brentq
     if function(low) * function(high) > 0:
         raise ModelError("the leakage is beyond what Mf can carry")
-    return brentq(function, low, high, xtol=1e-9)
+    return optimize.brentq(function, low, high, xtol=1e-9)
 
 
 # Shaper and buffer
