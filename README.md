@@ -30,18 +30,20 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit 9965fdb on 2026-12-20 (8 cores). The preamp and the feedback
-bias are drawn, and every analog row is simulated with their extracted netlists (Magic,
-capacitance only, written by `make pex`); the shaper, buffer and injector are still simulated from
+clone of this repository at commit 5792533 on 2026-12-21 (8 cores, empty HOME, 1028 s). The preamp
+and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
+(Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
 their schematics, with junction areas and estimated wire loads. signoff's own table reads "on the
 schematic" for these rows and notes that the shaper, buffer and injector come from SPICE; the
-source column here says "extracted core". No figure comes from the model, which is not built yet. The tt column gives the
-value at the typical corner (two values where the row is taken at two detector capacitances, 5 and
-20 pF). "Worst" is the value nearest to or furthest past its limit over the five corners (tt,
-ss_cold, ss_hot, ff_hot and ff_hot_low) or over the ten mismatch samples at tt.
-`vfb_min`, `stray_pulse`, `preamp_resistor_noise` and `ctl_reset_idle` are the project's own rows,
-and `preamp_charge_gain` and `fbbias_vfb` are the rows on each drawn cell alone
-(`signoff/core.toml`); the rest are the specification's.
+source column here says "extracted core". The rows `model_agreement`, `model_enc_10pf` and `pileup`
+come from the model, fitted by the `model` bench from block runs of the extracted core at the same
+corner. The tt column gives the value at the typical corner (two values where the row is taken at
+two detector capacitances, 5 and 20 pF). "Worst" is the value nearest to or furthest past its
+limit over the five corners (tt, ss_cold, ss_hot, ff_hot and ff_hot_low) or over the ten mismatch
+samples at tt. `vfb_min`, `stray_pulse`, `preamp_resistor_noise`, `model_enc_10pf` and
+`ctl_reset_idle` are the project's own rows, and `preamp_charge_gain` and `fbbias_vfb` are the rows
+on each drawn cell alone (`signoff/core.toml`); the rest are the specification's. Both runs end in
+`SIGNOFF PASS`.
 
 | Row | Limit | tt | Worst (where) | Status | Source |
 |---|---|---|---|---|---|
@@ -64,7 +66,7 @@ and `preamp_charge_gain` and `fbbias_vfb` are the rows on each drawn cell alone
 | `leakage_50na_mm` | ≤ 10 % |  | 2.96 (tt sample 8) | met | extracted core |
 | `inj_fullscale_mm` | ≤ 10 % |  | 0.461 (tt sample 3) | met | extracted core |
 | `inj_steps_mm` | ≤ 2 % FS |  | 0.839 (tt sample 1) | met | extracted core |
-| `model_agreement` | ≤ 5 % |  |  | not measured |  |
+| `model_agreement` | ≤ 5 % | 0.78 | 0.86 (ff_hot_low) | met | model against extracted core |
 | `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
 | `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
 | `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
@@ -73,10 +75,11 @@ and `preamp_charge_gain` and `fbbias_vfb` are the rows on each drawn cell alone
 | `ctl_setup_fast` | ≥ 0 ns | 4.55 | one run | met | OpenROAD flow |
 | `ctl_hold_fast` | ≥ 0 ns | 0.16 | one run | met | OpenROAD flow |
 | `enc_slope` | ≤ 60 e/pF | 73.0 | 86.4 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
-| `pileup` | ≤ 5 % |  |  | not measured |  |
+| `pileup` | ≤ 5 % | 3.32 | 4.35 (ss_hot) | stretch, met | model |
 | `vfb_min` | ≥ 0.1 V | 0.319 | 0.241 (ss_cold) | met | extracted core |
 | `stray_pulse` | ≤ 0.25 MIP | 0.065 | 0.170 (ss_hot) | met | extracted core |
 | `preamp_resistor_noise` | ≥ 1 % | 4.75 | 4.49 (ss_cold) | met | extracted core |
+| `model_enc_10pf` | ≤ 1500 e | 1225 | 1432 (ff_hot_low) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
 | `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.20 | 1.96 (ss_hot) | met | extracted cell |
 | `fbbias_vfb` | ≥ 0.1 V | 0.319 | 0.241 (ss_cold) | met | extracted cell |
@@ -209,8 +212,10 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` then took 642 s of wall time on this machine's 8 cores, from a clean clone
-with an empty HOME, of which `signoff run signoff/pintail.toml` reported 562 s for its spec check
-(it runs the benches in parallel) and `signoff run signoff/core.toml` about 40 s with DRC, LVS and
-the layout fault. The controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core
-machine has not run the whole of CI yet.
+The whole of `.ci/run` took 1028 s of wall time on this machine's 8 cores at commit 5792533, from
+a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 582 s for its spec
+check (it runs the benches in parallel, the `model` bench about 2.5 minutes a corner among them) and
+335 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
+corners. `signoff run signoff/core.toml` took about 40 s with DRC, LVS and the layout fault. The
+controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core machine has not run the
+whole of CI yet.
