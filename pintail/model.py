@@ -15,7 +15,6 @@ from scipy import integrate, optimize, signal
 
 ELECTRON = 1.602176634e-19
 MIP_CHARGE = 24000 * ELECTRON
-BOLTZMANN = 1.380649e-23
 
 # strip model of the benches: 1 ns edges, 3 ns flat top
 CHARGE_EDGE = 1e-9
