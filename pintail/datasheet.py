@@ -169,34 +169,20 @@ def power_figures(folder):
 
 
 def linearity_points(folder):
-    charges = [float(charge) for charge in measure.LINEARITY_CHARGES]
-    peaks = [pulse_file(Path(folder) / f"linearity_{charge}.dat")[1]["peak"] for charge in measure.LINEARITY_CHARGES]
+    """Charges, peaks and their deviation from the bench's straight line, in % of full scale."""
+    with reading(folder):
+        charges, peaks = measure.linearity_peaks(Path(folder))
     slope, offset = np.polyfit(charges, peaks, 1)
     fitted = slope * np.array(charges) + offset
     residuals = 100 * (np.array(peaks) - fitted) / np.max(np.abs(fitted))
-    with reading(folder):
-        inl = measure.bench_linearity(folder)["inl_pct"]
-    if abs(np.max(np.abs(residuals)) - inl) > 1e-6:
-        raise DatasheetError(f"{folder}: residuals disagree with the bench's INL")
     return np.array(charges), np.array(peaks), residuals
 
 
 def injection_points(folder):
     """Peak of each code 0 to 7 and of the strip model, as the injection bench reads them."""
-    folder = Path(folder)
-    fired = [pulse_file(folder / f"injection_{code}.dat")[1] for code in range(1, 8)]
-    t_peak = measure.CHARGE_START + float(np.mean([figures["peaking"] for figures in fired]))
     with reading(folder):
-        idle = read_table(folder / "injection_0.dat", ["time", "v(smp)"])
-    before = idle["time"] < measure.CHARGE_START
-    zero = float(np.mean(idle["v(smp)"][before]) - np.interp(t_peak, idle["time"], idle["v(smp)"]))
-    peaks = np.array([zero] + [figures["peak"] for figures in fired])
-    strip = pulse_file(folder / "injection_strip.dat")[1]["peak"]
-    with reading(folder):
-        bench = measure.bench_injection(folder)
-    if abs(1e3 * peaks[7] - bench["code7_mv"]) > 1e-6 or abs(1e3 * strip - bench["strip_mv"]) > 1e-6:
-        raise DatasheetError(f"{folder}: code 7 or the strip model disagree with the bench")
-    return peaks, strip
+        peaks, strip = measure.injection_peaks(Path(folder))
+    return np.array(peaks), strip
 
 
 # plots

@@ -187,9 +187,14 @@ def bench_pulse(folder):
             "residue_pct": figures["residue_pct"], "baseline_v": figures["baseline"]}
 
 
-def bench_linearity(folder):
+def linearity_peaks(folder):
+    """Charges in MIP and their peaks, as the linearity bench wrote them."""
     peaks = [_pulse_file(folder, f"linearity_{charge}.dat")["peak"] for charge in LINEARITY_CHARGES]
-    charges = [float(charge) for charge in LINEARITY_CHARGES]
+    return [float(charge) for charge in LINEARITY_CHARGES], peaks
+
+
+def bench_linearity(folder):
+    charges, peaks = linearity_peaks(folder)
     return {"inl_pct": line_fit_error(charges, peaks), "peak_10mip_v": peaks[-1], "peak_1mip_mv": 1e3 * peaks[2]}
 
 
@@ -239,7 +244,8 @@ def bench_noise(folder):
     return figures
 
 
-def bench_injection(folder):
+def injection_peaks(folder):
+    """Peak of each code 0 to 7, code 0 read at the other codes' mean peaking time, and the strip model's."""
     folder = Path(folder)
     strip = _pulse_file(folder, "injection_strip.dat")["peak"]
     fired = [_pulse_file(folder, f"injection_{code}.dat") for code in range(1, 8)]
@@ -247,7 +253,11 @@ def bench_injection(folder):
     idle = read_table(folder / "injection_0.dat", ["time", "v(smp)"])
     before = idle["time"] < CHARGE_START
     zero = float(np.mean(idle["v(smp)"][before]) - np.interp(t_peak, idle["time"], idle["v(smp)"]))
-    peaks = [zero] + [figures["peak"] for figures in fired]
+    return [zero] + [figures["peak"] for figures in fired], strip
+
+
+def bench_injection(folder):
+    peaks, strip = injection_peaks(folder)
     return {"fullscale_err_pct": 100 * abs(peaks[7] - strip) / strip, "step_inl_pct": line_fit_error(range(8), peaks),
             "code7_mv": 1e3 * peaks[7], "strip_mv": 1e3 * strip}
 

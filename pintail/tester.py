@@ -39,13 +39,12 @@ from pathlib import Path
 
 import numpy as np
 
-from pintail.model import ELECTRON, enc_e, load_params
+from pintail.model import ELECTRON, MIP_CHARGE, enc_e, load_params
 
 UNIT_CAPACITANCE = 10.95e-15
 CODES = 8
 BUNCH_CLOCK = 25e-9
 MIN_PERIOD = 16
-MIP_CHARGE = 24000 * ELECTRON
 
 # a 10 MIP peak of 0.4 to 0.6 V at 10 pF, as mV/fC
 GAIN_WINDOW = (0.4 / (10 * MIP_CHARGE) * 1e-12, 0.6 / (10 * MIP_CHARGE) * 1e-12)
