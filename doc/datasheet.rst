@@ -111,7 +111,7 @@ Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit 5792533 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+commit f5d4bb2 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
 ``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The circuits
 have not changed since commit 9965fdb, whose CI run gave the same transistor figures, and the
 datasheet run gave the same figures where it repeats them. "Worst" is the value nearest to or furthest past the
@@ -135,252 +135,252 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
      - 1194
      - 1395 (ff_hot_low)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
      - 19.6
      - 24.0 (ss_hot, 20 pF)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
      - 10.2, 14.5
      - 25.0 (ss_hot, 20 pF)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
      - 0.756
      - 1.77 (ff_hot)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
      - 2.87
      - 5.10 (ss_cold)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
      - 0.082
      - 4.71 (ff_hot_low)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
      - 0.718
      - 1.22 (ff_hot)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
      - 1.764
      - tt only
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
      - 49.9
      - tt only
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
      - 0.489
      - 0.438 (ss_hot)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
      - 78.2, 110
      - 75.9 (ss_cold, 5 pF)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
      - 94.5
      - 89.7 (ss_cold)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
      - 104
      - 162 (ss_cold)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
      - 0.852 (sample 1)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
      - 0.484 (sample 1)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
      - 2.96 (sample 8)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
      - 0.461 (sample 3)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
      - 0.839 (sample 1)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
      - 0.78
      - 0.86 (ff_hot_low)
      - model and extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
      - 1225
      - 1432 (ff_hot_low)
      - model
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
      - 3.96
      - one run
      - routed layout, OpenROAD
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
      - 0.416
      - one run
      - routed layout, OpenROAD
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
      - 4.55
      - one run
      - routed layout, OpenROAD
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
      - 0.16
      - one run
      - routed layout, OpenROAD
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
      - 0.319
      - 0.241 (ss_cold)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
      - 0.065
      - 0.170 (ss_hot)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
      - 4.75
      - 4.49 (ss_cold)
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
      - 2.20
      - 1.96 (ss_hot)
      - extracted cell
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
      - 0.319
      - 0.241 (ss_cold)
      - extracted cell
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
      - 73.0
      - 86.4 (ff_hot_low), missed
      - extracted core
-     - CI, 5792533
+     - CI, f5d4bb2
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
      - 3.32
      - 4.35 (ss_hot)
      - model
-     - CI, 5792533
+     - CI, f5d4bb2
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -529,8 +529,8 @@ the centre, inside a ring of dummies. ``make layout`` draws the pictures from th
 ==========  ==========  ====================================================
 Cell        Area (um2)  Source
 ==========  ==========  ====================================================
-``preamp``  30,890      drawn layout, ``signoff run signoff/core.toml`` (CI, 5792533)
-``fbbias``  12,575      drawn layout, ``signoff run signoff/core.toml`` (CI, 5792533)
+``preamp``  30,890      drawn layout, ``signoff run signoff/core.toml`` (CI, f5d4bb2)
+``fbbias``  12,575      drawn layout, ``signoff run signoff/core.toml`` (CI, f5d4bb2)
 ==========  ==========  ====================================================
 
 .. figure:: img/preamp.png
@@ -565,7 +565,7 @@ alone at one corner, each loaded by its next stage. The shaper is driven by the 
 recorded 1 MIP step at 1, 5 and 10 times its height. The bench also runs the whole channel with
 1 MIP on 10 pF and compares the peaks. The table gives what it printed at each corner (runs on
 2026-12-21, ``signoff sim signoff/pintail.toml model --corner C`` with the code of commit 1f72912,
-extracted core; the CI run at 5792533 printed the same row figures). The transistor figures in the
+extracted core; the CI run at f5d4bb2 printed the same row figures). The transistor figures in the
 last rows come from the datasheet run.
 
 ==================================  =======  =======  =======  =======  ==========

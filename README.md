@@ -30,7 +30,7 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit 5792533 on 2026-12-21 (8 cores, empty HOME, 1028 s). The preamp
+clone of this repository at commit f5d4bb2 on 2026-12-21 (8 cores, empty HOME, 1095 s). The preamp
 and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
 (Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
 their schematics, with junction areas and estimated wire loads. signoff's own table reads "on the
@@ -212,10 +212,10 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` took 1028 s of wall time on this machine's 8 cores at commit 5792533, from
-a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 582 s for its spec
+The whole of `.ci/run` took 1095 s of wall time on this machine's 8 cores at commit f5d4bb2, from
+a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 623 s for its spec
 check (it runs the benches in parallel, the `model` bench about 2.5 minutes a corner among them) and
-335 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
-corners. `signoff run signoff/core.toml` took about 40 s with DRC, LVS and the layout fault. The
+341 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
+corners. `signoff run signoff/core.toml` took about 45 s with DRC, LVS and the layout fault. The
 controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core machine has not run the
 whole of CI yet.
