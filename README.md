@@ -216,6 +216,6 @@ The whole of `.ci/run` took 1095 s of wall time on this machine's 8 cores at com
 a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 623 s for its spec
 check (it runs the benches in parallel, the `model` bench about 2.5 minutes a corner among them) and
 341 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
-corners. `signoff run signoff/core.toml` took about 45 s with DRC, LVS and the layout fault. The
+corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS and the layout fault. The
 controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core machine has not run the
 whole of CI yet.
