@@ -133,13 +133,14 @@ the tester.
        the later stages' share.
      - ``enc_10pf`` at every corner, on the extracted core
    * - C3
-     - ``res_high_po_0p35`` is behavioural and silent in ``.noise``. The preamp's bias filters used
-       it, and a drawn 0.35 um resistor extracts under that name.
-     - serious
+     - ``res_high_po_0p35`` was taken to be behavioural and silent in ``.noise``. That holds for the
+       kit's older ``sky130.lib.spice`` model set only. In the set that signoff simulates with it
+       wraps ``res_high_po`` at w = 0.35, with the same resistance and noise.
+     - none (the case does not arise under signoff)
      - The schematics use ``res_high_po`` at W = 0.35, and ``pintail.pex`` writes each extracted
-       fixed-width resistor back as ``res_high_po`` with its w and l.
-     - project row ``preamp_resistor_noise`` (1% or more of the output noise at 10 pF), and the
-       tests of ``pintail.pex``
+       fixed-width resistor in that form. Both are normalisations that move no figure.
+     - project row ``preamp_resistor_noise`` (1% or more of the output noise at 10 pF) as a guard,
+       and the tests of ``pintail.pex``
    * - C4
      - ``vrep`` sat 13 to 14 mV above ``in``, so Mf conducted about 1.5 times less than a replica
        unit.
@@ -156,11 +157,12 @@ the tester.
        Both are shown in ``doc/attempts/inj_fullscale.rst``.
      - ``injection`` at every corner
    * - P1
-     - A drawn 0.35 um high-po resistor extracts as ``res_high_po_0p35`` and falls silent, so the
-       extracted ENC would read about 3% low.
-     - serious
+     - A drawn 0.35 um high-po resistor was expected to extract as a silent ``res_high_po_0p35``,
+       so that the extracted ENC would read about 3% low. Under signoff's model set the extracted
+       resistor makes the same noise as ``res_high_po`` (see C3), so the case does not arise.
+     - none (corrected)
      - As C3. The drawn cells are simulated from ``build/pex``, which ``make pex`` writes from
-       Magic's extraction with the resistors written back.
+       Magic's extraction, with the resistors in the schematic's form and the fingers merged.
      - project row ``preamp_resistor_noise`` on the extracted core
    * - P2
      - A circuit fault planted in the preamp's or the feedback bias's schematic moves no figure once

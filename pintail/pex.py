@@ -1,11 +1,14 @@
 """Simulation netlist of a drawn cell, from Magic's capacitance-only extraction.
 
 Magic's generators draw high-po resistors only at the kit's fixed widths, and the extraction names
-them after that width (res_high_po_0p35). Those models are behavioural and make no noise in .noise,
-so each one is written back as res_high_po with its own w and l. With --merge, the fingers of one
-device (same model, terminals, length and body) become one instance with the width summed and nf
-set to the finger count; `m` is never used, because its copies would share one mismatch draw.
-Nothing else in the netlist changes.
+them after that width (res_high_po_0p35). Each one is written in the schematic's form, res_high_po
+with its own w and l. This is a normalisation and changes no figure: in the model set that signoff
+simulates with, res_high_po_0p35 wraps res_high_po at w = 0.35, with the same resistance and the
+same noise. It keeps one model name for a resistor in the schematic and the extracted netlist, so
+the noise listing reads alike in both. With --merge, the fingers of one device (same model,
+terminals, length and body) become one instance with the width summed and nf set to the finger
+count; `m` is never used, because its copies would share one mismatch draw. Nothing else in the
+netlist changes.
 """
 
 import argparse
@@ -57,7 +60,8 @@ def join_continuations(lines):
 
 
 def resistor_back(words, number):
-    """A fixed-width high-po resistor as res_high_po with w and l, or None for any other line."""
+    """A fixed-width high-po resistor in the schematic's form (res_high_po with w and l), or None for
+    any other line."""
     match = FIXED_WIDTH.match(words[4]) if len(words) > 4 else None
     if not match:
         return None
@@ -142,7 +146,7 @@ def main(argv=None):
         return 1
     args.target.parent.mkdir(parents=True, exist_ok=True)
     args.target.write_text(text)
-    print(f"pex: {args.target}: {rewritten} high-po resistors written back as res_high_po")
+    print(f"pex: {args.target}: {rewritten} fixed-width high-po resistors written as res_high_po, the same model")
     return 0
 
 

@@ -109,10 +109,11 @@ Magic extracts 1536 fF of wiring capacitance in the preamp and 674 fF in the fee
 ![fbbias layout](doc/img/fbbias.png)
 
 The cells are simulated from `build/pex/CELL.spice`. `make pex` takes Magic's extraction from
-`signoff extract` and `pintail.pex` rewrites it: every fixed-width high-po resistor, which the
-extraction names `res_high_po_0p35` and which is silent in `.noise`, goes back to `res_high_po`
-with its w and l, and the fingers of each device are merged into one instance with the width
-summed and `nf` set to the finger count. The planted layout fault `mf_well_vdd` (Mf's well on vdd)
+`signoff extract` and `pintail.pex` rewrites it. The fingers of each device are merged into one
+instance with the width summed and `nf` set to the finger count. Every fixed-width high-po
+resistor, which the extraction names `res_high_po_0p35`, is written in the schematic's form
+(`res_high_po` with its w and l). That is a normalisation only: under signoff's model set the two
+names are the same resistor, with the same resistance and the same noise. The planted layout fault `mf_well_vdd` (Mf's well on vdd)
 is caught by LVS.
 
 ## Model and tester
