@@ -301,7 +301,7 @@ def enc_e(params, cdet, frequency=None):
     buffer = np.abs(_frequency_response(buffer_system(params), frequency)) * params["buffer_gain"]
     variance = integrate.trapezoid(input_noise(params, frequency, cdet) * np.abs(transfer) ** 2, frequency)
     variance += integrate.trapezoid(shaper_noise(params, frequency) * buffer ** 2, frequency)
-    return math.sqrt(variance) / (_small_peak(params, cdet) * ELECTRON)
+    return math.sqrt(variance) / (peak_gain(params, cdet) * ELECTRON)
 
 
 def _input_transfer(params, frequency, cdet):
@@ -313,7 +313,8 @@ def _input_transfer(params, frequency, cdet):
     return held * preamp * shaper * buffer * params["buffer_gain"]
 
 
-def _small_peak(params, cdet):
+def peak_gain(params, cdet):
+    """Small-signal output peak per coulomb of input charge at strip capacitance cdet."""
     return pulse_peak(params, 0.01 * MIP_CHARGE, cdet)[0] / (0.01 * MIP_CHARGE)
 
 

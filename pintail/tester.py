@@ -27,6 +27,12 @@ bunch clocks of 25 ns apart within half a clock. For example::
     1.0175e-06 1 0.58411
 
 A record that breaks any of these rules is refused with its line number, and nothing is judged.
+
+Limits. The gain window (a 10 MIP peak of 0.4 to 0.6 V, 10.40 to 15.60 mV/fC) and the 1500 e
+ENC limit hold on a 10 pF strip. A record taken at another test capacitance is judged against
+both referred to it through the model: the window is scaled by the model's peak per charge at the
+test capacitance over that at 10 pF, and the ENC limit by the model's ENC likewise. With the
+stored tt set, a bare wafer at 1 pF gets 10.78 to 16.17 mV/fC and 825 e.
 """
 
 import argparse
@@ -39,18 +45,17 @@ from pathlib import Path
 
 import numpy as np
 
-from pintail.model import ELECTRON, MIP_CHARGE, enc_e, load_params
+from pintail.model import ELECTRON, MIP_CHARGE, enc_e, load_params, peak_gain
 
 UNIT_CAPACITANCE = 10.95e-15
 CODES = 8
 BUNCH_CLOCK = 25e-9
 MIN_PERIOD = 16
 
-# a 10 MIP peak of 0.4 to 0.6 V at 10 pF, as mV/fC
+# limits on a 10 pF strip: a 10 MIP peak of 0.4 to 0.6 V as mV/fC, and ENC
+REFERENCE_CAPACITANCE = 10e-12
 GAIN_WINDOW = (0.4 / (10 * MIP_CHARGE) * 1e-12, 0.6 / (10 * MIP_CHARGE) * 1e-12)
-
 ENC_LIMIT = 1500
-ENC_REFERENCE_CAPACITANCE = 10e-12
 STEP_NONLINEARITY_LIMIT = 2.0
 
 # A code whose step is less than half the mean step has lost most of its charge; a step of zero
@@ -219,7 +224,15 @@ def read_factor_table(path):
 def enc_limit(test_capacitance, params=None):
     """The 1500 e limit at 10 pF, referred to the test capacitance through the model's ENC."""
     params = load_params() if params is None else params
-    return ENC_LIMIT * enc_e(params, test_capacitance) / enc_e(params, ENC_REFERENCE_CAPACITANCE)
+    return ENC_LIMIT * enc_e(params, test_capacitance) / enc_e(params, REFERENCE_CAPACITANCE)
+
+
+def gain_window(test_capacitance, params=None):
+    """The gain window at 10 pF in mV/fC, referred to the test capacitance through the model's
+    peak per charge, which falls as the strip capacitance grows."""
+    params = load_params() if params is None else params
+    scale = peak_gain(params, test_capacitance) / peak_gain(params, REFERENCE_CAPACITANCE)
+    return GAIN_WINDOW[0] * scale, GAIN_WINDOW[1] * scale
 
 
 def judge(record, factor, params=None):
@@ -229,10 +242,13 @@ def judge(record, factor, params=None):
     injects k x UNIT_CAPACITANCE x vinj x factor, where factor is the die's measured injected
     charge over its nominal charge. Gain and offset are a least-squares line through the per-code
     mean heights against that charge, and the offset is that line's output level at zero charge.
-    ENC is the pooled spread of the heights over the gain.
+    ENC is the pooled spread of the heights over the gain. The gain window and the ENC limit are
+    those of a 10 pF strip, referred to the record's test capacitance through the model (``params``,
+    the stored tt set by default).
     """
     if not (math.isfinite(factor) and factor > 0):
         raise ValueError(f"injected-charge factor must be positive: {factor}")
+    params = load_params() if params is None else params
     codes, samples = record.codes, record.samples
     baseline = float(np.mean(samples[codes == 0]))
     heights = baseline - samples
@@ -256,10 +272,10 @@ def judge(record, factor, params=None):
     else:
         spread, enc = None, None
     limit = enc_limit(record.test_capacitance, params)
+    low, high = gain_window(record.test_capacitance, params)
 
     # flags
     flags = []
-    low, high = GAIN_WINDOW
     if not low <= gain <= high:
         flags.append(f"gain {gain:.2f} mV/fC outside {low:.2f} to {high:.2f} mV/fC")
     if enc is None:
@@ -288,6 +304,7 @@ def judge(record, factor, params=None):
         "test_capacitance_pf": record.test_capacitance * 1e12,
         "baseline_v": baseline,
         "gain_mv_per_fc": float(gain),
+        "gain_window_mv_per_fc": [float(low), float(high)],
         "offset_v": float(baseline - intercept),
         "enc_e": enc,
         "enc_limit_e": limit,
@@ -302,11 +319,13 @@ def judge(record, factor, params=None):
 
 def format_report(result):
     enc = "not measured" if result["enc_e"] is None else f"{result['enc_e']:.0f} e"
+    window = result["gain_window_mv_per_fc"]
     lines = [
         f"die {result['die']}: {'good' if result['good'] else 'FLAGGED'}",
         f"  record       {result['record']}, {result['passes']} passes",
         f"  factor       {result['charge_factor']:.4g}",
-        f"  gain         {result['gain_mv_per_fc']:.3f} mV/fC",
+        f"  gain         {result['gain_mv_per_fc']:.3f} mV/fC (window {window[0]:.2f} to {window[1]:.2f} mV/fC "
+        f"at {result['test_capacitance_pf']:.3g} pF)",
         f"  offset       {result['offset_v']:.4f} V",
         f"  ENC          {enc} (limit {result['enc_limit_e']:.0f} e at {result['test_capacitance_pf']:.3g} pF)",
         f"  nonlinearity {result['step_nonlinearity_pct']:.3f}% at code {result['worst_code']}",

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from pintail import tester
-from pintail.model import ELECTRON, enc_e, load_params
+from pintail.model import ELECTRON, enc_e, load_params, peak_gain
 
 CASES = Path(__file__).parent / "cases" / "tester"
 UNIT = 10.95e-15
@@ -209,6 +209,40 @@ def test_gain_window(gain, good):
 
 def test_gain_window_constant():
     assert tester.GAIN_WINDOW == pytest.approx((10.40, 15.60), abs=0.005)
+
+
+def test_gain_window_at_ten_picofarads_is_not_referred():
+    assert tester.gain_window(10e-12) == pytest.approx(tester.GAIN_WINDOW, rel=1e-12)
+    result = judged(record_text(heights_for(12.5), test_capacitance=10e-12))
+    assert result["gain_window_mv_per_fc"] == pytest.approx(list(tester.GAIN_WINDOW), rel=1e-12)
+
+
+def test_gain_window_is_referred_through_the_model():
+    params = load_params()
+    scale = peak_gain(params, 1e-12) / peak_gain(params, 10e-12)
+
+    # the peak per charge falls with the strip, by a few percent from 1 to 10 pF
+    assert 1.01 < scale < 1.1
+    low, high = tester.gain_window(1e-12)
+    assert (low, high) == pytest.approx((10.40 * scale, 15.60 * scale), rel=1e-3)
+    assert tester.gain_window(20e-12)[0] < tester.GAIN_WINDOW[0]
+
+
+# Gains half a percent either side of each edge of the window at 1 pF; those marked True would
+# be judged the other way against the unreferred window.
+@pytest.mark.parametrize("edge, share, good, flips", [(0, 0.995, False, True), (0, 1.005, True, False),
+                                                      (1, 0.995, True, True), (1, 1.005, False, False)])
+def test_bare_wafer_record_against_the_referred_window(edge, share, good, flips):
+    window = tester.gain_window(1e-12)
+    gain = window[edge] * share
+    unreferred = tester.GAIN_WINDOW[0] <= gain <= tester.GAIN_WINDOW[1]
+    assert (unreferred != good) is flips
+
+    result = judged(record_text(heights_for(gain), test_capacitance=1e-12))
+    assert result["gain_mv_per_fc"] == pytest.approx(gain, rel=1e-6)
+    assert result["good"] is good
+    if not good:
+        assert result["flags"] == [f"gain {gain:.2f} mV/fC outside {window[0]:.2f} to {window[1]:.2f} mV/fC"]
 
 
 def bumped(first, second, first_code=2, second_code=5, gain=12.5):
