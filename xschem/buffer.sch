@@ -23,18 +23,18 @@ C {lab_pin.sym} 300 0 0 0 {name=l6 lab=vbp}
 C {lab_pin.sym} 340 30 0 1 {name=l7 lab=sinkgate}
 C {lab_pin.sym} 340 0 0 1 {name=l8 lab=vdd}
 T {one vbp unit, 10 uA} 360 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MB2 L=1 W=30 nf=1 mult=1 ad=8.7 pd=60.58 as=8.7 ps=60.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 640 0 0 0 {name=MB2 L=1 W=30 nf=3 mult=1 ad=5.8 pd=41.16 as=5.8 ps=41.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 660 -30 0 1 {name=l9 lab=sinkgate}
 C {lab_pin.sym} 620 0 0 0 {name=l10 lab=sinkgate}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vss}
-T {sink diode, weak inversion} 680 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MS L=1 W=270 nf=1 mult=1 ad=78.3 pd=540.58 as=78.3 ps=540.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {sink diode, weak inversion, 3 fingers of 10 um} 680 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 960 0 0 0 {name=MS L=1 W=270 nf=27 mult=1 ad=40.6 pd=288.12 as=40.6 ps=288.12 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=out}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=sinkgate}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
-T {9x diode, 90 uA} 1000 40 0 0 0.2 0.2 {}
+T {9x diode, 90 uA, 27 fingers of 10 um (bins stop at 100 um)} 1000 40 0 0 0.2 0.2 {}
 C {capa.sym} -400 600 0 0 {name=Cw_out m=1 value=30f}
 C {lab_pin.sym} -400 570 0 0 {name=lw0a lab=out}
 C {lab_pin.sym} -400 630 0 0 {name=lw0b lab=vss}
