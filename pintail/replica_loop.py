@@ -64,8 +64,8 @@ def _mosfet(tokens):
     if words[0][0].lower() not in "xm":
         return None
     plain = []
-    for word in words[1:]:
-        if "=" in word:
+    for word, following in zip(words[1:], words[2:] + [""]):
+        if "=" in word or following.startswith("="):
             break
         plain.append(word)
     if len(plain) != 5:

@@ -54,8 +54,9 @@ def test_extracted_device_with_source_and_drain_swapped():
 .subckt fbbias in pre ibias vbp
 + vdd vss vcp vcn
 C0 vrep vss 1.2f
-X12 vss VREP xcas vss sky130_fd_pr__nfet_01v8 ad=2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.25 nf=3
-X13 xcas vcn xrep vss sky130_fd_pr__nfet_01v8 ad=2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.5 nf=3
+X12 vss VREP xcas vss sky130_fd_pr__nfet_01v8 ad = 2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.25 nf=3
+X13 xcas vcn xrep vss sky130_fd_pr__nfet_01v8 ad = 2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.5 nf=3
+X14 vss vrep xcas vss sky130_fd_pr__pfet_01v8 w = 1 l = 1
 X21 vrep vcp xrep vdd sky130_fd_pr__pfet_01v8_lvt ad=0.145 as=0.145 pd=1.58 ps=1.58 w=0.5 l=0.35 nf=1
 .ends
 """
@@ -63,8 +64,8 @@ X21 vrep vcp xrep vdd sky130_fd_pr__pfet_01v8_lvt ad=0.145 as=0.145 pd=1.58 ps=1
     assert device == "X12"
     assert changed(extracted, text) == [
         ("+ vdd vss vcp vcn", "+ vdd vss vcp vcn replica_gate vrep"),
-        ("X12 vss VREP xcas vss sky130_fd_pr__nfet_01v8 ad=2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.25 nf=3",
-         "X12 vss replica_gate xcas vss sky130_fd_pr__nfet_01v8 ad=2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.25 nf=3"),
+        ("X12 vss VREP xcas vss sky130_fd_pr__nfet_01v8 ad = 2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.25 nf=3",
+         "X12 vss replica_gate xcas vss sky130_fd_pr__nfet_01v8 ad = 2.175 as=2.175 pd=16.74 ps=16.74 w=7.5 l=0.25 nf=3"),
     ]
 
 
