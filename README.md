@@ -132,9 +132,9 @@ figures. `make model-params` stores the tt fit in `pintail/data/model_tt.json`, 
 
 `pintail/tester.py` is the production test of one channel from its test-mode record. It fits gain
 and offset over the eight codes with the die's measured injected-charge factor, estimates ENC from
-the spread of repeated peaks, refers the 1500 e limit to the record's test capacitance through the
-model, and flags a failing channel with every reason. The record format and its use are in the
-datasheet.
+the spread of repeated peaks, refers the gain window and the 1500 e limit to the record's test
+capacitance through the model, and flags a failing channel with every reason. The record format and
+its use are in the datasheet.
 
 ## Blocks and ports
 
