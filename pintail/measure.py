@@ -18,6 +18,10 @@ NOISE_CAPACITANCES = {"5p": 5, "10p": 10, "20p": 20}
 UNIT_MIP = 10.95e-15 * 0.5 / 3.84522e-15
 STROBE_WINDOW = (-5e-9, 120e-9)
 
+# supply ripple band, and the logic clock that a strip chip puts on its supply
+RIPPLE_BAND = (10e3, 100e6)
+RIPPLE_CLOCK = 40e6
+
 # the preamp's poly resistors in ngspice's noise listing, body and heads of each
 PREAMP_RESISTORS = r"onoise_total_r\.xdut\.xpreamp\.\S+\.(rbody|rhead)"
 SAMPLE_DELAY = 5e-9
@@ -286,6 +290,50 @@ def bench_startup(folder, tolerance=1e-3):
             "vrep_offset_mv": 1e3 * float(np.mean(offset))}
 
 
+def at_frequency(frequency, values, target):
+    """Value at one frequency, interpolated on a logarithmic frequency axis."""
+    frequency, values = np.asarray(frequency, float), np.asarray(values, float)
+    if len(frequency) < 2 or len(frequency) != len(values):
+        raise MeasureError("a sweep needs two or more points")
+    if not frequency[0] <= target <= frequency[-1]:
+        raise MeasureError(f"the sweep does not reach {target:g} Hz")
+    return float(np.interp(math.log(target), np.log(frequency), values))
+
+
+def ripple_charge(frequency, ratio, peak, electrons, band=RIPPLE_BAND, ripple=1e-3):
+    """Equivalent input charge, in electrons, of a given supply ripple at each frequency of the band.
+
+    ratio is |output/vdd| over the sweep, and peak the output's pulse height for the given charge.
+    Returns the band's frequencies and their charges.
+    """
+    frequency, ratio = np.asarray(frequency, float), np.asarray(ratio, float)
+    if len(frequency) != len(ratio) or len(frequency) < 2:
+        raise MeasureError("a sweep needs two or more points")
+    if peak <= 0 or electrons <= 0:
+        raise MeasureError("the ripple charge needs a positive peak and charge")
+    if np.any(ratio < 0) or not np.all(np.isfinite(ratio)):
+        raise MeasureError("the supply transfer must be a finite magnitude")
+    if frequency[0] > band[0] * (1 + 1e-9) or frequency[-1] < band[1] * (1 - 1e-9):
+        raise MeasureError(f"the sweep does not cover {band[0]:g} to {band[1]:g} Hz")
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    return frequency[inside], ratio[inside] * ripple * electrons / peak
+
+
+def bench_supply(folder):
+    folder = Path(folder)
+    peak = _pulse_file(folder, "supply_pulse.dat")["peak"]
+    table = read_table(folder / "supply_ac.dat", ["frequency", "smp", "fold", "pre"])
+    frequency, charge = ripple_charge(table["frequency"], table["smp"], peak, MIP_ELECTRONS)
+    rows = ["frequency e_per_mv"] + [f"{f:.6e} {q:.6e}" for f, q in zip(frequency, charge)]
+    (folder / "supply_e_per_mv.dat").write_text("\n".join(rows) + "\n")
+    worst = int(np.argmax(charge))
+    return {"worst_e_per_mv": float(charge[worst]), "worst_hz": float(frequency[worst]),
+            "e_per_mv_40mhz": at_frequency(frequency, charge, RIPPLE_CLOCK),
+            "fold_40mhz": at_frequency(table["frequency"], table["fold"], RIPPLE_CLOCK),
+            "pre_40mhz": at_frequency(table["frequency"], table["pre"], RIPPLE_CLOCK),
+            "peak_mv": 1e3 * peak}
+
+
 def _rising_edges(t, level):
     high = level > 0.5 * (np.max(level) + np.min(level))
     if np.max(level) - np.min(level) < 0.5:
@@ -349,7 +397,7 @@ def bench_testmode(folder):
 
 BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "leakage": bench_leakage, "noise": bench_noise,
            "injection": bench_injection, "stability": bench_stability, "startup": bench_startup,
-           "testmode": bench_testmode}
+           "testmode": bench_testmode, "supply": bench_supply}
 
 
 def main(argv=None):

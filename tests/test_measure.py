@@ -220,3 +220,99 @@ def test_read_table_time_must_rise(tmp_path):
     write(path, ["time", "v(smp)"], [[0, 2e-9, 1e-9], [0.6, 0.59, 0.58]])
     with pytest.raises(measure.MeasureError):
         measure.read_table(path)
+
+
+# supply ripple
+
+RIPPLE_FREQUENCY = np.logspace(4, 8, 161)
+
+
+def band_pass(frequency, gain, centre):
+    x = frequency / centre
+    return gain * x / np.sqrt((1 - x ** 2) ** 2 + x ** 2)
+
+
+def test_ripple_charge_known_answer():
+    # 2 of ripple gain and 50 mV per MIP: 1 mV is 0.04 MIP, 960 e
+    ratio = np.full_like(RIPPLE_FREQUENCY, 2.0)
+    frequency, charge = measure.ripple_charge(RIPPLE_FREQUENCY, ratio, 0.05, 24000)
+    assert charge == pytest.approx(960, rel=1e-9)
+    assert frequency[0] == pytest.approx(1e4) and frequency[-1] == pytest.approx(1e8)
+
+
+def test_ripple_charge_keeps_only_the_band():
+    frequency = np.logspace(3, 9, 241)
+    kept, charge = measure.ripple_charge(frequency, np.ones_like(frequency), 0.05, 24000)
+    assert kept[0] == pytest.approx(1e4) and kept[-1] == pytest.approx(1e8)
+    assert len(kept) == 161
+
+
+def test_ripple_charge_short_sweep_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_charge(np.logspace(4, 7, 121), np.ones(121), 0.05, 24000)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_charge(np.logspace(5, 8, 121), np.ones(121), 0.05, 24000)
+
+
+def test_ripple_charge_bad_inputs_fail():
+    ratio = np.ones_like(RIPPLE_FREQUENCY)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_charge(RIPPLE_FREQUENCY, ratio, -0.05, 24000)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_charge(RIPPLE_FREQUENCY, -ratio, 0.05, 24000)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_charge(RIPPLE_FREQUENCY, ratio[:-1], 0.05, 24000)
+
+
+def test_at_frequency_log_interpolation():
+    frequency = np.array([1e6, 1e8])
+    assert measure.at_frequency(frequency, np.array([1.0, 3.0]), 1e7) == pytest.approx(2.0)
+    with pytest.raises(measure.MeasureError):
+        measure.at_frequency(frequency, np.array([1.0, 3.0]), 2e8)
+
+
+def write_supply(folder, ratio, peak=0.05):
+    t = np.arange(0, 150e-9, 0.05e-9)
+    write(folder / "supply_pulse.dat", ["time", "v(smp)"], [t, 0.62 - crrc(t, 20e-9, 9e-9, peak)])
+    fold = np.full_like(RIPPLE_FREQUENCY, 0.8)
+    pre = 2e6 / RIPPLE_FREQUENCY
+    write(folder / "supply_ac.dat", ["frequency", "smp", "fold", "pre"], [RIPPLE_FREQUENCY, ratio, fold, pre])
+
+
+@pytest.mark.parametrize("centre", [1e6, 3e7])
+def test_supply_bench_finds_the_worst(tmp_path, centre):
+    # a band-pass of gain 5 beside a lower one, in either order: 5 mV a mV at 50 mV per MIP is 2400 e
+    other = 4e7 / centre * 1e6
+    write_supply(tmp_path, np.maximum(band_pass(RIPPLE_FREQUENCY, 5, centre), band_pass(RIPPLE_FREQUENCY, 2, other)))
+    figures = measure.bench_supply(tmp_path)
+    assert figures["worst_hz"] == pytest.approx(centre, rel=0.03)
+    assert figures["worst_e_per_mv"] == pytest.approx(2400, rel=0.01)
+    assert figures["peak_mv"] == pytest.approx(50, rel=1e-3)
+    assert figures["fold_40mhz"] == pytest.approx(0.8)
+    assert figures["pre_40mhz"] == pytest.approx(0.05, rel=2e-3)
+    table = measure.read_table(tmp_path / "supply_e_per_mv.dat", ["frequency", "e_per_mv"])
+    assert np.max(table["e_per_mv"]) == pytest.approx(figures["worst_e_per_mv"])
+
+
+def test_supply_bench_scales_with_the_peak(tmp_path):
+    ratio = np.full_like(RIPPLE_FREQUENCY, 0.5)
+    write_supply(tmp_path, ratio, peak=0.05)
+    small = measure.bench_supply(tmp_path)
+    write_supply(tmp_path, ratio, peak=0.10)
+    large = measure.bench_supply(tmp_path)
+    assert small["e_per_mv_40mhz"] == pytest.approx(240, rel=1e-3)
+    assert large["e_per_mv_40mhz"] == pytest.approx(120, rel=1e-3)
+
+
+def test_supply_bench_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.bench_supply(tmp_path)
+    write_supply(tmp_path, np.ones_like(RIPPLE_FREQUENCY))
+    text = (tmp_path / "supply_ac.dat").read_text().splitlines()
+    text[20] = text[20].replace("e", "x", 1)
+    (tmp_path / "supply_ac.dat").write_text("\n".join(text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_supply(tmp_path)
+    (tmp_path / "supply_ac.dat").unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_supply(tmp_path)
