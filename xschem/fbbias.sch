@@ -66,7 +66,7 @@ C {lab_pin.sym} 620 30 0 0 {name=l33 sig_type=std_logic lab=xrep}
 C {lab_pin.sym} 620 0 0 0 {name=l34 sig_type=std_logic lab=vdd}
 T {M2 copy, trimmed for zero offset} 640 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MR1 L=0.25 W=7.5 nf=3 mult=1 ad=1.45 pd=11.16 as=1.45 ps=11.16 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=xrep}
+C {lab_pin.sym} 620 270 0 0 {name=l35 sig_type=std_logic lab=xdrain}
 C {lab_pin.sym} 580 300 0 0 {name=l36 sig_type=std_logic lab=vrep}
 C {lab_pin.sym} 620 330 0 0 {name=l37 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 620 300 0 0 {name=l38 sig_type=std_logic lab=vss}
@@ -194,3 +194,9 @@ C {lab_pin.sym} 600 1470 0 0 {name=l122 sig_type=std_logic lab=srcb4}
 C {lab_pin.sym} 600 1530 0 0 {name=l123 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 580 1500 0 0 {name=l124 sig_type=std_logic lab=vss}
 T {M2 headroom above the Rs2 drop} 620 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3000 300 0 0 {name=MRC L=0.35 W=1.25 nf=1 mult=1 ad=0.3625 pd=3.08 as=0.3625 ps=3.08 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3020 270 0 0 {name=l200 sig_type=std_logic lab=xrep}
+C {lab_pin.sym} 2980 300 0 0 {name=l201 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 3020 330 0 0 {name=l202 sig_type=std_logic lab=xdrain}
+C {lab_pin.sym} 3020 300 0 0 {name=l203 sig_type=std_logic lab=vss}
+T {one MC finger, same density and Vds as M1} 3040 245 0 0 0.2 0.2 {}

@@ -15,7 +15,7 @@ C {devices/iopin.sym} -400 0 0 0 {name=p_vbp lab=vbp}
 C {devices/iopin.sym} -400 40 0 0 {name=p_vcp lab=vcp}
 C {devices/iopin.sym} -400 80 0 0 {name=p_vcn lab=vcn}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=M1 L=0.25 W=840 nf=336 mult=1 ad=121.8 pd=937.4 as=122.2 ps=951.5 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=fold}
+C {lab_pin.sym} 20 170 0 0 {name=l1 sig_type=std_logic lab=drain}
 C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=vss}
@@ -123,3 +123,9 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 100 0 0 {name=Cf model=cap_mim_m3_1 W=14 L
 C {lab_pin.sym} 600 70 0 0 {name=l69 sig_type=std_logic lab=cf}
 C {lab_pin.sym} 600 130 0 0 {name=l70 sig_type=std_logic lab=pre}
 T {Cf 400 fF} 620 45 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -1000 200 0 0 {name=MC L=0.35 W=140 nf=112 mult=1 ad=20.3 pd=172.48 as=20.66 ps=175.56 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -980 170 0 0 {name=l71 sig_type=std_logic lab=fold}
+C {lab_pin.sym} -1020 200 0 0 {name=l72 sig_type=std_logic lab=vcnf}
+C {lab_pin.sym} -980 230 0 0 {name=l73 sig_type=std_logic lab=drain}
+C {lab_pin.sym} -980 200 0 0 {name=l74 sig_type=std_logic lab=vss}
+T {input cascode, 112 fingers of 1.25/0.35: a narrow drain keeps the fold light, gate filtered to vss} -960 145 0 0 0.2 0.2 {}

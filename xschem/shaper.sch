@@ -96,7 +96,7 @@ T {reference filter, 1 pF} 360 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 520 0 0 {name=C1_1 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 490 0 1 {name=l54 lab=mid}
 C {lab_pin.sym} 640 550 0 1 {name=l55 lab=pre}
-T {C1 unit of 30, bottom plate on pre} 680 560 0 0 0.2 0.2 {}
+T {C1 unit of 27, bottom plate on pre} 680 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 520 0 0 {name=C1_2 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 490 0 1 {name=l56 lab=mid}
 C {lab_pin.sym} 960 550 0 1 {name=l57 lab=pre}
@@ -172,20 +172,20 @@ C {lab_pin.sym} 640 1590 0 1 {name=l103 lab=pre}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1560 0 0 {name=C1_26 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 1530 0 1 {name=l104 lab=mid}
 C {lab_pin.sym} 960 1590 0 1 {name=l105 lab=pre}
-C {sky130_fd_pr/res_high_po.sym} 1280 1560 0 0 {name=R1_1 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 1560 0 0 {name=R1_1 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1530 0 1 {name=l106 lab=mid}
 C {lab_pin.sym} 1280 1590 0 1 {name=l107 lab=sum}
 C {lab_pin.sym} 1260 1560 0 0 {name=l108 lab=vss}
 T {R1, four 30 um units, tau1 kept} 1320 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1560 0 0 {name=R1_2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1560 0 0 {name=R1_2 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1530 0 1 {name=l109 lab=mid}
 C {lab_pin.sym} 1600 1590 0 1 {name=l110 lab=sum}
 C {lab_pin.sym} 1580 1560 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R1_3 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R1_3 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1790 0 1 {name=l112 lab=mid}
 C {lab_pin.sym} 0 1850 0 1 {name=l113 lab=sum}
 C {lab_pin.sym} -20 1820 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 1820 0 0 {name=R1_4 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 1820 0 0 {name=R1_4 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 1790 0 1 {name=l115 lab=mid}
 C {lab_pin.sym} 320 1850 0 1 {name=l116 lab=sum}
 C {lab_pin.sym} 300 1820 0 0 {name=l117 lab=vss}
@@ -229,15 +229,6 @@ C {lab_pin.sym} 1260 2080 0 0 {name=l143 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2340 0 0 {name=C1_27 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2310 0 1 {name=l200 lab=mid}
 C {lab_pin.sym} 0 2370 0 1 {name=l201 lab=pre}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 320 2340 0 0 {name=C1_28 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 320 2310 0 1 {name=l202 lab=mid}
-C {lab_pin.sym} 320 2370 0 1 {name=l203 lab=pre}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 2340 0 0 {name=C1_29 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 640 2310 0 1 {name=l204 lab=mid}
-C {lab_pin.sym} 640 2370 0 1 {name=l205 lab=pre}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 960 2340 0 0 {name=C1_30 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
-C {lab_pin.sym} 960 2310 0 1 {name=l206 lab=mid}
-C {lab_pin.sym} 960 2370 0 1 {name=l207 lab=pre}
 C {capa.sym} -400 600 0 0 {name=Cw_sum m=1 value=8f}
 C {lab_pin.sym} -400 570 0 0 {name=lw0a lab=sum}
 C {lab_pin.sym} -400 630 0 0 {name=lw0b lab=vss}
