@@ -4,6 +4,7 @@
 set sizes {
     XMF    pfet_01v8      4     0.18  1
     XMR1   nfet_01v8      7.5   0.25  3
+    XMRC   nfet_01v8      1.25  0.35  1
     XMR2   pfet_01v8      4.8   1     1
     XMR3   pfet_01v8_lvt  0.5   0.35  1
     XMR4   nfet_01v8      0.43  1     1
@@ -41,7 +42,8 @@ set capacitors {
 # Terminals: name drain gate source body
 set pins {
     XMF    pre    vfb    in      in
-    XMR1   xrep   vrep   vss     vss
+    XMR1   xdrain vrep   vss     vss
+    XMRC   xrep   vcn    xdrain  vss
     XMR2   xrep   vbp    vdd     vdd
     XMR3   vrep   vcp    xrep    vdd
     XMR4   rload  ibias  vss     vss
@@ -66,7 +68,7 @@ set ports {in pre ibias vbp vdd vss vcp vcn}
 # Rows from the bottom up
 set rows {
     {XRB6 XRB4}
-    {XMB0 XMB1 XMB3 XMR4 XMR5 XMR1 XMB6}
+    {XMB0 XMB1 XMB3 XMR4 XMR5 XMR1 XMRC XMB6}
     {XMB2 XMB4 XMB5 XMR2 XMR3}
     {XMN1a XMN1b XMN1c XMN4 XMN5}
     {XMN2 XMN3}

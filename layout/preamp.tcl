@@ -3,6 +3,7 @@
 # device sizes (per finger for MOS, per segment for filter resistors)
 array set size {
     m1_w 2.5   m1_l 0.25  m1_rows 8  m1_fingers 42
+    mc_w 1.25  mc_l 0.35  mc_fingers 14
     m2_w 8     m2_l 1     m2_rows 4  m2_fingers 18
     m3_w 5     m3_l 0.35  m3_fingers 12
     m4_w 4     m4_l 1     m4_fingers 8
@@ -50,10 +51,10 @@ proc stripe_x {cx nf l j} { return [expr {$cx + ($j - $nf / 2.0) * [pitch $l]}] 
 proc gate_x {cx nf l i} { return [expr {$cx + ($i - ($nf - 1) / 2.0) * [pitch $l]}] }
 
 # m3 trunks
-# fold, pre, cf and src2 get their own short trunks beside the input, cascode
-# and source devices. Every other net runs up a shared channel on the right.
+# drain, fold, pre, cf and src2 get their own short trunks beside the input,
+# cascode and source devices. Every other net runs up a shared channel on the right.
 set nets {load src4 srcp srcn vbpf vcpf vcnf vbnf vbpl vbnl vdd vss vbn vbp vcp vcn}
-set channel_x 78.0
+set channel_x 92.0
 set pitch_trunk 1.2
 set i 0
 foreach net $nets {
@@ -61,12 +62,15 @@ foreach net $nets {
     incr i
 }
 set m1_width [expr {2 * [half_width [expr {$size(m1_fingers) + 2}] $size(m1_l)]}]
-set trunk(fold) [expr {$m1_width + 2.4}]
+set trunk(drain) [expr {$m1_width + 2.4}]
+set mc_cx [expr {$trunk(drain) + 1.2 + [half_width $size(mc_fingers) $size(mc_l)]}]
+set mc_spine [expr {$mc_cx + [half_width $size(mc_fingers) $size(mc_l)] + 0.6}]
+set trunk(fold) [expr {$mc_spine + 1.5}]
 set trunk(pre) [expr {$trunk(fold) + 3.0 + 2 * [half_width $size(m3_fingers) $size(m3_l)]}]
 set channel_count [llength $nets]
 set trunk(cf) [expr {$trunk(pre) + 1.5}]
 set trunk(src2) -1.6
-lappend nets fold pre cf src2
+lappend nets drain fold pre cf src2
 foreach net $nets { set taps($net) {} }
 
 # m2 strap over x0..x1 at height y, run on to the net's trunk
@@ -172,8 +176,10 @@ proc pad_bar {x0 x1 cy l side} {
 
 set y 0.0
 
-# input device rows
-# Each row has a dummy finger at both ends, tied to the outer source stripe.
+# input device rows, each with its share of the input cascode beside it
+# Each input row has a dummy finger at both ends, tied to the outer source stripe.
+# The drain strap runs straight on into the cascode's sources at the same height,
+# which keeps the node between them short and wide.
 set nf [expr {$size(m1_fingers) + 2}]
 set m1_cx [half_width $nf $size(m1_l)]
 set fold_stripes {}
@@ -184,7 +190,7 @@ set m1_l $size(m1_l)
 for {set row 0} {$row < $size(m1_rows)} {incr row} {
     set cy [expr {$y + $row * 4.74}]
     set spine [mos xm1_$row n $m1_w $m1_l $nf $m1_cx $cy "" 0 \
-        [list fold $fold_stripes 0.5 body $vss_stripes -0.5] vss [expr {$m1_w / 2.0 + 0.41}] alternate]
+        [list drain $fold_stripes 0.3 body $vss_stripes -0.5] vss [expr {$m1_w / 2.0 + 0.41}] alternate]
     set pad [expr {$m1_w / 2.0 + 0.39}]
     set s0 [stripe_x $m1_cx $nf $m1_l 0]
     set g0 [gate_x $m1_cx $nf $m1_l 0]
@@ -194,6 +200,10 @@ for {set row 0} {$row < $size(m1_rows)} {incr row} {
     set g1 [gate_x $m1_cx $nf $m1_l [expr {$nf - 1}]]
     rect metal1 [expr {$s1 - 0.115}] [expr {$cy + $m1_w / 2.0}] [expr {$s1 + 0.115}] [expr {$cy + $pad}]
     rect metal1 [expr {$g1 - 0.145}] [expr {$cy + $pad - 0.23}] [expr {$s1 + 0.115}] [expr {$cy + $pad}]
+
+    set mc_nf $size(mc_fingers)
+    mos xmc_$row n $size(mc_w) $size(mc_l) $mc_nf $mc_cx $cy "" 0 \
+        [list drain [evens $mc_nf] 0.3 fold [odds $mc_nf] -0.3] vss [expr {$size(mc_w) / 2.0 + 0.41}]
 }
 set in_bottom [expr {$y - $m1_w / 2.0 - 0.9}]
 set in_top [expr {$y + ($size(m1_rows) - 1) * 4.74 + $m1_w / 2.0 + 0.9}]
@@ -201,6 +211,13 @@ rect metal1 [expr {$spine - 0.15}] $in_bottom [expr {$spine + 0.15}] $in_top
 box [expr {$spine - 0.15}]um ${in_bottom}um [expr {$spine + 0.15}]um [expr {$in_bottom + 1}]um
 label in c metal1
 port make 1
+
+# cascode gate rail, fed from vcnf above the top row
+set mc_bar [expr {$size(mc_w) / 2.0 + 0.39 + 0.41}]
+set mc_tap [expr {$in_top + 0.45}]
+rect metal1 [expr {$mc_spine - 0.15}] [expr {$y - $mc_bar}] [expr {$mc_spine + 0.15}] [expr {$mc_tap + 0.25}]
+via via1 $mc_spine $mc_tap
+strap vcnf $mc_spine $mc_tap
 set y [expr {$in_top + 4.0}]
 
 # cascodes between the fold and pre trunks, Cf above the load cascode
@@ -366,7 +383,7 @@ foreach net {cf pre vdd vss vbn vbp vcp vcn} {
     port make $index
     incr index
 }
-foreach net {fold src2 vbpf vcpf vcnf vbnf load} {
+foreach net {drain fold src2 vbpf vcpf vcnf vbnf load} {
     set x $trunk($net)
     set y0 [lindex [lsort -real $taps($net)] 0]
     box [expr {$x - 0.2}]um [expr {$y0 - 0.3}]um [expr {$x + 0.2}]um [expr {$y0 + 0.3}]um
