@@ -354,6 +354,7 @@ set y_top [expr {$cy + 15.0}]
 set cap_x [expr {$channel_x + $channel_count * $pitch_trunk + 4.0}]
 set y 0.0
 foreach {name top bottom side} [list xcvbp vbpf vdd $size(cfilter) \
+        xcvbp2 vbpf vdd $size(cfilter) xcvbp3 vbpf vdd $size(cfilter) \
         xcvcp vcpf vdd $size(cfilter) xcvcn vcnf vss $size(cfilter) xcvbn vbnf vss $size(cfilter)] {
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $side l $side
     set cx [expr {$cap_x + $side / 2.0 + 1.0}]

@@ -129,3 +129,10 @@ C {lab_pin.sym} -1020 200 0 0 {name=l72 sig_type=std_logic lab=vcnf}
 C {lab_pin.sym} -980 230 0 0 {name=l73 sig_type=std_logic lab=drain}
 C {lab_pin.sym} -980 200 0 0 {name=l74 sig_type=std_logic lab=vss}
 T {input cascode, 112 fingers of 1.25/0.35: a narrow drain keeps the fold light, gate filtered to vss} -960 145 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 400 0 0 {name=Cvbp2 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 370 0 0 {name=l75 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 900 430 0 0 {name=l76 sig_type=std_logic lab=vdd}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=Cvbp3 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 900 570 0 0 {name=l77 sig_type=std_logic lab=vbpf}
+C {lab_pin.sym} 900 630 0 0 {name=l78 sig_type=std_logic lab=vdd}
+T {three units: vbpf must follow vdd within 1% at 40 MHz against its wiring to vss} 920 345 0 0 0.2 0.2 {}
