@@ -16,7 +16,7 @@ array set size {
     rs4_l 14    rs4_count 8
     rvbp_l 400  rvcp_l 100  rvcn_l 300  rvbn_l 300
     rvbp_seg 16  rvcp_seg 20  rvcn_seg 20  rvbn_seg 20
-    cfilter 30  cf 14
+    cfilter 30  cf 14  ccomp 4.5
 }
 
 units microns
@@ -243,6 +243,18 @@ set strip [expr {$cx + $side / 2.0 + 0.67}]
 set over [expr {$cy + $side / 2.0 + 1.2}]
 rect metal4 [expr {$strip - 0.24}] [expr {$cy + $side / 2.0}] [expr {$strip + 0.24}] [expr {$over + 0.25}]
 strap4 pre [expr {$strip + 0.24}] $over
+
+# supply compensation above Cf, top plate on pre and bottom plate on vdd
+set side $size(ccomp)
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccomp w $side l $side
+set cx [expr {$trunk(cf) + 3.0 + $side / 2.0}]
+set cy [expr {$over + 2.0 + $side / 2.0}]
+put xccomp $cx $cy
+strap4 pre [expr {$cx - $side / 2.0 - 0.035}] $cy
+set strip [expr {$cx + $side / 2.0 + 0.67}]
+set over [expr {$cy + $side / 2.0 + 1.2}]
+rect metal4 [expr {$strip - 0.24}] [expr {$cy + $side / 2.0}] [expr {$strip + 0.24}] [expr {$over + 0.25}]
+strap4 vdd [expr {$strip + 0.24}] $over
 set y [expr {$over + 2.0}]
 
 # source array: M2 rows around MP0, MN1 at the end of the middle row

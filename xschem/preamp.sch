@@ -136,3 +136,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 600 0 0 {name=Cvbp3 model=cap_mim_m3_1 W=3
 C {lab_pin.sym} 900 570 0 0 {name=l77 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 900 630 0 0 {name=l78 sig_type=std_logic lab=vdd}
 T {three units: vbpf must follow vdd within 1% at 40 MHz against its wiring to vss} 920 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=Ccomp model=cap_mim_m3_1 W=4.5 L=4.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 370 0 0 {name=l79 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 600 430 0 0 {name=l80 sig_type=std_logic lab=vdd}
+T {45 fF from vdd returns about half of the current that the fold's capacitance to vss draws} 620 345 0 0 0.2 0.2 {}
