@@ -189,10 +189,10 @@ C {sky130_fd_pr/res_high_po.sym} 320 1820 0 0 {name=R1_4 W=0.35 L=33 model=res_h
 C {lab_pin.sym} 320 1790 0 1 {name=l115 lab=mid}
 C {lab_pin.sym} 320 1850 0 1 {name=l116 lab=sum}
 C {lab_pin.sym} 300 1820 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=C2 model=cap_mim_m3_1 W=3.8 L=3.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=C2 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 1 {name=l118 lab=sum}
 C {lab_pin.sym} 640 1850 0 1 {name=l119 lab=fb}
-T {C2, 3.8 um, sets the gain with C1} 680 1860 0 0 0.2 0.2 {}
+T {C2, 3.9 um, sets the gain with C1} 680 1860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 960 1820 0 0 {name=R2_1 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1790 0 1 {name=l120 lab=sum}
 C {lab_pin.sym} 960 1850 0 1 {name=l121 lab=fb1}
