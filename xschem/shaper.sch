@@ -176,7 +176,7 @@ C {sky130_fd_pr/res_high_po.sym} 1280 1560 0 0 {name=R1_1 W=0.35 L=33 model=res_
 C {lab_pin.sym} 1280 1530 0 1 {name=l106 lab=mid}
 C {lab_pin.sym} 1280 1590 0 1 {name=l107 lab=sum}
 C {lab_pin.sym} 1260 1560 0 0 {name=l108 lab=vss}
-T {R1, four 30 um units, tau1 kept} 1320 1600 0 0 0.2 0.2 {}
+T {R1, four 33 um units, tau1 kept} 1320 1600 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1600 1560 0 0 {name=R1_2 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1530 0 1 {name=l109 lab=mid}
 C {lab_pin.sym} 1600 1590 0 1 {name=l110 lab=sum}
