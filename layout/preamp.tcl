@@ -182,15 +182,15 @@ set y 0.0
 # which keeps the node between them short and wide.
 set nf [expr {$size(m1_fingers) + 2}]
 set m1_cx [half_width $nf $size(m1_l)]
-set fold_stripes {}
-for {set j 2} {$j <= $nf - 2} {incr j 2} {lappend fold_stripes $j}
+set drain_stripes {}
+for {set j 2} {$j <= $nf - 2} {incr j 2} {lappend drain_stripes $j}
 set vss_stripes [concat 0 [odds $nf] $nf]
 set m1_w $size(m1_w)
 set m1_l $size(m1_l)
 for {set row 0} {$row < $size(m1_rows)} {incr row} {
     set cy [expr {$y + $row * 4.74}]
     set spine [mos xm1_$row n $m1_w $m1_l $nf $m1_cx $cy "" 0 \
-        [list drain $fold_stripes 0.3 body $vss_stripes -0.5] vss [expr {$m1_w / 2.0 + 0.41}] alternate]
+        [list drain $drain_stripes 0.3 body $vss_stripes -0.5] vss [expr {$m1_w / 2.0 + 0.41}] alternate]
     set pad [expr {$m1_w / 2.0 + 0.39}]
     set s0 [stripe_x $m1_cx $nf $m1_l 0]
     set g0 [gate_x $m1_cx $nf $m1_l 0]
