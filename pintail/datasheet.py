@@ -14,6 +14,7 @@ from pintail.measure import MeasureError, read_table
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot", "ff_hot_low"]
 CAPACITANCES = ["5p", "10p", "20p"]
 LEAKAGE_LIMIT_PCT = 10
+SUPPLY_LIMIT = 250
 DEAD_SHARE = 0.02
 BLOCKS = ["preamp", "fbbias", "shaper", "buffer", "injector"]
 IDLE_WINDOW = (500e-9, 1e-6)
@@ -380,6 +381,33 @@ def plot_power(runs, path):
     return save(figure, path)
 
 
+def supply_points(folder):
+    """Frequencies and the equivalent charge of 1 mV of supply ripple there, as the supply bench
+    reads them."""
+    with reading(folder):
+        peak = pulse_file(folder / "supply_pulse.dat")[1]["peak"]
+        table = read_table(folder / "supply_ac.dat", ["frequency", "smp"])
+        return measure.ripple_charge(table["frequency"], table["smp"], peak, measure.MIP_ELECTRONS)
+
+
+def plot_supply(runs, path):
+    figure, axis = _figure()
+    for corner in CORNERS:
+        frequency, charge = supply_points(run_point(runs, "supply", corner))
+        axis.plot(frequency, charge, color=CORNER_COLOURS[corner], linestyle=CORNER_LINES[corner], linewidth=0.9,
+                  label=corner)
+    axis.axhline(SUPPLY_LIMIT, color="grey", linestyle="--", linewidth=0.8, label="project row")
+    axis.axvline(measure.RIPPLE_CLOCK, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xscale("log")
+    axis.set_xlabel("ripple frequency (Hz)")
+    axis.set_ylabel("equivalent charge (e per mV of ripple)")
+    axis.set_title("Supply ripple at smp as input charge, injector idle (dotted: 40 MHz)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend(loc="upper left")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    return save(figure, path)
+
+
 def summary(runs):
     """The datasheet's own figures as lines of text: leakage limits and idle levels per corner, and the
     power split."""
@@ -404,7 +432,8 @@ def summary(runs):
 
 
 PLOTS = {"pulses": plot_pulses, "leakage": plot_leakage, "enc": plot_enc, "linearity": plot_linearity,
-         "injection": plot_injection, "testmode": plot_testmode, "power": plot_power}
+         "injection": plot_injection, "testmode": plot_testmode, "power": plot_power,
+         "supply": plot_supply}
 FIGURES = {"leakage_sweep": leakage_figures, "power_split": power_figures}
 
 

@@ -99,3 +99,26 @@ def test_plots_fail_without_runs(tmp_path, capsys):
     assert datasheet.main(["plots", str(tmp_path), str(tmp_path / "img"), "enc"]) == 1
     assert "no run" in capsys.readouterr().err
     assert not (tmp_path / "img" / "enc.png").exists()
+
+
+def write_supply(folder, ratio):
+    write_table(folder / "supply_pulse.dat", {"time": T, "v(smp)": crrc(0.05)})
+    frequency = np.logspace(4, 8, 161)
+    write_table(folder / "supply_ac.dat", {"frequency": frequency, "smp": ratio(frequency),
+                                           "fold": np.full_like(frequency, 0.9), "pre": np.full_like(frequency, 0.02)})
+
+
+def test_supply_points_known_answer(tmp_path):
+    write_supply(tmp_path, lambda frequency: 0.1 * frequency / frequency[-1])
+    frequency, charge = datasheet.supply_points(tmp_path)
+    assert frequency[0] == pytest.approx(1e4)
+    # 0.1 of 1 mV at the top against 50 mV for 24000 e
+    assert charge[-1] == pytest.approx(48, rel=1e-3)
+    assert charge[0] == pytest.approx(48e-4, rel=1e-3)
+
+
+def test_supply_points_missing_sweep_fails(tmp_path):
+    write_supply(tmp_path, lambda frequency: 0.1 + 0 * frequency)
+    (tmp_path / "supply_ac.dat").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="supply_ac.dat: missing"):
+        datasheet.supply_points(tmp_path)
