@@ -2,12 +2,14 @@ Design review
 =============
 
 The channel plan was reviewed before any circuit was drawn, and a second set of cases was raised
-later from the plan and the specification alone. Each row gives the failing case, how serious it
-is, what the design does about it, and the bench or test that shows it. Rows 1 to 13 come from the
-first review, and rows R1 to R3 from the second, whose cases were found by reading alone and were
-then run where a circuit or the logic existed. Rows C1 to C5 come from runs of the first channel
-at five corners, and rows P1 to P5 from the review of the plan for the drawn core, the model and
-the tester.
+later from the plan and the specification alone. Each row gives the failing case, how serious it is,
+what the design does about it, and the bench or test that shows it. Rows 1 to 13 come from the first
+review, and rows R1 to R3 from the second, whose cases were found by reading alone and were then run
+where a circuit or the logic existed. Rows C1 to C5 come from runs of the first channel at five
+corners, and rows P1 to P5 from the review of the plan for the drawn core, the model and the tester.
+Rows S1 to S5 come from the review of the plan for start-up, supply rejection and the whole channel
+drawn (S4 concerns the shaper's layout, which is not drawn yet), and rows D1 to D7 from runs of the
+drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
 
 .. list-table::
    :header-rows: 1
@@ -199,3 +201,89 @@ the tester.
        gain, offset and steps stated.
      - ``tests/test_tester.py`` (seeded model records, a 1 pF record flagged where the same spread
        at 10 pF is not, and the transistor record ``tests/cases/tester/testmode_tt.rec``)
+   * - S1
+     - A switch that holds the injector's series-gate nodes at vdd while the plates idle ties
+       7 x 36.6 fF of MIM from vdd to ``in``, so ``pre`` follows vdd by about 0.6. Closing it only
+       in test mode lifts the nodes 1.1 V at the first entry, about 280 fC on ``in`` in the
+       non-hit polarity and 280 us dead.
+     - serious
+     - The nodes are set during start-up only. A start-up timer holds each keeper pfet on while the
+       supply comes up and turns it off 35 to 50 us after the ramp, so from then on each node has
+       only the keeper's leakage, as the operating point has it. Test-mode entry moves nothing.
+     - ``inj_powerup``, and ``supply_rejection`` with the injector in its data-taking state
+   * - S2
+     - A biased pfet pull-up on those nodes conducts backwards when test-mode entry lifts them
+       0.15 V above its bias, and returns about 27 fC in the hit polarity within a few hundred ns.
+     - serious
+     - No biased pull is left on the nodes after start-up. The keeper is off, with its gate at vdd,
+       and conducts leakage only, in either direction.
+     - ``stray_pulse`` and ``testmode`` at every corner
+   * - S3
+     - Falling back to MIM-only units would miss ``inj_fullscale`` again (19.5% at the capacitor
+       corners) after it was met.
+     - serious
+     - The series-gate units stay. The power-up row is met, so no fallback arose.
+     - ``injection`` and ``inj_powerup`` at every corner
+   * - S5
+     - A vss-referenced fold was rejected as integrating M2's ripple current on Cf, but that
+       current enters inside the loop and is returned by it. The NMOS-cascode option leaves the
+       fold's capacitance to ground as a path, and moves M1's Vds from 1.1 to 0.3 V, so the
+       replica must follow or ``vrep`` walks off ``in``.
+     - serious
+     - NMOS cascode MC (140 um in 1.25/0.35 fingers, gate on the vss-filtered ``vcnf``), with the
+       replica cascode MRC at the same density. Of the fold's residual path about half is returned
+       by Ccomp (45 fF from vdd to ``pre``), and M2's gate filter got two more units against its
+       wiring to vss.
+     - ``supply`` (``supply_rejection``, and ``fold`` and ``pre`` at 40 MHz), ``startup``
+       (``vrep_offset_mv``)
+   * - D1
+     - After a supply ramp from zero the injector's series-gate nodes sat 1.0 to 1.3 V below vdd
+       for milliseconds, so code 7 read 65 to 71% low against code 7 from the operating point.
+       Every bench started from the operating point, which puts the nodes at vdd.
+     - serious
+     - The keeper timer of S1. Ramps slower than the timer (a 200 us ramp) still leave the nodes
+       low. That needs a power-on reset that waits for the supply, which the channel does not
+       have.
+     - ``inj_powerup`` (project row, 1% or less, every corner)
+   * - D2
+     - 1 mV of supply ripple at 10 to 16 MHz was 2700 to 2800 e at the output. ``fold`` followed
+       vdd by 0.84 and the input device's gate-drain capacitance put it on ``in``.
+     - serious
+     - As S5.
+     - ``supply`` (project row ``supply_rejection``, 250 e/mV or less, every corner)
+   * - D3
+     - The README, the datasheet, a design note, review rows C3 and P1 and ``pintail.pex`` said
+       that the fixed-width high-po resistor is silent in ``.noise``. Under signoff's model set it
+       makes the same noise as ``res_high_po``.
+     - minor
+     - The statements say what is true. The rewrite in ``pintail.pex`` stays as a normalisation
+       that moves no figure.
+     - ``preamp_resistor_noise`` as a guard, ``tests/test_pex.py``
+   * - D4
+     - The buffer's sink was one 270 um finger and its mirror one 30 um finger, beyond the kit's
+       bins of 100 um a finger, so the model extrapolated (1.3 to 2.2% more current than 27
+       separate 10 um devices).
+     - minor
+     - The sink is 27 fingers of 10 um and its mirror 3 of 10 um.
+     - ``pulse``, ``linearity`` and ``power`` at every corner
+   * - D5
+     - The tester referred its ENC limit to the record's test capacitance but judged the gain
+       against the 10 pF window, so a 1 pF record read 3.6% more gain than the same channel on
+       10 pF.
+     - minor
+     - The gain window is scaled by the model's peak per charge at the test capacitance over
+       that at 10 pF (10.78 to 16.17 mV/fC at 1 pF with the stored tt set).
+     - ``tests/test_tester.py``: 1 pF records just inside and just outside both edges
+   * - D6
+     - The replica amplifier (MR1 to MR5 with CR) is a third feedback loop, and its margin was
+       not shown.
+     - minor
+     - The ``pm_replica`` bench opens the loop at MR1's gate in the netlist that signoff
+       supplies (the extracted one in CI) and injects both ways. The loop has one dominant pole
+       at ``vrep`` and about 85 degrees of margin.
+     - ``pm_replica`` (project row, 60 degrees or more, every corner)
+   * - D7
+     - The stretch row ``enc_slope`` is missed at every corner but was not in the pending list.
+     - minor
+     - It is listed in ``signoff/pending`` with its best figure and reason.
+     - ``noise``, printed in every run
