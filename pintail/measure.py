@@ -18,6 +18,12 @@ NOISE_CAPACITANCES = {"5p": 5, "10p": 10, "20p": 20}
 UNIT_MIP = 10.95e-15 * 0.5 / 3.84522e-15
 STROBE_WINDOW = (-5e-9, 120e-9)
 
+# injector from power-up: code 7 one lead period after test-mode entry, from the operating point
+# and after a supply ramp, and the injector's series-gate nodes read just before entry
+POWERUP_FIRES = {"op": 1.8e-6, "ramp": 201.8e-6}
+POWERUP_LEAD = 800e-9
+POWERUP_NODES = ["node0a", "node1a", "node1b", "node2a", "node2b", "node2c", "node2d"]
+
 # the preamp's poly resistors in ngspice's noise listing, body and heads of each
 PREAMP_RESISTORS = r"onoise_total_r\.xdut\.xpreamp\.\S+\.(rbody|rhead)"
 SAMPLE_DELAY = 5e-9
@@ -286,6 +292,22 @@ def bench_startup(folder, tolerance=1e-3):
             "vrep_offset_mv": 1e3 * float(np.mean(offset))}
 
 
+def bench_inj_powerup(folder):
+    figures = {}
+    for name, t_fire in POWERUP_FIRES.items():
+        table = read_table(Path(folder) / f"inj_powerup_{name}.dat", ["time", "v(smp)"] + POWERUP_NODES)
+        t = table["time"]
+        t_entry = t_fire - POWERUP_LEAD
+        if t[0] >= t_entry - 10e-9:
+            raise MeasureError(f"inj_powerup_{name}.dat: starts after test-mode entry")
+        # baseline from just before the fire, after the entry's own ramps
+        near = t >= t_fire - 50e-9
+        figures[f"peak_{name}_mv"] = 1e3 * pulse(t[near], table["v(smp)"][near], t_fire)["peak"]
+        figures[f"node_{name}_v"] = min(float(np.interp(t_entry - 10e-9, t, table[node])) for node in POWERUP_NODES)
+    difference = 100 * abs(figures["peak_ramp_mv"] - figures["peak_op_mv"]) / figures["peak_op_mv"]
+    return {"peak_diff_pct": difference, **figures}
+
+
 def _rising_edges(t, level):
     high = level > 0.5 * (np.max(level) + np.min(level))
     if np.max(level) - np.min(level) < 0.5:
@@ -349,7 +371,7 @@ def bench_testmode(folder):
 
 BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "leakage": bench_leakage, "noise": bench_noise,
            "injection": bench_injection, "stability": bench_stability, "startup": bench_startup,
-           "testmode": bench_testmode}
+           "testmode": bench_testmode, "inj_powerup": bench_inj_powerup}
 
 
 def main(argv=None):

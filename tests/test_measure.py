@@ -220,3 +220,76 @@ def test_read_table_time_must_rise(tmp_path):
     write(path, ["time", "v(smp)"], [[0, 2e-9, 1e-9], [0.6, 0.59, 0.58]])
     with pytest.raises(measure.MeasureError):
         measure.read_table(path)
+
+
+# injector from power-up
+
+def write_powerup(folder, name, peak, node, t_fire=None, delay=16e-9):
+    t_fire = measure.POWERUP_FIRES[name] if t_fire is None else t_fire
+    t = np.concatenate([np.linspace(0, t_fire - 200e-9, 50), np.arange(t_fire - 200e-9, t_fire + 150e-9, 0.1e-9)[1:]])
+    v = 0.65 - crrc(t, t_fire, delay, peak)
+    level = np.full_like(t, node)
+    write(folder / f"inj_powerup_{name}.dat", ["time", "v(smp)"] + measure.POWERUP_NODES, [t, v] + [level] * 7)
+
+
+def test_powerup_known_answer(tmp_path):
+    write_powerup(tmp_path, "op", 0.5, 1.8)
+    write_powerup(tmp_path, "ramp", 0.45, 0.56)
+    figures = measure.bench_inj_powerup(tmp_path)
+    assert figures["peak_diff_pct"] == pytest.approx(10, rel=1e-3)
+    assert figures["peak_op_mv"] == pytest.approx(500, rel=1e-3)
+    assert figures["peak_ramp_mv"] == pytest.approx(450, rel=1e-3)
+    assert figures["node_op_v"] == pytest.approx(1.8)
+    assert figures["node_ramp_v"] == pytest.approx(0.56)
+
+
+def test_powerup_difference_is_a_magnitude_of_the_op_peak(tmp_path):
+    write_powerup(tmp_path, "op", 0.5, 1.8)
+    write_powerup(tmp_path, "ramp", 0.55, 1.8)
+    assert measure.bench_inj_powerup(tmp_path)["peak_diff_pct"] == pytest.approx(10, rel=1e-3)
+    write_powerup(tmp_path, "op", 0.45, 1.8)
+    write_powerup(tmp_path, "ramp", 0.5, 1.8)
+    assert measure.bench_inj_powerup(tmp_path)["peak_diff_pct"] == pytest.approx(100 * 0.05 / 0.45, rel=1e-3)
+
+
+def test_powerup_node_is_the_lowest(tmp_path):
+    write_powerup(tmp_path, "op", 0.5, 1.8)
+    write_powerup(tmp_path, "ramp", 0.5, 1.7)
+    path = tmp_path / "inj_powerup_ramp.dat"
+    lines = path.read_text().splitlines()
+    rows = [lines[0]] + [" ".join(line.split()[:-1] + ["6.0e-01"]) for line in lines[1:]]
+    path.write_text("\n".join(rows) + "\n")
+    assert measure.bench_inj_powerup(tmp_path)["node_ramp_v"] == pytest.approx(0.6)
+
+
+def test_powerup_pulse_before_its_fire_fails(tmp_path):
+    write_powerup(tmp_path, "op", 0.5, 1.8)
+    write_powerup(tmp_path, "ramp", 0.5, 1.8, t_fire=measure.POWERUP_FIRES["ramp"] - 100e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_inj_powerup(tmp_path)
+
+
+def test_powerup_wrong_polarity_fails(tmp_path):
+    write_powerup(tmp_path, "op", 0.5, 1.8)
+    write_powerup(tmp_path, "ramp", -0.5, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_inj_powerup(tmp_path)
+
+
+def test_powerup_missing_or_garbled_fails(tmp_path):
+    write_powerup(tmp_path, "op", 0.5, 1.8)
+    with pytest.raises(measure.MeasureError):
+        measure.bench_inj_powerup(tmp_path)
+    (tmp_path / "inj_powerup_ramp.dat").write_text("time v(smp)\n0 x\n1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_inj_powerup(tmp_path)
+
+
+def test_powerup_record_cut_before_the_fire_fails(tmp_path):
+    write_powerup(tmp_path, "op", 0.5, 1.8)
+    write_powerup(tmp_path, "ramp", 0.5, 1.8)
+    path = tmp_path / "inj_powerup_ramp.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:60]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_inj_powerup(tmp_path)
