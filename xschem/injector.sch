@@ -464,7 +464,7 @@ C {lab_pin.sym} 0 -770 0 1 {name=l294 lab=plate0}
 C {lab_pin.sym} 0 -800 0 1 {name=l295 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} -20 -1000 0 0 {name=Mkeep0a L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 0 -1030 0 1 {name=l296 lab=vdd}
-C {lab_pin.sym} -40 -1000 0 0 {name=l297 lab=vdd}
+C {lab_pin.sym} -40 -1000 0 0 {name=l297 lab=vkeep}
 C {lab_pin.sym} 0 -970 0 1 {name=l298 lab=bottom0a}
 C {lab_pin.sym} 0 -1000 0 1 {name=l299 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -800 0 0 {name=Mgate1a L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -474,7 +474,7 @@ C {lab_pin.sym} 120 -770 0 1 {name=l302 lab=plate1}
 C {lab_pin.sym} 120 -800 0 1 {name=l303 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -1000 0 0 {name=Mkeep1a L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 120 -1030 0 1 {name=l304 lab=vdd}
-C {lab_pin.sym} 80 -1000 0 0 {name=l305 lab=vdd}
+C {lab_pin.sym} 80 -1000 0 0 {name=l305 lab=vkeep}
 C {lab_pin.sym} 120 -970 0 1 {name=l306 lab=bottom1a}
 C {lab_pin.sym} 120 -1000 0 1 {name=l307 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 220 -800 0 0 {name=Mgate1b L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -484,7 +484,7 @@ C {lab_pin.sym} 240 -770 0 1 {name=l310 lab=plate1}
 C {lab_pin.sym} 240 -800 0 1 {name=l311 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 220 -1000 0 0 {name=Mkeep1b L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 240 -1030 0 1 {name=l312 lab=vdd}
-C {lab_pin.sym} 200 -1000 0 0 {name=l313 lab=vdd}
+C {lab_pin.sym} 200 -1000 0 0 {name=l313 lab=vkeep}
 C {lab_pin.sym} 240 -970 0 1 {name=l314 lab=bottom1b}
 C {lab_pin.sym} 240 -1000 0 1 {name=l315 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 340 -800 0 0 {name=Mgate2a L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -494,7 +494,7 @@ C {lab_pin.sym} 360 -770 0 1 {name=l318 lab=plate2}
 C {lab_pin.sym} 360 -800 0 1 {name=l319 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 340 -1000 0 0 {name=Mkeep2a L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 360 -1030 0 1 {name=l320 lab=vdd}
-C {lab_pin.sym} 320 -1000 0 0 {name=l321 lab=vdd}
+C {lab_pin.sym} 320 -1000 0 0 {name=l321 lab=vkeep}
 C {lab_pin.sym} 360 -970 0 1 {name=l322 lab=bottom2a}
 C {lab_pin.sym} 360 -1000 0 1 {name=l323 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 460 -800 0 0 {name=Mgate2b L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -504,7 +504,7 @@ C {lab_pin.sym} 480 -770 0 1 {name=l326 lab=plate2}
 C {lab_pin.sym} 480 -800 0 1 {name=l327 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 460 -1000 0 0 {name=Mkeep2b L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 -1030 0 1 {name=l328 lab=vdd}
-C {lab_pin.sym} 440 -1000 0 0 {name=l329 lab=vdd}
+C {lab_pin.sym} 440 -1000 0 0 {name=l329 lab=vkeep}
 C {lab_pin.sym} 480 -970 0 1 {name=l330 lab=bottom2b}
 C {lab_pin.sym} 480 -1000 0 1 {name=l331 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 580 -800 0 0 {name=Mgate2c L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -514,7 +514,7 @@ C {lab_pin.sym} 600 -770 0 1 {name=l334 lab=plate2}
 C {lab_pin.sym} 600 -800 0 1 {name=l335 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 580 -1000 0 0 {name=Mkeep2c L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 600 -1030 0 1 {name=l336 lab=vdd}
-C {lab_pin.sym} 560 -1000 0 0 {name=l337 lab=vdd}
+C {lab_pin.sym} 560 -1000 0 0 {name=l337 lab=vkeep}
 C {lab_pin.sym} 600 -970 0 1 {name=l338 lab=bottom2c}
 C {lab_pin.sym} 600 -1000 0 1 {name=l339 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 700 -800 0 0 {name=Mgate2d L=1.4 W=1.42 nf=1 mult=1 ad=0.4118 pd=3.42 as=0.4118 ps=3.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -524,10 +524,28 @@ C {lab_pin.sym} 720 -770 0 1 {name=l342 lab=plate2}
 C {lab_pin.sym} 720 -800 0 1 {name=l343 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -1000 0 0 {name=Mkeep2d L=2 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -1030 0 1 {name=l344 lab=vdd}
-C {lab_pin.sym} 680 -1000 0 0 {name=l345 lab=vdd}
+C {lab_pin.sym} 680 -1000 0 0 {name=l345 lab=vkeep}
 C {lab_pin.sym} 720 -970 0 1 {name=l346 lab=bottom2d}
 C {lab_pin.sym} 720 -1000 0 1 {name=l347 lab=vdd}
 T {gate caps in inversion, in series with the units} 0 -880 0 0 0.2 0.2 {}
-T {keepers, off devices} 0 -1080 0 0 0.2 0.2 {}
-T {The keeper is an off pfet, so its leakage pulls the bottom plate back to vdd over tens of us
-or more and never within a pulse. A switch here would take the charge back.} 0 -1140 0 0 0.2 0.2 {}
+T {keepers, on only in start-up} 0 -1080 0 0 0.2 0.2 {}
+T {A keeper conducts while vkeep is low, which is only during start-up, and sets the bottom plate to vdd
+as the operating point has it. Once vkeep reaches vdd it is an off pfet, whose leakage holds the plate
+at vdd over ms and never moves it within a pulse. A switch here in operation would take the charge back.} 0 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 1950 0 0 {name=Mtimer1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 1920 0 1 {name=l348 lab=vdd}
+C {lab_pin.sym} -220 1950 0 0 {name=l349 lab=vbp}
+C {lab_pin.sym} -180 1980 0 1 {name=l350 lab=timer}
+C {lab_pin.sym} -180 1950 0 1 {name=l351 lab=vdd}
+T {two in series, about 12 nA off vbp} -140 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 2100 0 0 {name=Mtimer2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 2070 0 1 {name=l352 lab=timer}
+C {lab_pin.sym} -220 2100 0 0 {name=l353 lab=vbp}
+C {lab_pin.sym} -180 2130 0 1 {name=l354 lab=vkeep}
+C {lab_pin.sym} -180 2100 0 1 {name=l355 lab=vdd}
+T {second of the pair} -140 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -120 2250 0 0 {name=Ctimer model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {lab_pin.sym} -120 2220 0 1 {name=l356 lab=vkeep}
+C {lab_pin.sym} -120 2280 0 1 {name=l357 lab=vss}
+T {keepers off about 90 us after the ramp} -80 2230 0 0 0.2 0.2 {}
+T {start-up timer: vkeep starts at vss and ramps to vdd, and the operating point puts it at vdd} -200 1870 0 0 0.2 0.2 {}
