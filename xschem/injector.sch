@@ -537,7 +537,7 @@ C {lab_pin.sym} -180 1920 0 1 {name=l348 lab=vdd}
 C {lab_pin.sym} -220 1950 0 0 {name=l349 lab=vbp}
 C {lab_pin.sym} -180 1980 0 1 {name=l350 lab=timer}
 C {lab_pin.sym} -180 1950 0 1 {name=l351 lab=vdd}
-T {two in series, about 12 nA off vbp} -140 1930 0 0 0.2 0.2 {}
+T {two in series, about 30 nA off vbp} -140 1930 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 2100 0 0 {name=Mtimer2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 2070 0 1 {name=l352 lab=timer}
 C {lab_pin.sym} -220 2100 0 0 {name=l353 lab=vbp}
@@ -547,5 +547,5 @@ T {second of the pair} -140 2080 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -120 2250 0 0 {name=Ctimer model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} -120 2220 0 1 {name=l356 lab=vkeep}
 C {lab_pin.sym} -120 2280 0 1 {name=l357 lab=vss}
-T {keepers off about 90 us after the ramp} -80 2230 0 0 0.2 0.2 {}
+T {about 1 pF, keepers off 35 to 50 us after the ramp} -80 2230 0 0 0.2 0.2 {}
 T {start-up timer: vkeep starts at vss and ramps to vdd, and the operating point puts it at vdd} -200 1870 0 0 0.2 0.2 {}
