@@ -72,7 +72,8 @@ capacitance is close to Cox. Each gate node has a keeper, a pfet_01v8 of 0.42/2 
 only over tens of microseconds, so it takes back no visible part of a pulse. A switch in its place
 would return the charge within the pulse. (The keepers' gates have since moved to a start-up
 timer, so that the nodes also reach ``vdd`` after a supply ramp, as the design note "Injector from
-power-up" describes.) The nfet width was set so that code 7 lands on the strip peak at tt. Figures from the schematic at commit 0662bb7, same command:
+power-up" describes.) The nfet width was set so that code 7 lands on the strip peak at tt.
+Figures from the schematic at commit 0662bb7, same command:
 
 ============  ==================  =================  =================
 Corner        Full scale (%)      Steps (% FS)       Capacitor corner
