@@ -529,7 +529,7 @@ C {lab_pin.sym} 720 -970 0 1 {name=l346 lab=bottom2d}
 C {lab_pin.sym} 720 -1000 0 1 {name=l347 lab=vdd}
 T {gate caps in inversion, in series with the units} 0 -880 0 0 0.2 0.2 {}
 T {keepers, on only in start-up} 0 -1080 0 0 0.2 0.2 {}
-T {Their gates stay on the timer capacitor. A sharp turn-off from a driver kicks the nodes and slows start-up.} 0 -1060 0 0 0.2 0.2 {}
+T {Their gates stay on the timer capacitor. A sharp turn-off from a driver kicks the nodes and slows start-up.} 0 -1190 0 0 0.2 0.2 {}
 T {A keeper conducts while vkeep is low, which is only during start-up, and sets the bottom plate to vdd
 as the operating point has it. Once vkeep reaches vdd it is an off pfet, whose leakage holds the plate
 at vdd over ms and never moves it within a pulse. A switch here in operation would take the charge back.} 0 -1160 0 0 0.2 0.2 {}
