@@ -665,8 +665,8 @@ channel is flagged, with every reason, when:
 
 - its gain lies outside the window of a 10 MIP peak of 0.4 to 0.6 V on a 10 pF strip (10.40 to
   15.60 mV/fC), referred to the test capacitance by the model's peak per charge there over that
-  at 10 pF (10.78 to 16.17 mV/fC at 1 pF with the stored tt set);
-- its ENC is above 1500 e referred to the test capacitance along the model's ENC curve (825 e at
+  at 10 pF (10.59 to 15.88 mV/fC at 1 pF with the stored tt set);
+- its ENC is above 1500 e referred to the test capacitance along the model's ENC curve (805 e at
   1 pF with the stored tt set), because with no strip a fixed 1500 e could never be reached;
 - a code's mean lies more than 2% of full scale off the line;
 - a code is missing (a step under half the mean step) or does not rise.

@@ -268,11 +268,11 @@ drawn core from a supply ramp and with ripple on the supply, and from a reading 
      - ``pulse``, ``linearity`` and ``power`` at every corner
    * - D5
      - The tester referred its ENC limit to the record's test capacitance but judged the gain
-       against the 10 pF window, so a 1 pF record read 3.6% more gain than the same channel on
-       10 pF.
+       against the 10 pF window, so a 1 pF record read 1.8 to 3.6% more gain than the same channel
+       on 10 pF.
      - minor
      - The gain window is scaled by the model's peak per charge at the test capacitance over
-       that at 10 pF (10.78 to 16.17 mV/fC at 1 pF with the stored tt set).
+       that at 10 pF (10.59 to 15.88 mV/fC at 1 pF with the stored tt set).
      - ``tests/test_tester.py``: 1 pF records just inside and just outside both edges
    * - D6
      - The replica amplifier (MR1 to MR5 with CR) is a third feedback loop, and its margin was

@@ -32,7 +32,7 @@ Limits. The gain window (a 10 MIP peak of 0.4 to 0.6 V, 10.40 to 15.60 mV/fC) an
 ENC limit hold on a 10 pF strip. A record taken at another test capacitance is judged against
 both referred to it through the model: the window is scaled by the model's peak per charge at the
 test capacitance over that at 10 pF, and the ENC limit by the model's ENC likewise. With the
-stored tt set, a bare wafer at 1 pF gets 10.78 to 16.17 mV/fC and 825 e.
+stored tt set, a bare wafer at 1 pF gets 10.59 to 15.88 mV/fC and 805 e.
 """
 
 import argparse
