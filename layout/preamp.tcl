@@ -92,6 +92,20 @@ proc strap4 {net x y} {
     lappend taps($net) $y
 }
 
+# MIM beside the cf trunk, one plate strapped left and the other led over the top
+proc stacked_mim {inst side cy left right} {
+    global trunk
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $inst w $side l $side
+    set cx [expr {$trunk(cf) + 3.0 + $side / 2.0}]
+    put $inst $cx $cy
+    strap4 $left [expr {$cx - $side / 2.0 - 0.035}] $cy
+    set strip [expr {$cx + $side / 2.0 + 0.67}]
+    set over [expr {$cy + $side / 2.0 + 1.2}]
+    rect metal4 [expr {$strip - 0.24}] [expr {$cy + $side / 2.0}] [expr {$strip + 0.24}] [expr {$over + 0.25}]
+    strap4 $right [expr {$strip + 0.24}] $over
+    return $over
+}
+
 # Place one MOS with its guard ring, and draw gate bars, the gate spine on the
 # right and vias from the chosen stripes up to m2 straps.  Body tap metal is on
 # the left ring side only, so the gate bars can leave on the right.
@@ -233,28 +247,10 @@ set x5 [expr {$trunk(pre) + 2.0 + [half_width $nf $size(m5_l)]}]
 mos xm5 n $size(m5_w) $size(m5_l) $nf $x5 $cy5 vcnf 0 \
     [list pre [evens $nf] 0.55 load [odds $nf] -0.55] vss [expr {$size(m5_w) / 2.0 + 0.41}]
 
-set side $size(cf)
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcf w $side l $side
-set cx [expr {$trunk(cf) + 3.0 + $side / 2.0}]
-set cy [expr {$cy3 + $size(m3_w) / 2.0 + 2.5 + $side / 2.0}]
-put xcf $cx $cy
-strap4 cf [expr {$cx - $side / 2.0 - 0.035}] $cy
-set strip [expr {$cx + $side / 2.0 + 0.67}]
-set over [expr {$cy + $side / 2.0 + 1.2}]
-rect metal4 [expr {$strip - 0.24}] [expr {$cy + $side / 2.0}] [expr {$strip + 0.24}] [expr {$over + 0.25}]
-strap4 pre [expr {$strip + 0.24}] $over
+set over [stacked_mim xcf $size(cf) [expr {$cy3 + $size(m3_w) / 2.0 + 2.5 + $size(cf) / 2.0}] cf pre]
 
 # supply compensation above Cf, top plate on pre and bottom plate on vdd
-set side $size(ccomp)
-magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xccomp w $side l $side
-set cx [expr {$trunk(cf) + 3.0 + $side / 2.0}]
-set cy [expr {$over + 2.0 + $side / 2.0}]
-put xccomp $cx $cy
-strap4 pre [expr {$cx - $side / 2.0 - 0.035}] $cy
-set strip [expr {$cx + $side / 2.0 + 0.67}]
-set over [expr {$cy + $side / 2.0 + 1.2}]
-rect metal4 [expr {$strip - 0.24}] [expr {$cy + $side / 2.0}] [expr {$strip + 0.24}] [expr {$over + 0.25}]
-strap4 vdd [expr {$strip + 0.24}] $over
+set over [stacked_mim xccomp $size(ccomp) [expr {$over + 2.0 + $size(ccomp) / 2.0}] pre vdd]
 set y [expr {$over + 2.0}]
 
 # source array: M2 rows around MP0, MN1 at the end of the middle row
