@@ -98,12 +98,12 @@ CI). Every row of those benches is met at all 36; the figures are in `doc/crossi
 The preamp and the feedback bias are drawn by one Magic Tcl script each (`layout/preamp.tcl`,
 `layout/fbbias.tcl`) from the kit's device generators. Both pass Magic's and KLayout's DRC with no
 error and match their schematics in LVS (`signoff run signoff/core.toml`, in the CI run above).
-Magic extracts 1536 fF of wiring capacitance in the preamp and 674 fF in the feedback bias.
+Magic extracts 1901 fF of wiring capacitance in the preamp and 678 fF in the feedback bias.
 
 | Cell | Area | Matching |
 |---|---|---|
-| `preamp` | 30,890 um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise |
-| `fbbias` | 12,575 um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies |
+| `preamp` | 35,241 um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends, each row followed by 14 fingers of its cascode on the same drain strap; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise |
+| `fbbias` | 12,630 um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies |
 
 ![preamp layout](doc/img/preamp.png)
 ![fbbias layout](doc/img/fbbias.png)
@@ -140,11 +140,11 @@ its use are in the datasheet.
 
 | Block | Source | Function |
 |---|---|---|
-| `preamp` | `xschem/preamp.sch`, `layout/preamp.tcl` | NMOS-input folded cascode, input 840/0.25, Cf 400 fF (cap_mim_m3_1), degenerated source and sink, filtered bias gates |
-| `fbbias` | `xschem/fbbias.sch`, `layout/fbbias.tcl` | Mf and eight replica units (pfet_01v8 4/0.18), input-level replica, nA mirror, every bias voltage |
+| `preamp` | `xschem/preamp.sch`, `layout/preamp.tcl` | NMOS-input folded cascode, input 840/0.25 under a 140 um NMOS cascode with its gate filtered to vss, Cf 400 fF (cap_mim_m3_1), degenerated source and sink, filtered bias gates, 45 fF of supply compensation on `pre` |
+| `fbbias` | `xschem/fbbias.sch`, `layout/fbbias.tcl` | Mf and eight replica units (pfet_01v8 4/0.18), input-level replica with the input's cascode, nA mirror, every bias voltage |
 | `shaper` | `xschem/shaper.sch` | CR differentiator into an integrator on one current-mirror OTA, res_high_po and MIM |
-| `buffer` | `xschem/buffer.sch` | nfet_03v3_nvt source follower with a weak-inversion sink |
-| `injector` | `xschem/injector.sch` | seven units (1-2-4), each a 36.6 fF MIM in series with an nfet gate capacitor, with fast fire and slow ramps |
+| `buffer` | `xschem/buffer.sch` | nfet_03v3_nvt source follower with a weak-inversion sink in 10 um fingers |
+| `injector` | `xschem/injector.sch` | seven units (1-2-4), each a 36.6 fF MIM in series with an nfet gate capacitor, with fast fire and slow ramps, and keepers that a start-up timer holds on while the supply comes up |
 | channel | `spice/channel.spice` | wiring of the five cells |
 | controller | `rtl/pintail_testctl.sv` | test-mode sequencer, clocked by the bunch clock |
 
