@@ -15,7 +15,7 @@ and the feedback bias are simulated from their extracted layouts (Magic, capacit
 by ``make pex``) and the shaper, buffer and injector from their schematics, with junction areas and
 estimated wire loads. "Model" means the behavioural model of ``pintail/model.py`` with parameters
 fitted by the ``model`` bench from block runs at the same corner. The plots and the figures in the
-text come from one ``make datasheet`` run started on 2026-12-20, with the circuits of commit 58cdd24
+text come from one ``make datasheet`` run started on 2026-12-21, with the circuits of commit 31700bf
 and the extracted core, called the datasheet run below.
 
 Block diagram
@@ -99,9 +99,9 @@ the feedback transistor carries no current, so ``pre`` sits at the level of ``in
 ==========================  ========  ==========================  ===================
 Node                        tt        Over the five corners       Run
 ==========================  ========  ==========================  ===================
-``in`` and ``pre``, idle    0.644 V   0.602 to 0.675 V            ``leakage_sweep``
-``smp``, idle               0.650 V   0.610 to 0.660 V            ``pulse``
-``smp`` at the 10 MIP peak  0.161 V   0.141 to 0.203 V            ``linearity``
+``in`` and ``pre``, idle    0.658 V   0.616 to 0.686 V            ``leakage_sweep``
+``smp``, idle               0.651 V   0.610 to 0.660 V            ``pulse``
+``smp`` at the 10 MIP peak  0.167 V   0.134 to 0.211 V            ``linearity``
 ==========================  ========  ==========================  ===================
 
 The sampling switch is an nfet with its gate at ``vdd``, so ``out`` stays in the lower half of
@@ -438,11 +438,11 @@ corner.
 ============  ===============  ===========================  =============================
 Corner        Drop at +50 nA   10% in the hit's polarity    10% in the reverse polarity
 ============  ===============  ===========================  =============================
-tt            2.87 %           258 nA (250, 300)            -0.74 nA (-0.7, -1)
-ss_cold       5.10 %           136 nA (100, 150)            -0.44 nA (-0.3, -0.5)
-ss_hot        5.07 %           136 nA (100, 150)            -0.55 nA (-0.5, -0.7)
-ff_hot        2.25 %           336 nA (300, 400)            -1.08 nA (-1, -1.5)
-ff_hot_low    3.69 %           217 nA (200, 250)            -1.08 nA (-1, -1.5)
+tt            2.04 %           289 nA (250, 300)            -0.72 nA (-0.7, -1)
+ss_cold       2.79 %           220 nA (200, 250)            -0.41 nA (-0.3, -0.5)
+ss_hot        2.49 %           244 nA (200, 250)            -0.54 nA (-0.5, -0.7)
+ff_hot        1.53 %           366 nA (300, 400)            -1.06 nA (-1, -1.5)
+ff_hot_low    2.12 %           310 nA (300, 400)            -1.05 nA (-1, -1.5)
 ============  ===============  ===========================  =============================
 
 The plot shows tt and ss_cold, where both polarities reach 10% first.
@@ -465,7 +465,7 @@ Injection
    core, ``make datasheet``.
 
 Each injector unit is a MIM in series with an nfet gate, so the injected charge follows the
-capacitor corner only in part. In the datasheet run the code-7 peak lies within 4.7% of the strip
+capacitor corner only in part. In the datasheet run the code-7 peak lies within 4.73% of the strip
 model's at every corner (ff_hot_low is the furthest).
 
 Test mode
@@ -483,12 +483,60 @@ from 0 to 7, one strobe each period, while the sampling switch follows the bunch
 ``test_en`` falls, the current period is finished, ``inj_en`` drops, and the plates ramp back to
 ``vss`` over several microseconds, so the exit makes no pulse.
 
-The plates' ramps make small pulses of the reverse polarity. Entry gives +133 mV at ``smp``, and
-each strobe's return to ``vinj`` gives about a quarter of that code's peak (+132 mV after code 7,
-whose peak is -466 mV), at tt in the datasheet run. At the shortest period of 16 clocks this tail
-has not decayed by the next strobe, which starts up to 24 mV above the idle baseline. A tester
+The plates' ramps make small pulses of the reverse polarity. Entry gives +139 mV at ``smp``, and
+each strobe's return to ``vinj`` gives about a quarter of that code's peak (+138 mV after code 7,
+whose peak is -477 mV), at tt in the datasheet run. At the shortest period of 16 clocks this tail
+has not decayed by the next strobe, which starts up to 38 mV above the idle baseline. A tester
 should therefore take each strobe's baseline just before the strobe, as the ``testmode`` bench
 does, or use a longer period.
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The supply is a source of ripple, and a strip chip carries 40 MHz logic on it. The ``supply`` bench
+puts AC on the bench's supply source behind its 1 ohm, with the injector idle, and turns
+``|smp/vdd|`` into the input charge that 1 mV of ripple looks like, using the 1 MIP peak at 10 pF
+from the same deck. The input device's drain sits under an NMOS cascode whose gate is filtered to
+``vss``, so the fold node's swing with the supply no longer reaches ``in`` through the input
+device's gate-drain capacitance. What the fold still draws enters inside the preamp's loop, which
+returns it, and a 45 fF capacitor from ``vdd`` to ``pre`` cancels about half of that.
+
+============  =================  ==================  ==========
+Corner        Worst, e per mV    At 40 MHz, e per mV Worst at
+============  =================  ==================  ==========
+tt            49.4               43.2                5.6 MHz
+ss_cold       60.0               35.9                7.1 MHz
+ss_hot        51.7               42.0                4.2 MHz
+ff_hot        51.9               50.5                47 MHz
+ff_hot_low    43.8               43.0                45 MHz
+============  =================  ==================  ==========
+
+The figures come from the datasheet run (10 kHz to 100 MHz, extracted core). Before the cascode the
+same bench read 2724 e/mV at tt and 2777 e/mV at ff_hot.
+
+.. figure:: img/supply.png
+
+   Equivalent input charge of 1 mV of supply ripple against its frequency at the five corners,
+   with the injector idle. From the ``supply`` bench, extracted core, ``make datasheet``.
+
+Power-up
+~~~~~~~~
+
+Each injector unit is a MIM in series with an nfet gate, and the node between them has no DC path
+but the leakage of a keeper pfet. A start-up timer (two long pfets on ``vbp`` charging a 1 pF MIM)
+holds the keepers on while the supply comes up, so the nodes follow ``vdd``, and releases them 35
+to 50 us after the ramp. From then on the keepers are off in either direction, as the operating
+point has them, and test-mode entry moves nothing. The ``inj_powerup`` bench fires code 7 one
+lead period (800 ns) after test-mode entry, once from the operating point and once 200 us after a
+supply ramp from zero. The two peaks agree within 0.007% at every corner (``signoff sim`` of the
+merged channel, extracted core), where they differed by 65 to 71% before the timer.
+
+The timer counts from the moment that ``vbp`` comes up. It covers supply ramps of up to 100 us in
+single runs (tt and ss_cold). A ramp of 200 us leaves the nodes near 1.35 V, because the keepers
+are off before the supply has arrived, and code 7 then injects less than its nominal charge until
+leakage lifts the nodes. A slower supply needs a power-on reset that waits for it to settle.
+Holding ``ibias`` off until then should serve, because the timer starts with ``vbp``, but that
+case has not been simulated.
 
 Power
 ~~~~~
@@ -502,13 +550,13 @@ the datasheet run at tt.
 ========================  ==========  ========
 Block                     Power (mW)  Share
 ========================  ==========  ========
-``preamp``                1.267       71.8 %
+``preamp``                1.267       71.9 %
 ``fbbias``                0.047       2.7 %
 ``shaper``                0.250       14.2 %
-``buffer``                0.181       10.3 %
+``buffer``                0.180       10.2 %
 ``injector``              0.001       0.1 %
 bias reference (10 uA)    0.018       1.0 %
-Total                     1.764
+Total                     1.763
 ========================  ==========  ========
 
 The total is taken as the ``power`` bench takes it, from the same source and window.
@@ -522,15 +570,16 @@ Layout
 ------
 
 The preamp and the feedback bias are drawn by Magic Tcl scripts (``layout/preamp.tcl``,
-``layout/fbbias.tcl``). The input device sits in eight rows with dummy fingers at the row ends.
+``layout/fbbias.tcl``). The input device sits in eight rows with dummy fingers at the row ends,
+and each row runs on into 14 fingers of its cascode on the same drain strap.
 The feedback transistor Mf and its eight replica units form a 3 x 3 common centroid with Mf in
 the centre, inside a ring of dummies. ``make layout`` draws the pictures from the GDS.
 
 ==========  ==========  ====================================================
 Cell        Area (um2)  Source
 ==========  ==========  ====================================================
-``preamp``  30,890      drawn layout, ``signoff run signoff/core.toml`` (CI, f5d4bb2)
-``fbbias``  12,575      drawn layout, ``signoff run signoff/core.toml`` (CI, f5d4bb2)
+``preamp``  35,241      bounding box of the drawn layout, ``make layout`` at 74d07d9
+``fbbias``  12,630      bounding box of the drawn layout, ``make layout`` at 74d07d9
 ==========  ==========  ====================================================
 
 .. figure:: img/preamp.png

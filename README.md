@@ -116,6 +116,25 @@ resistor, which the extraction names `res_high_po_0p35`, is written in the schem
 names are the same resistor, with the same resistance and the same noise. The planted layout fault `mf_well_vdd` (Mf's well on vdd)
 is caught by LVS.
 
+## Power-up and supply ripple
+
+The channel is also checked where a chip meets it. The `inj_powerup` bench fires code 7 after
+test-mode entry twice in one deck, once from the operating point and once 200 us after a supply
+ramp from zero. The injector's series-gate nodes have no DC path but a keeper's leakage, and a
+start-up timer holds the keepers on while the supply comes up, so both peaks agree within 0.01%.
+Without the timer the nodes stayed 1.0 to 1.3 V below `vdd` and code 7 read 65 to 71% low. The
+timer covers supply ramps of up to 100 us (single runs at tt and ss_cold), and a slower supply
+needs a power-on reset, which the channel does not have.
+
+The `supply` bench turns ripple on the bench's supply source into the input charge that 1 mV of it
+looks like at `smp`, from 10 kHz to 100 MHz. The input device's drain sits under an NMOS cascode
+whose gate is filtered to `vss`, so the fold's swing with the supply no longer reaches `in`
+through the input device's 840 um of gate-drain overlap. That took the worst figure from 2777 to
+60 e/mV (ss_cold, 7 MHz), against the project's row of 250 and its goal of 100. The cost is phase
+margin in the preamp's loop, 63 degrees at worst against 76 before.
+
+![supply rejection](doc/img/supply.png)
+
 ## Model and tester
 
 `pintail/model.py` is the channel's behavioural model in numpy and scipy, each part written as its
@@ -191,11 +210,11 @@ is run at one corner with `signoff sim signoff/pintail.toml BENCH --corner tt`.
 ## Open items
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is
-not built yet, and CI prints it. Every part is now built and every binding row is met, so it holds
-no row. The stretch row `enc_slope` is missed at every corner (86.4 e/pF at worst against 60) and
-gates nothing. The full-scale injection row's two attempts are in `doc/attempts/inj_fullscale.rst`.
-Design failures met on the way, with their causes and fixes, are in `doc/design_notes.rst`, and the
-review of the plan is in `doc/design_review.rst`.
+not built yet, and CI prints it. Every part is built and every binding row is met. The one row in
+the list is the stretch row `enc_slope`, which is missed at every corner (85 e/pF at worst against
+60) and gates nothing, with its reason. The full-scale injection row's two attempts are in
+`doc/attempts/inj_fullscale.rst`. Design failures met on the way, with their causes and fixes, are
+in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 One of the project's own test cases fails and stays in as a listed miss (an expected failure in
 pytest, which does not fail CI):
