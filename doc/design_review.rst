@@ -8,7 +8,7 @@ review, and rows R1 to R3 from the second, whose cases were found by reading alo
 where a circuit or the logic existed. Rows C1 to C5 come from runs of the first channel at five
 corners, and rows P1 to P5 from the review of the plan for the drawn core, the model and the tester.
 Rows S1 to S5 come from the review of the plan for start-up, supply rejection and the whole channel
-drawn (S4 concerns the shaper's layout, which is not drawn yet), and rows D1 to D7 from runs of the
+drawn (S4 concerns the shaper's layout, which is not drawn yet), and rows D1 to D8 from runs of the
 drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
 
 .. list-table::
@@ -287,3 +287,12 @@ drawn core from a supply ramp and with ripple on the supply, and from a reading 
      - minor
      - It is listed in ``signoff/pending`` with its best figure and reason.
      - ``noise``, printed in every run
+   * - D8
+     - The operating point of the ``.noise`` analysis did not converge in ngspice's default 100
+       iterations at ff_hot and ss_hot once the keepers had their timer. ngspice then fell back to
+       a transient op, and ENC read up to 9% high (1339 e against 1225 e at ss_hot, and 1429 e
+       against 1223 e from the model).
+     - serious
+     - The noise decks allow 1000 iterations, and no run of the CI falls back.
+     - ``noise`` and ``model`` at every corner; signoff notes any bench whose operating point fell
+       back
