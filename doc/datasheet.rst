@@ -87,7 +87,8 @@ Output load              nfet switch, 1 pF   nfet_01v8_lvt 20/0.15 and a cap_mim
 The five corners of the tables are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, R and C high), ss_hot
 (1.62 V, 70 C, R and C high), ff_hot (1.98 V, 70 C, R and C low) and ff_hot_low (1.62 V, 70 C, R
 and C low). Mismatch rows take ten fixed seeds at tt. The short benches were also run at 36
-crossings of the ranges, which ``doc/crossings.rst`` lists.
+crossings of the ranges at commit 5ba5759, before the input cascode and the keeper timer, which
+``doc/crossings.rst`` lists. That run has not been repeated on the present channel.
 
 Levels
 ------
@@ -111,11 +112,10 @@ Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit f5d4bb2 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
-``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The circuits
-have not changed since commit 9965fdb, whose CI run gave the same transistor figures, and the
-datasheet run gave the same figures where it repeats them. "Worst" is the value nearest to or furthest past the
-limit over the five corners, or over the ten mismatch samples at tt for the rows marked (mm). The
+commit 2c980b4 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The datasheet
+run was made on the same circuits. "Worst" is the value nearest to or furthest past the limit over
+the five corners, or over the ten mismatch samples at tt for the rows marked (mm). The
 rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
 
 .. list-table::
@@ -132,255 +132,276 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
    * - ``enc_10pf``
      - ENC at 10 pF, ``.noise``, injector off
      - ≤ 1500 e
-     - 1194
-     - 1395 (ff_hot_low)
+     - 1182
+     - 1380 (ff_hot_low)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
-     - 19.6
-     - 24.0 (ss_hot, 20 pF)
+     - 19.1
+     - 23.5 (ss_hot, 20 pF)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
-     - 10.2, 14.5
-     - 25.0 (ss_hot, 20 pF)
+     - 8.94, 12.5
+     - 22.8 (ss_hot, 20 pF)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
-     - 0.756
-     - 1.77 (ff_hot)
+     - 0.674
+     - 1.74 (ff_hot)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
-     - 2.87
-     - 5.10 (ss_cold)
+     - 2.04
+     - 2.78 (ss_cold)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
-     - 0.082
-     - 4.71 (ff_hot_low)
+     - 0.266
+     - 4.73 (ff_hot_low)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
-     - 0.718
-     - 1.22 (ff_hot)
+     - 0.653
+     - 1.20 (ff_hot)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
-     - 1.764
+     - 1.763
      - tt only
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
-     - 49.9
+     - 49.3
      - tt only
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
-     - 0.489
-     - 0.438 (ss_hot)
+     - 0.484
+     - 0.432 (ss_hot)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
-     - 78.2, 110
-     - 75.9 (ss_cold, 5 pF)
+     - 64.1, 99.3
+     - 63.3 (ss_cold, 5 pF)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
-     - 94.5
-     - 89.7 (ss_cold)
+     - 88.9
+     - 84.0 (ss_cold)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
-     - 104
-     - 162 (ss_cold)
+     - 107
+     - 165 (ss_cold)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.852 (sample 1)
+     - 0.906 (sample 5)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
-     - 0.484 (sample 1)
+     - 0.475 (sample 6)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
-     - 2.96 (sample 8)
+     - 2.13 (sample 2)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
-     - 0.461 (sample 3)
+     - 0.473 (sample 6)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.839 (sample 1)
+     - 0.836 (sample 5)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
-     - 0.78
-     - 0.86 (ff_hot_low)
+     - 0.69
+     - 0.85 (ff_hot_low)
      - model and extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
-     - 1225
-     - 1432 (ff_hot_low)
+     - 1174
+     - 1367 (ff_hot_low)
      - model
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
      - 3.96
      - one run
      - routed layout, OpenROAD
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
      - 0.416
      - one run
      - routed layout, OpenROAD
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
-     - 4.55
+     - 4.56
      - one run
      - routed layout, OpenROAD
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
      - 0.16
      - one run
      - routed layout, OpenROAD
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
-     - 0.319
-     - 0.241 (ss_cold)
+     - 0.332
+     - 0.252 (ss_cold)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
-     - 0.065
-     - 0.170 (ss_hot)
+     - 0.058
+     - 0.126 (ss_hot)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
+   * - ``inj_powerup``
+     - code 7 after a supply ramp against code 7 from the operating point
+     - ≤ 1 %
+     - 0.0048
+     - 0.0068 (ss_hot)
+     - extracted core
+     - CI, 2c980b4
+   * - ``supply_rejection``
+     - input charge of 1 mV of supply ripple, worst from 10 kHz to 100 MHz
+     - ≤ 250 e/mV
+     - 49.4
+     - 60.0 (ss_cold)
+     - extracted core
+     - CI, 2c980b4
+   * - ``pm_replica``
+     - phase margin of the replica amplifier's loop
+     - ≥ 60 deg
+     - 85.1
+     - 85.0 (ss_cold)
+     - extracted core
+     - CI, 2c980b4
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
-     - 4.75
-     - 4.49 (ss_cold)
+     - 5.16
+     - 4.86 (ss_cold)
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
-     - 2.20
-     - 1.96 (ss_hot)
+     - 2.32
+     - 2.06 (ss_hot)
      - extracted cell
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
-     - 0.319
-     - 0.241 (ss_cold)
+     - 0.332
+     - 0.252 (ss_cold)
      - extracted cell
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
-     - 73.0
-     - 86.4 (ff_hot_low), missed
+     - 71.7
+     - 85.0 (ff_hot_low), missed
      - extracted core
-     - CI, f5d4bb2
+     - CI, 2c980b4
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
-     - 3.32
-     - 4.35 (ss_hot)
+     - 3.18
+     - 4.18 (ss_hot)
      - model
-     - CI, f5d4bb2
+     - CI, 2c980b4
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -612,43 +633,41 @@ model's transfer to the output, divided by the model's peak per electron.
 The ``model`` bench fits every parameter from runs of the preamp, the shaper and the buffer
 alone at one corner, each loaded by its next stage. The shaper is driven by the preamp's own
 recorded 1 MIP step at 1, 5 and 10 times its height. The bench also runs the whole channel with
-1 MIP on 10 pF and compares the peaks. The table gives what it printed at each corner (runs on
-2026-12-21, ``signoff sim signoff/pintail.toml model --corner C`` with the code of commit 1f72912,
-extracted core; the CI run at f5d4bb2 printed the same row figures). The transistor figures in the
-last rows come from the datasheet run.
+1 MIP on 10 pF and compares the peaks. The table gives what it printed at each corner in the CI
+run at 2c980b4 (extracted core), with the ``.noise`` ENC and the transistor INL of the same run.
+At the fast corners the fit returns the two shaper constants in the other order, with the gain
+scaled to match, and the model's peak still lies within 0.81% of the transistors'.
 
 ==================================  =======  =======  =======  =======  ==========
 Figure                              tt       ss_cold  ss_hot   ff_hot   ff_hot_low
 ==================================  =======  =======  =======  =======  ==========
-charge gain at ``pre`` (mV/fC)      2.21     1.97     1.96     2.49     2.43
-open-loop gain A                    794      725      659      798      583
-preamp rise at 10 pF (ns)           1.66     1.66     1.95     1.79     1.90
-shaper CR constant tau_1 (ns)       16.2     22.0     22.6     11.6     12.0
-shaper RC constant tau_2 (ns)       5.97     6.67     7.18     5.39     5.34
-feedback time constant (us)         23.6     41.6     31.7     13.9     14.5
+charge gain at ``pre`` (mV/fC)      2.33     2.08     2.07     2.62     2.60
+open-loop gain A                    2268     2371     1822     1910     1458
+preamp rise at 10 pF (ns)           1.42     1.44     1.68     1.54     1.66
+shaper CR constant tau_1 (ns)       15.8     21.4     22.0     5.45     5.39
+shaper RC constant tau_2 (ns)       6.09     6.86     7.37     11.3     11.7
+feedback time constant (us)         22.5     39.8     30.3     13.2     13.6
 buffer gain                         0.799    0.799    0.790    0.798    0.789
-model 1 MIP peak (mV)               50.27    46.15    44.47    52.42    49.38
-transistor 1 MIP peak (mV)          49.88    45.85    44.13    51.99    48.96
-``peak_err_pct`` (%)                0.78     0.65     0.76     0.83     0.86
-model peaking time (ns)             17.95    20.35    21.90    16.15    16.55
-model ENC at 5, 10, 20 pF (e)       870,     800,     921,     993,     1002,
-                                    1225,    1110,    1274,    1418,    1432,
-                                    2017     1808     2066     2354     2375
-``.noise`` ENC at 10 pF (e)         1194     1084     1239     1382     1395
-model INL, 0.25 to 10 MIP (% FS)    0.54     0.09     0.09     1.89     1.51
-transistor INL (% FS)               0.76     0.34     0.48     1.77     1.58
-``pileup_drop_pct`` (%)             3.32     4.12     4.35     2.71     2.78
+model 1 MIP peak (mV)               49.59    45.27    43.72    52.37    50.20
+transistor 1 MIP peak (mV)          49.25    45.02    43.44    51.95    49.77
+``peak_err_pct`` (%)                0.69     0.54     0.65     0.81     0.85
+model peaking time (ns)             17.35    19.90    21.30    15.50    15.90
+model ENC at 5, 10, 20 pF (e)       832,     770,     886,     949,     952,
+                                    1174,    1068,    1223,    1360,    1367,
+                                    1915     1720     1962     2240     2250
+``.noise`` ENC at 10 pF (e)         1182     1071     1225     1374     1380
+model INL, 0.25 to 10 MIP (% FS)    0.50     0.07     0.10     1.84     1.69
+transistor INL (% FS)               0.67     0.27     0.40     1.74     1.73
 ==================================  =======  =======  =======  =======  ==========
 
-The model's ENC at 10 pF lies 1 to 3% above the ``.noise`` estimate of the whole channel. At tt
-it splits into 1031 e of the preamp's series noise, 247 e of its parallel noise and 614 e of the
-shaper's own noise. The model reads the nonlinearity low at the slow corners, where the
-transistors' INL is itself under 0.5% and comes from effects the model leaves out.
+The model's ENC at 10 pF lies 0.2 to 1.0% below the ``.noise`` estimate of the whole channel. The
+model reads the nonlinearity low at the slow corners, where the transistors' INL is itself under
+0.5% and comes from effects the model leaves out.
 
-In the pile-up record the peaks fall by up to 4.4% and then hold. The preamp's output rises by
-about 80 mV, until Mf carries the average current of 3.8 nA, and its steady decay between hits
-reaches the shaper as a small offset against the pulse's polarity. There is no pole-zero
-cancellation, so the offset stays.
+In the pile-up record the peaks fall by up to 4.2% (ss_hot) and then hold. The preamp's output rises
+until Mf carries the average current of 3.8 nA, and its steady decay between hits reaches the shaper
+as a small offset against the pulse's polarity. There is no pole-zero cancellation, so the offset
+stays.
 
 ``python -m pintail.model`` (``make model-plots``) draws the plots below from the stored tt set
 ``pintail/data/model_tt.json``, which ``make model-params`` writes from the model bench.
@@ -727,7 +746,8 @@ A record needs two passes or more for ENC, and a single pass is flagged as "ENC 
 The plates' return ramps leave a tail of the reverse polarity after each strobe (see Test mode),
 so the record should be taken at a period of 32 clocks or more. The record
 ``tests/cases/tester/testmode_tt.rec`` comes from the transistor channel under the controller at
-tt (two passes, period 32, extracted core, generated by ``tests/cases/tester/make_testmode_record.py``).
+tt (two passes, period 32, extracted core at commit 58cdd24, before the input cascode, generated by
+``tests/cases/tester/make_testmode_record.py``).
 The tester reads it as a good die with a gain of 12.95 mV/fC, an offset of 0.632 V, steps of 66.5
 to 72.5 mV and a nonlinearity of 0.74% at code 7. Its transient is noiseless, yet the tester reads
 223 e of ENC, because the code-0 sample after code 7 still carries 1.8 mV of that tail at period

@@ -30,7 +30,7 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit f5d4bb2 on 2026-12-21 (8 cores, empty HOME, 1095 s). The preamp
+clone of this repository at commit 2c980b4 on 2026-12-21 (8 cores, empty HOME, 1302 s). The preamp
 and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
 (Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
 their schematics, with junction areas and estimated wire loads. signoff's own table reads "on the
@@ -40,49 +40,52 @@ come from the model, fitted by the `model` bench from block runs of the extracte
 corner. The tt column gives the value at the typical corner (two values where the row is taken at
 two detector capacitances, 5 and 20 pF). "Worst" is the value nearest to or furthest past its
 limit over the five corners (tt, ss_cold, ss_hot, ff_hot and ff_hot_low) or over the ten mismatch
-samples at tt. `vfb_min`, `stray_pulse`, `preamp_resistor_noise`, `model_enc_10pf` and
-`ctl_reset_idle` are the project's own rows, and `preamp_charge_gain` and `fbbias_vfb` are the rows
+samples at tt. `vfb_min`, `stray_pulse`, `preamp_resistor_noise`, `model_enc_10pf`,
+`ctl_reset_idle`, `inj_powerup`, `supply_rejection` and `pm_replica` are the project's own rows, and `preamp_charge_gain` and `fbbias_vfb` are the rows
 on each drawn cell alone (`signoff/core.toml`); the rest are the specification's. Both runs end in
 `SIGNOFF PASS`.
 
 | Row | Limit | tt | Worst (where) | Status | Source |
 |---|---|---|---|---|---|
-| `enc_10pf` | ≤ 1500 e | 1194 | 1395 (ff_hot_low) | met | extracted core |
-| `peaking_20pf` | ≤ 25 ns | 19.6 | 24.0 (ss_hot cdet=20p) | met | extracted core |
-| `residue_50ns` | ≤ 40 % | 10.2, 14.5 | 25.0 (ss_hot cdet=20p) | met | extracted core |
-| `linearity` | ≤ 2 % FS | 0.756 | 1.77 (ff_hot) | met | extracted core |
-| `leakage_50na` | ≤ 10 % | 2.87 | 5.10 (ss_cold) | met | extracted core |
-| `inj_fullscale` | ≤ 10 % | 0.082 | 4.71 (ff_hot_low) | met | extracted core |
-| `inj_steps` | ≤ 2 % FS | 0.718 | 1.22 (ff_hot) | met | extracted core |
-| `power` | ≤ 1.8 mW | 1.764 | 1.764 (tt) | met | extracted core |
-| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.9 | 49.9 (tt cdet=10p) | met | extracted core |
-| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.489 | 0.438 (ss_hot) | met | extracted core |
+| `enc_10pf` | ≤ 1500 e | 1182 | 1380 (ff_hot_low) | met | extracted core |
+| `peaking_20pf` | ≤ 25 ns | 19.1 | 23.5 (ss_hot cdet=20p) | met | extracted core |
+| `residue_50ns` | ≤ 40 % | 8.94, 12.5 | 22.8 (ss_hot cdet=20p) | met | extracted core |
+| `linearity` | ≤ 2 % FS | 0.674 | 1.74 (ff_hot) | met | extracted core |
+| `leakage_50na` | ≤ 10 % | 2.04 | 2.78 (ss_cold) | met | extracted core |
+| `inj_fullscale` | ≤ 10 % | 0.266 | 4.73 (ff_hot_low) | met | extracted core |
+| `inj_steps` | ≤ 2 % FS | 0.653 | 1.20 (ff_hot) | met | extracted core |
+| `power` | ≤ 1.8 mW | 1.763 | 1.763 (tt) | met | extracted core |
+| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.3 | 49.3 (tt cdet=10p) | met | extracted core |
+| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.484 | 0.432 (ss_hot) | met | extracted core |
 | `testmode` | ≥ 8 strobes | 8 | 8 (every corner) | met | extracted core |
-| `pm_preamp` | ≥ 60 deg | 78.2, 110 | 75.9 (ss_cold cdet=5p) | met | extracted core |
-| `pm_shaper` | ≥ 60 deg | 94.5 | 89.7 (ss_cold) | met | extracted core |
-| `startup` | ≤ 200 us | 104 | 162 (ss_cold) | met | extracted core |
-| `linearity_mm` | ≤ 2 % FS |  | 0.852 (tt sample 1) | met | extracted core |
-| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.484 (tt sample 1) | met | extracted core |
-| `leakage_50na_mm` | ≤ 10 % |  | 2.96 (tt sample 8) | met | extracted core |
-| `inj_fullscale_mm` | ≤ 10 % |  | 0.461 (tt sample 3) | met | extracted core |
-| `inj_steps_mm` | ≤ 2 % FS |  | 0.839 (tt sample 1) | met | extracted core |
-| `model_agreement` | ≤ 5 % | 0.78 | 0.86 (ff_hot_low) | met | model against extracted core |
+| `pm_preamp` | ≥ 60 deg | 64.1, 99.3 | 63.3 (ss_cold cdet=5p) | met | extracted core |
+| `pm_shaper` | ≥ 60 deg | 88.9 | 84.0 (ss_cold) | met | extracted core |
+| `startup` | ≤ 200 us | 107 | 165 (ss_cold) | met | extracted core |
+| `linearity_mm` | ≤ 2 % FS |  | 0.906 (tt sample 5) | met | extracted core |
+| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.475 (tt sample 6) | met | extracted core |
+| `leakage_50na_mm` | ≤ 10 % |  | 2.13 (tt sample 2) | met | extracted core |
+| `inj_fullscale_mm` | ≤ 10 % |  | 0.473 (tt sample 6) | met | extracted core |
+| `inj_steps_mm` | ≤ 2 % FS |  | 0.836 (tt sample 5) | met | extracted core |
+| `model_agreement` | ≤ 5 % | 0.69 | 0.85 (ff_hot_low) | met | model against extracted core |
 | `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
 | `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
 | `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
 | `ctl_setup_slow` | ≥ 0 ns | 3.96 | one run | met | OpenROAD flow |
 | `ctl_hold_slow` | ≥ 0 ns | 0.416 | one run | met | OpenROAD flow |
-| `ctl_setup_fast` | ≥ 0 ns | 4.55 | one run | met | OpenROAD flow |
+| `ctl_setup_fast` | ≥ 0 ns | 4.56 | one run | met | OpenROAD flow |
 | `ctl_hold_fast` | ≥ 0 ns | 0.16 | one run | met | OpenROAD flow |
-| `enc_slope` | ≤ 60 e/pF | 73.0 | 86.4 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
-| `pileup` | ≤ 5 % | 3.32 | 4.35 (ss_hot) | stretch, met | model |
-| `vfb_min` | ≥ 0.1 V | 0.319 | 0.241 (ss_cold) | met | extracted core |
-| `stray_pulse` | ≤ 0.25 MIP | 0.065 | 0.170 (ss_hot) | met | extracted core |
-| `preamp_resistor_noise` | ≥ 1 % | 4.75 | 4.49 (ss_cold) | met | extracted core |
-| `model_enc_10pf` | ≤ 1500 e | 1225 | 1432 (ff_hot_low) | met | model |
+| `enc_slope` | ≤ 60 e/pF | 71.7 | 85.0 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
+| `pileup` | ≤ 5 % | 3.18 | 4.18 (ss_hot) | stretch, met | model |
+| `vfb_min` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted core |
+| `stray_pulse` | ≤ 0.25 MIP | 0.058 | 0.126 (ss_hot) | met | extracted core |
+| `preamp_resistor_noise` | ≥ 1 % | 5.16 | 4.86 (ss_cold) | met | extracted core |
+| `model_enc_10pf` | ≤ 1500 e | 1174 | 1367 (ff_hot_low) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
-| `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.20 | 1.96 (ss_hot) | met | extracted cell |
-| `fbbias_vfb` | ≥ 0.1 V | 0.319 | 0.241 (ss_cold) | met | extracted cell |
+| `inj_powerup` | ≤ 1 % | 0.0048 | 0.0068 (ss_hot) | met | extracted core |
+| `supply_rejection` | ≤ 250 e/mV | 49.4 | 60.0 (ss_cold) | met | extracted core |
+| `pm_replica` | ≥ 60 deg | 85.1 | 85.0 (ss_cold) | met | extracted core |
+| `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.32 | 2.06 (ss_hot) | met | extracted cell |
+| `fbbias_vfb` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted cell |
 
 The ENC is a `.noise` estimate at the sampling capacitor with the injector off, divided by the
 simulated peak per electron. ngspice's devices are silent in transient, so no figure here includes
@@ -91,7 +94,10 @@ slacks are taken at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a
 cells and nets.
 
 The short benches were also run at 36 crossings of the operating range (`make crossings`, outside
-CI). Every row of those benches is met at all 36; the figures are in `doc/crossings.rst`.
+CI) at commit 5ba5759, and every row of those benches was met at all 36 (`doc/crossings.rst`). That
+run has not been repeated since the input cascode and the keeper timer went in. Two crossings of
+the gain were run again by hand on the cascoded channel: 10 MIP reads 0.406 V at tt with R low and
+C high at 1.62 V and 70 C, and linearity 1.65% at tt with R high and C low at 1.98 V and 70 C.
 
 ## Drawn core
 
@@ -232,10 +238,10 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` took 1095 s of wall time on this machine's 8 cores at commit f5d4bb2, from
-a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 623 s for its spec
+The whole of `.ci/run` took 1302 s of wall time on this machine's 8 cores at commit 2c980b4, from
+a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 707 s for its spec
 check (it runs the benches in parallel, the `model` bench about 2.5 minutes a corner among them) and
-341 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
+458 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
 corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS and the layout fault. The
 controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core machine has not run the
 whole of CI yet.
