@@ -1,8 +1,5 @@
 * pintail-front noise: .noise and a 1 MIP pulse at 5, 10 and 20 pF, injector off
 .param cdet=10p qmip=1 ileak=0 tq=20n en=0 b0=0 b1=0 b2=0 tfire=1 acq=1
-* The operating point of .noise needs more than the default 100 iterations at some corners.
-* Without them it falls back to a transient op, which read 9% more noise at ss_hot.
-.option itl1=1000
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fixture.inc

@@ -293,6 +293,7 @@ drawn core from a supply ramp and with ripple on the supply, and from a reading 
        a transient op, and ENC read up to 9% high (1339 e against 1225 e at ss_hot, and 1429 e
        against 1223 e from the model).
      - serious
-     - The noise decks allow 1000 iterations, and no run of the CI falls back.
+     - ``signoff/pintail.toml`` gives every bench 1000 iterations (``[spice] options``), and no
+       run of the CI falls back.
      - ``noise`` and ``model`` at every corner; signoff notes any bench whose operating point fell
        back

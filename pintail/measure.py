@@ -330,8 +330,6 @@ def bench_supply(folder):
     peak = _pulse_file(folder, "supply_pulse.dat")["peak"]
     table = read_table(folder / "supply_ac.dat", ["frequency", "smp", "fold", "pre"])
     frequency, charge = ripple_charge(table["frequency"], table["smp"], peak, MIP_ELECTRONS)
-    rows = ["frequency e_per_mv"] + [f"{f:.6e} {q:.6e}" for f, q in zip(frequency, charge)]
-    (folder / "supply_e_per_mv.dat").write_text("\n".join(rows) + "\n")
     worst = int(np.argmax(charge))
     return {"worst_e_per_mv": float(charge[worst]), "worst_hz": float(frequency[worst]),
             "e_per_mv_40mhz": at_frequency(frequency, charge, RIPPLE_CLOCK),

@@ -47,15 +47,19 @@ def run_deck(name, place, params=None):
     folder = place["dir"]
     deck = folder / f"model_{name}.sp"
     deck.write_text(text)
+    simulate(deck, folder / f"model_{name}.log")
+    return folder
+
+
+def simulate(deck, log):
+    """Run ngspice on a deck in its own folder, and fail on a non-zero exit or any error in the log."""
+    folder = deck.parent
     (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
-    log = folder / f"model_{name}.log"
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    if result.returncode != 0 or "Error" in text or "error:" in text.lower():
-        lines = [line for line in text.splitlines() if "rror" in line][:5]
-        raise BenchError(f"{deck.name}: ngspice failed (exit {result.returncode}): " + " | ".join(lines))
-    return folder
+    lines = [line for line in log.read_text(errors="replace").splitlines() if "error" in line.lower()]
+    if result.returncode != 0 or lines:
+        raise BenchError(f"{deck.name}: ngspice failed (exit {result.returncode}): " + " | ".join(lines[:5]))
 
 
 def read_columns(path, names):

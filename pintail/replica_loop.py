@@ -1,19 +1,16 @@
 """Phase margin of the replica amplifier's loop in the feedback bias, broken at MR1's gate."""
 
 import math
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
 from pintail.measure import MeasureError, loop_gain_middlebrook, phase_margin, read_table
+from pintail.model_bench import BenchError, environment, simulate
 
 ROOT = Path(__file__).resolve().parent.parent
 CHANNEL = ROOT / "spice" / "channel.spice"
-SPICEINIT = ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
 
 SUBCIRCUIT = "fbbias"
 GATE_NET = "vrep"
@@ -253,41 +250,20 @@ def figures(path):
             "dc_gain_db": 20 * math.log10(abs(gain[0]))}
 
 
-def environment():
-    found = {}
-    for key, name in (("dir", "SIGNOFF_DIR"), ("header", "SIGNOFF_HEADER"), ("netlist", "SIGNOFF_NETLIST")):
-        value = os.environ.get(name)
-        if not value:
-            raise LoopError(f"{name} is not set; run this bench through signoff")
-        found[key] = Path(value)
-    for key in ("header", "netlist"):
-        if not found[key].is_file():
-            raise LoopError(f"{found[key]}: missing")
-    return found
-
-
 def run(place):
     folder = place["dir"]
     text, device = open_loop(place["netlist"].read_text())
     (folder / NETLIST).write_text(text)
     (folder / DECK).write_text(deck_text(place["header"], folder / NETLIST, channel_wiring()))
-    (folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
     (folder / RECORD).unlink(missing_ok=True)
-
-    log = folder / "replica_loop.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", DECK], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    errors = [line for line in output.splitlines() if re.search(r"error", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise LoopError(f"{DECK}: ngspice failed (exit {result.returncode}): " + " | ".join(errors[:5]))
+    simulate(folder / DECK, folder / "replica_loop.log")
     return device, figures(folder / RECORD)
 
 
 def main():
     try:
         device, values = run(environment())
-    except LoopError as error:
+    except (LoopError, BenchError) as error:
         print(f"replica loop: {error}", file=sys.stderr)
         return 1
     print(f"* loop broken at {device}'s gate")

@@ -290,8 +290,6 @@ def test_supply_bench_finds_the_worst(tmp_path, centre):
     assert figures["peak_mv"] == pytest.approx(50, rel=1e-3)
     assert figures["fold_40mhz"] == pytest.approx(0.8)
     assert figures["pre_40mhz"] == pytest.approx(0.05, rel=2e-3)
-    table = measure.read_table(tmp_path / "supply_e_per_mv.dat", ["frequency", "e_per_mv"])
-    assert np.max(table["e_per_mv"]) == pytest.approx(figures["worst_e_per_mv"])
 
 
 def test_supply_bench_scales_with_the_peak(tmp_path):

@@ -1,7 +1,4 @@
 * pintail-front model block run: preamp with its feedback bias, the idle injector and the shaper as its load
-* The operating point of .noise needs more than the default 100 iterations at some corners,
-* or it falls back to a transient op.
-.option itl1=1000
 .param cdet=10p qmip=1 ileak=0 tq=20n
 .include @HEADER@
 .include @NETLIST@

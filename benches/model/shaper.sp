@@ -1,7 +1,4 @@
 * pintail-front model block run: shaper driven by the preamp's recorded 1 MIP step, scaled, and loaded by the buffer
-* The operating point of .noise needs more than the default 100 iterations at some corners,
-* or it falls back to a transient op.
-.option itl1=1000
 .param scale=1 pre_idle=@PRE_IDLE@
 .include @HEADER@
 .include @NETLIST@
