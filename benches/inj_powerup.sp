@@ -40,27 +40,13 @@ save v(smp) v(xdut.xinjector.bottom0a) v(xdut.xinjector.bottom1a) v(xdut.xinject
 
 * from the operating point
 tran 0.05n 1.95u 0 20n
-let node0a = v(xdut.xinjector.bottom0a)
-let node1a = v(xdut.xinjector.bottom1a)
-let node1b = v(xdut.xinjector.bottom1b)
-let node2a = v(xdut.xinjector.bottom2a)
-let node2b = v(xdut.xinjector.bottom2b)
-let node2c = v(xdut.xinjector.bottom2c)
-let node2d = v(xdut.xinjector.bottom2d)
-wrdata inj_powerup_op.dat v(smp) node0a node1a node1b node2a node2b node2c node2d
+wrdata inj_powerup_op.dat v(smp) v(xdut.xinjector.bottom0a) v(xdut.xinjector.bottom1a) v(xdut.xinjector.bottom1b) v(xdut.xinjector.bottom2a) v(xdut.xinjector.bottom2b) v(xdut.xinjector.bottom2c) v(xdut.xinjector.bottom2d)
 
 * from a supply ramp, entry 200 us after it; the step stays coarse until then
 alterparam settled=0
 alterparam tentry=201u
 reset
 tran 0.05n 201.95u 0 20n uic
-let node0a = v(xdut.xinjector.bottom0a)
-let node1a = v(xdut.xinjector.bottom1a)
-let node1b = v(xdut.xinjector.bottom1b)
-let node2a = v(xdut.xinjector.bottom2a)
-let node2b = v(xdut.xinjector.bottom2b)
-let node2c = v(xdut.xinjector.bottom2c)
-let node2d = v(xdut.xinjector.bottom2d)
-wrdata inj_powerup_ramp.dat v(smp) node0a node1a node1b node2a node2b node2c node2d
+wrdata inj_powerup_ramp.dat v(smp) v(xdut.xinjector.bottom0a) v(xdut.xinjector.bottom1a) v(xdut.xinjector.bottom1b) v(xdut.xinjector.bottom2a) v(xdut.xinjector.bottom2b) v(xdut.xinjector.bottom2c) v(xdut.xinjector.bottom2d)
 .endc
 .end

@@ -26,7 +26,7 @@ RIPPLE_CLOCK = 40e6
 # and after a supply ramp, and the injector's series-gate nodes read just before entry
 POWERUP_FIRES = {"op": 1.8e-6, "ramp": 201.8e-6}
 POWERUP_LEAD = 800e-9
-POWERUP_NODES = ["node0a", "node1a", "node1b", "node2a", "node2b", "node2c", "node2d"]
+POWERUP_NODES = [f"v(xdut.xinjector.bottom{unit})" for unit in ("0a", "1a", "1b", "2a", "2b", "2c", "2d")]
 
 # the preamp's poly resistors in ngspice's noise listing, body and heads of each
 PREAMP_RESISTORS = r"onoise_total_r\.xdut\.xpreamp\.\S+\.(rbody|rhead)"
