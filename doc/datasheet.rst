@@ -112,7 +112,7 @@ Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit 2c980b4 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+commit 74f1f47 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
 ``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The datasheet
 run was made on the same circuits. "Worst" is the value nearest to or furthest past the limit over
 the five corners, or over the ten mismatch samples at tt for the rows marked (mm). The
@@ -135,273 +135,273 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
      - 1182
      - 1380 (ff_hot_low)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
      - 19.1
      - 23.5 (ss_hot, 20 pF)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
      - 8.94, 12.5
      - 22.8 (ss_hot, 20 pF)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
      - 0.674
      - 1.74 (ff_hot)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
      - 2.04
      - 2.78 (ss_cold)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
      - 0.266
      - 4.73 (ff_hot_low)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
      - 0.653
      - 1.20 (ff_hot)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
      - 1.763
      - tt only
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
      - 49.3
      - tt only
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
      - 0.484
      - 0.432 (ss_hot)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
      - 64.1, 99.3
      - 63.3 (ss_cold, 5 pF)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
      - 88.9
      - 84.0 (ss_cold)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
      - 107
      - 165 (ss_cold)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
      - 0.906 (sample 5)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
      - 0.475 (sample 6)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
      - 2.13 (sample 2)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
      - 0.473 (sample 6)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
      - 0.836 (sample 5)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
      - 0.69
      - 0.85 (ff_hot_low)
      - model and extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
      - 1174
      - 1367 (ff_hot_low)
      - model
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
      - 3.96
      - one run
      - routed layout, OpenROAD
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
      - 0.416
      - one run
      - routed layout, OpenROAD
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
      - 4.56
      - one run
      - routed layout, OpenROAD
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
      - 0.16
      - one run
      - routed layout, OpenROAD
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
-     - 0.058
+     - 0.064
      - 0.126 (ss_hot)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``inj_powerup``
      - code 7 after a supply ramp against code 7 from the operating point
      - ≤ 1 %
-     - 0.0048
-     - 0.0068 (ss_hot)
+     - 0.0058
+     - 0.0080 (ss_hot)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``supply_rejection``
      - input charge of 1 mV of supply ripple, worst from 10 kHz to 100 MHz
      - ≤ 250 e/mV
      - 49.4
-     - 60.0 (ss_cold)
+     - 57.4 (ss_cold)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``pm_replica``
      - phase margin of the replica amplifier's loop
      - ≥ 60 deg
      - 85.1
      - 85.0 (ss_cold)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
      - 5.16
      - 4.86 (ss_cold)
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
      - 2.32
      - 2.06 (ss_hot)
      - extracted cell
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted cell
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
      - 71.7
      - 85.0 (ff_hot_low), missed
      - extracted core
-     - CI, 2c980b4
+     - CI, 74f1f47
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
      - 3.18
      - 4.18 (ss_hot)
      - model
-     - CI, 2c980b4
+     - CI, 74f1f47
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -545,12 +545,12 @@ Power-up
 
 Each injector unit is a MIM in series with an nfet gate, and the node between them has no DC path
 but the leakage of a keeper pfet. A start-up timer (two long pfets on ``vbp`` charging a 1 pF MIM)
-holds the keepers on while the supply comes up, so the nodes follow ``vdd``, and releases them 35
-to 50 us after the ramp. From then on the keepers are off in either direction, as the operating
-point has them, and test-mode entry moves nothing. The ``inj_powerup`` bench fires code 7 one
-lead period (800 ns) after test-mode entry, once from the operating point and once 200 us after a
-supply ramp from zero. The two peaks agree within 0.007% at every corner (``signoff sim`` of the
-merged channel, extracted core), where they differed by 65 to 71% before the timer.
+holds the keepers on while the supply comes up, so the nodes follow ``vdd``, and releases them 35 to
+50 us after the ramp. From then on the keepers are off in either direction, as the operating point
+has them, and test-mode entry moves nothing. The ``inj_powerup`` bench fires code 7 one lead period
+(800 ns) after test-mode entry, once from the operating point and once 200 us after a supply ramp
+from zero. The two peaks agree within 0.008% at every corner (CI run at 74f1f47, extracted core),
+where they differed by 65 to 71% before the timer.
 
 The timer counts from the moment that ``vbp`` comes up. It covers supply ramps of up to 100 us in
 single runs (tt and ss_cold). A ramp of 200 us leaves the nodes near 1.35 V, because the keepers
@@ -634,7 +634,7 @@ The ``model`` bench fits every parameter from runs of the preamp, the shaper and
 alone at one corner, each loaded by its next stage. The shaper is driven by the preamp's own
 recorded 1 MIP step at 1, 5 and 10 times its height. The bench also runs the whole channel with
 1 MIP on 10 pF and compares the peaks. The table gives what it printed at each corner in the CI
-run at 2c980b4 (extracted core), with the ``.noise`` ENC and the transistor INL of the same run.
+run at 74f1f47 (extracted core), with the ``.noise`` ENC and the transistor INL of the same run.
 At the fast corners the fit returns the two shaper constants in the other order, with the gain
 scaled to match, and the model's peak still lies within 0.81% of the transistors'.
 

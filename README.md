@@ -30,7 +30,7 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit 2c980b4 on 2026-12-21 (8 cores, empty HOME, 1302 s). The preamp
+clone of this repository at commit 74f1f47 on 2026-12-21 (8 cores, empty HOME, 1290 s). The preamp
 and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
 (Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
 their schematics, with junction areas and estimated wire loads. signoff's own table reads "on the
@@ -77,12 +77,12 @@ on each drawn cell alone (`signoff/core.toml`); the rest are the specification's
 | `enc_slope` | ≤ 60 e/pF | 71.7 | 85.0 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
 | `pileup` | ≤ 5 % | 3.18 | 4.18 (ss_hot) | stretch, met | model |
 | `vfb_min` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted core |
-| `stray_pulse` | ≤ 0.25 MIP | 0.058 | 0.126 (ss_hot) | met | extracted core |
+| `stray_pulse` | ≤ 0.25 MIP | 0.064 | 0.126 (ss_hot) | met | extracted core |
 | `preamp_resistor_noise` | ≥ 1 % | 5.16 | 4.86 (ss_cold) | met | extracted core |
 | `model_enc_10pf` | ≤ 1500 e | 1174 | 1367 (ff_hot_low) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
-| `inj_powerup` | ≤ 1 % | 0.0048 | 0.0068 (ss_hot) | met | extracted core |
-| `supply_rejection` | ≤ 250 e/mV | 49.4 | 60.0 (ss_cold) | met | extracted core |
+| `inj_powerup` | ≤ 1 % | 0.0058 | 0.0080 (ss_hot) | met | extracted core |
+| `supply_rejection` | ≤ 250 e/mV | 49.4 | 57.4 (ss_cold) | met | extracted core |
 | `pm_replica` | ≥ 60 deg | 85.1 | 85.0 (ss_cold) | met | extracted core |
 | `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.32 | 2.06 (ss_hot) | met | extracted cell |
 | `fbbias_vfb` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted cell |
@@ -136,7 +136,7 @@ The `supply` bench turns ripple on the bench's supply source into the input char
 looks like at `smp`, from 10 kHz to 100 MHz. The input device's drain sits under an NMOS cascode
 whose gate is filtered to `vss`, so the fold's swing with the supply no longer reaches `in`
 through the input device's 840 um of gate-drain overlap. That took the worst figure from 2777 to
-60 e/mV (ss_cold, 7 MHz), against the project's row of 250 and its goal of 100. The cost is phase
+57 e/mV (ss_cold, CI run above), against the project's row of 250 and its goal of 100. The cost is phase
 margin in the preamp's loop, 63 degrees at worst against 76 before.
 
 ![supply rejection](doc/img/supply.png)
@@ -238,10 +238,10 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` took 1302 s of wall time on this machine's 8 cores at commit 2c980b4, from
-a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 707 s for its spec
+The whole of `.ci/run` took 1290 s of wall time on this machine's 8 cores at commit 74f1f47, from
+a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 696 s for its spec
 check (it runs the benches in parallel, the `model` bench about 2.5 minutes a corner among them) and
-458 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
+467 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
 corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS and the layout fault. The
 controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core machine has not run the
 whole of CI yet.
