@@ -161,7 +161,7 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
      - 2.04
-     - 2.78 (ss_cold)
+     - 2.79 (ss_cold)
      - extracted core
      - CI, 74f1f47
    * - ``inj_fullscale``

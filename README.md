@@ -51,7 +51,7 @@ on each drawn cell alone (`signoff/core.toml`); the rest are the specification's
 | `peaking_20pf` | ≤ 25 ns | 19.1 | 23.5 (ss_hot cdet=20p) | met | extracted core |
 | `residue_50ns` | ≤ 40 % | 8.94, 12.5 | 22.8 (ss_hot cdet=20p) | met | extracted core |
 | `linearity` | ≤ 2 % FS | 0.674 | 1.74 (ff_hot) | met | extracted core |
-| `leakage_50na` | ≤ 10 % | 2.04 | 2.78 (ss_cold) | met | extracted core |
+| `leakage_50na` | ≤ 10 % | 2.04 | 2.79 (ss_cold) | met | extracted core |
 | `inj_fullscale` | ≤ 10 % | 0.266 | 4.73 (ff_hot_low) | met | extracted core |
 | `inj_steps` | ≤ 2 % FS | 0.653 | 1.20 (ff_hot) | met | extracted core |
 | `power` | ≤ 1.8 mW | 1.763 | 1.763 (tt) | met | extracted core |
