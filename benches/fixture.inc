@@ -22,3 +22,9 @@ Vfire1 fire1_source 0 PWL(0 0 {tfire} 0 {tfire+1n} {b1*vdd})
 Rfire1 fire1_source inj_fire1 100
 Vfire2 fire2_source 0 PWL(0 0 {tfire} 0 {tfire+1n} {b2*vdd})
 Rfire2 fire2_source inj_fire2 100
+
+* entry refresh and loop hold, idle as the controller leaves them in data taking
+Vrefresh refresh_source 0 0
+Rrefresh refresh_source refresh 100
+Vhold hold_source 0 0
+Rhold hold_source hold 100

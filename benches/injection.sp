@@ -3,7 +3,7 @@
 .include $ROOT/spice/channel.spice
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/fixture.inc
-Xdut in out ibias vinj inj_en inj_fire0 inj_fire1 inj_fire2 vdd vss channel
+Xdut in out ibias vinj inj_en inj_fire0 inj_fire1 inj_fire2 refresh hold por_n vdd vss channel
 .control
 set num_threads=1
 set wr_singlescale

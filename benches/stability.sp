@@ -5,10 +5,11 @@
 
 * the channel's own wiring, with a zero-volt break in each feedback loop
 Xpreamp in return pre vdd vss ibias vbp vcp vcn preamp
-Xfbbias return pre ibias vbp vdd vss vcp vcn fbbias
+Xfbbias return pre ibias vbp vdd vss vcp vcn loop_rst fbbias
 Xshaper pre sh feedback ibias vbp vdd vss shaper
 Xbuffer sh out ibias vbp vdd vss buffer
-Xinjector in vinj inj_en inj_fire0 inj_fire1 inj_fire2 ibias vbp vdd vss injector
+Xinjector in vinj inj_en inj_fire0 inj_fire1 inj_fire2 refresh ibias vbp vdd vss injector
+Xpor hold loop_rst por_n ibias vbp vdd vss por
 
 * preamp: return (Cf and Mf) drives in (input gate, strip, injector)
 Vinject_pre junction_pre return DC 0 AC 0

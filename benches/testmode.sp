@@ -20,31 +20,33 @@ vclock clock_src 0 pulse(0 {vdd} 10n 1n 1n 11.5n 25n)
 rclock clock_src clock 50
 vreset reset_src 0 pwl(0 0 40n 0 41n {vdd})
 rreset reset_src rst_n 50
-vtest test_src 0 pwl(0 0 113n 0 114n {vdd} 3.5u {vdd} 3.501u 0)
+vtest test_src 0 pwl(0 0 113n 0 114n {vdd} 4.3u {vdd} 4.301u 0)
 rtest test_src test_en 50
 
 * controller in Icarus
 * period = 16, the shortest that the controller accepts
-aclock [clock rst_n test_en] [clock_d reset_d test_d] bridge_in
+aclock [clock rst_n por_n test_en] [clock_d reset_d por_d test_d] bridge_in
 aperiod [vss vss vss vdd vss vss vss vss] [period7 period6 period5 period4 period3 period2 period1 period0] bridge_in
-actl [clock_d reset_d test_d period7 period6 period5 period4 period3 period2 period1 period0]
-+ [enable_d fire2_d fire1_d fire0_d code2_d code1_d code0_d flag_d] testctl
+actl [clock_d reset_d por_d test_d period7 period6 period5 period4 period3 period2 period1 period0]
++ [enable_d fire2_d fire1_d fire0_d code2_d code1_d code0_d flag_d refresh_d hold_d ready_d] testctl
 .model testctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/pintail_testctl.vvp"] delay=100p
 .model bridge_in adc_bridge in_low=0.8 in_high=0.8 rise_delay=10p fall_delay=10p
 
 * drive and flags
-adrive [enable_d fire0_d fire1_d fire2_d] [inj_en_d inj_fire0_d inj_fire1_d inj_fire2_d] bridge_drive
+adrive [enable_d fire0_d fire1_d fire2_d refresh_d hold_d] [inj_en_d inj_fire0_d inj_fire1_d inj_fire2_d refresh_dr hold_dr] bridge_drive
 .model bridge_drive dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=200p t_fall=200p
-aflag [flag_d code0_d code1_d code2_d] [strobe_flag code0 code1 code2] bridge_flag
+aflag [flag_d code0_d code1_d code2_d ready_d] [strobe_flag code0 code1 code2 ready] bridge_flag
 .model bridge_flag dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=200p t_fall=200p
 
-* kit buffers into the injector
+* kit buffers into the injector and the reset cell
 xbufen inj_en_d vss vss vdd vdd inj_en_a sky130_fd_sc_hd__buf_2
 xbuffire0 inj_fire0_d vss vss vdd vdd inj_fire0_a sky130_fd_sc_hd__buf_2
 xbuffire1 inj_fire1_d vss vss vdd vdd inj_fire1_a sky130_fd_sc_hd__buf_2
 xbuffire2 inj_fire2_d vss vss vdd vdd inj_fire2_a sky130_fd_sc_hd__buf_2
+xbufrefresh refresh_dr vss vss vdd vdd refresh_a sky130_fd_sc_hd__buf_2
+xbufhold hold_dr vss vss vdd vdd hold_a sky130_fd_sc_hd__buf_2
 
-Xdut in out ibias vinj inj_en_a inj_fire0_a inj_fire1_a inj_fire2_a vdd vss channel
+Xdut in out ibias vinj inj_en_a inj_fire0_a inj_fire1_a inj_fire2_a refresh_a hold_a por_n vdd vss channel
 
 * sampling switch on the bunch clock, and 1 pF
 xbufclock clock vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
@@ -56,7 +58,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(strobe_flag) v(inj_en_a) v(sample)
-tran 0.1n 12u 0 1n
+tran 0.1n 12.8u 0 1n
 let flag = v(strobe_flag)
 let enable = v(inj_en_a)
 let clock = v(sample)

@@ -16,7 +16,7 @@ CAPACITANCES = ["5p", "10p", "20p"]
 LEAKAGE_LIMIT_PCT = 10
 SUPPLY_LIMIT = 250
 DEAD_SHARE = 0.02
-BLOCKS = ["preamp", "fbbias", "shaper", "buffer", "injector"]
+BLOCKS = ["preamp", "fbbias", "shaper", "buffer", "injector", "por"]
 IDLE_WINDOW = (500e-9, 1e-6)
 
 # the deck's sweep, in its own spelling, because the file names carry it

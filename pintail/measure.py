@@ -22,10 +22,15 @@ STROBE_WINDOW = (-5e-9, 120e-9)
 RIPPLE_BAND = (10e3, 100e6)
 RIPPLE_CLOCK = 40e6
 
-# injector from power-up: code 7 one lead period after test-mode entry, from the operating point
-# and after a supply ramp, and the injector's series-gate nodes read just before entry
-POWERUP_FIRES = {"op": 1.8e-6, "ramp": 201.8e-6}
-POWERUP_LEAD = 800e-9
+# start-up cases, each with the time its settling is counted from (the ramp's end or the bias's arrival)
+STARTUP_CASES = {"ramp_1us": 1e-6, "ramp_200us": 200e-6, "ramp_1ms": 1e-3, "ramp_10ms": 10e-3, "bias_late": 102e-6}
+
+# injector after power-up: test-mode entry of each case, and the case whose code 7 it is held against;
+# code 7 fires after the refresh, the hold and one lead period, and the series-gate nodes are read just before
+POWERUP_CASES = {"op": (1e-6, None), "op_high": (1e-6, None), "ramp_1us": (301e-6, "op"), "ramp_200us": (500e-6, "op"),
+                 "ramp_1ms": (1.3e-3, "op"), "ramp_10ms": (10.3e-3, "op"), "dip": (612e-6, "op"),
+                 "step": (611e-6, "op_high")}
+POWERUP_FIRE_DELAY = 1.2e-6
 POWERUP_NODES = [f"v(xdut.xinjector.bottom{unit})" for unit in ("0a", "1a", "1b", "2a", "2b", "2c", "2d")]
 
 # the preamp's poly resistors in ngspice's noise listing, body and heads of each
@@ -285,15 +290,29 @@ def bench_stability(folder):
             "pm_shaper_deg": phase_margin(*_loop_file(folder / "stability_shaper.dat"))}
 
 
-def bench_startup(folder, tolerance=1e-3):
-    table = read_table(Path(folder) / "startup.dat", ["time", "v(smp)", "v(in)", "pre", "vfb", "vrep"])
+def startup_case(path, t_ref, tolerance=1e-3):
+    """Settling after t_ref of the output, the preamp's offset and vfb, and the idle levels, from one case's record."""
+    table = read_table(path, ["time", "v(smp)", "v(in)", "pre", "vfb", "vrep"])
     t = table["time"]
+    if t[-1] <= t_ref:
+        raise MeasureError(f"{Path(path).name}: ends before {1e6 * t_ref:g} us")
     settled = max(settle_time(t, table["v(smp)"], tolerance), settle_time(t, table["pre"] - table["v(in)"], tolerance),
                   settle_time(t, table["vfb"], tolerance))
-    idle = t >= t[0] + 0.8 * (t[-1] - t[0])
-    offset = table["vrep"][idle] - table["v(in)"][idle]
-    return {"settle_us": 1e6 * settled, "vfb_min_v": float(np.min(table["vfb"][idle])),
-            "vrep_offset_mv": 1e3 * float(np.mean(offset))}
+    idle = t >= t_ref + 0.8 * (t[-1] - t_ref)
+    if np.count_nonzero(idle) < 2:
+        raise MeasureError(f"{Path(path).name}: no idle stretch at its end")
+    return {"settle": max(0.0, settled - t_ref), "vfb_min": float(np.min(table["vfb"][idle])),
+            "vrep_offset": float(np.mean(table["vrep"][idle] - table["v(in)"][idle]))}
+
+
+def bench_startup(folder, tolerance=1e-3):
+    figures, cases = {}, {}
+    for name, t_ref in STARTUP_CASES.items():
+        cases[name] = startup_case(Path(folder) / f"startup_{name}.dat", t_ref, tolerance)
+        figures[f"settle_{name}_us"] = 1e6 * cases[name]["settle"]
+    return {"settle_us": max(case["settle"] for case in cases.values()) * 1e6,
+            "vfb_min_v": min(case["vfb_min"] for case in cases.values()),
+            "vrep_offset_mv": 1e3 * cases["ramp_1us"]["vrep_offset"], **figures}
 
 
 def at_frequency(frequency, values, target):
@@ -338,20 +357,32 @@ def bench_supply(folder):
             "peak_mv": 1e3 * peak}
 
 
+def powerup_case(path, t_entry):
+    """Code 7's peak, and the lowest series-gate node just before it fires, after an entry at t_entry."""
+    table = read_table(path, ["time", "v(smp)", "v(por_n)", "v(vdd)"] + POWERUP_NODES)
+    t = table["time"]
+    t_fire = t_entry + POWERUP_FIRE_DELAY
+    if t[0] >= t_entry - 10e-9:
+        raise MeasureError(f"{Path(path).name}: starts after test-mode entry")
+    ready = np.interp(t_entry, t, table["v(por_n)"]) > 0.5 * np.interp(t_entry, t, table["v(vdd)"])
+    if not ready:
+        raise MeasureError(f"{Path(path).name}: test mode entered while the reset still holds the controller")
+    # baseline from just before the fire, after the entry's own ramps
+    near = t >= t_fire - 50e-9
+    peak = pulse(t[near], table["v(smp)"][near], t_fire)["peak"]
+    node = min(float(np.interp(t_fire - 10e-9, t, table[name])) for name in POWERUP_NODES)
+    return peak, node
+
+
 def bench_inj_powerup(folder):
-    figures = {}
-    for name, t_fire in POWERUP_FIRES.items():
-        table = read_table(Path(folder) / f"inj_powerup_{name}.dat", ["time", "v(smp)"] + POWERUP_NODES)
-        t = table["time"]
-        t_entry = t_fire - POWERUP_LEAD
-        if t[0] >= t_entry - 10e-9:
-            raise MeasureError(f"inj_powerup_{name}.dat: starts after test-mode entry")
-        # baseline from just before the fire, after the entry's own ramps
-        near = t >= t_fire - 50e-9
-        figures[f"peak_{name}_mv"] = 1e3 * pulse(t[near], table["v(smp)"][near], t_fire)["peak"]
-        figures[f"node_{name}_v"] = min(float(np.interp(t_entry - 10e-9, t, table[node])) for node in POWERUP_NODES)
-    difference = 100 * abs(figures["peak_ramp_mv"] - figures["peak_op_mv"]) / figures["peak_op_mv"]
-    return {"peak_diff_pct": difference, **figures}
+    peaks, figures = {}, {}
+    for name, (t_entry, _) in POWERUP_CASES.items():
+        peaks[name], figures[f"node_{name}_v"] = powerup_case(Path(folder) / f"inj_powerup_{name}.dat", t_entry)
+    for name, (_, reference) in POWERUP_CASES.items():
+        if reference is not None:
+            figures[f"diff_{name}_pct"] = 100 * abs(peaks[name] - peaks[reference]) / peaks[reference]
+    worst = max(value for key, value in figures.items() if key.startswith("diff_"))
+    return {"peak_diff_pct": worst, "peak_op_mv": 1e3 * peaks["op"], "peak_op_high_mv": 1e3 * peaks["op_high"], **figures}
 
 
 def _rising_edges(t, level):

@@ -133,37 +133,87 @@ def test_stability_bench(tmp_path):
     assert figures["pm_shaper_deg"] == pytest.approx(60, abs=0.2)
 
 
-def write_startup(folder, pre_tau, vfb_tau, vrep=0.8):
-    t = np.linspace(0, 250e-6, 5001)
-    vfb = 0.2 + 0.3 * np.exp(-t / vfb_tau)
-    smp = 0.6 - 0.6 * np.exp(-t / 5e-6)
-    pre = 0.8 + 0.1 * np.exp(-t / pre_tau)
+def write_startup(folder, name, pre_tau, vfb_tau, vrep=0.8, vfb_final=0.2):
+    t_ref = measure.STARTUP_CASES[name]
+    t = np.concatenate([np.linspace(0, t_ref, 200, endpoint=False), t_ref + np.linspace(0, 300e-6, 6001)])
+    after = np.clip(t - t_ref, 0, None)
+    vfb = vfb_final + 0.3 * np.exp(-after / vfb_tau)
+    smp = 0.6 - 0.6 * np.exp(-after / 5e-6)
+    pre = 0.8 + 0.1 * np.exp(-after / pre_tau)
     rows = ["time v(smp) v(in) pre vfb vrep"]
     rows += [f"{a:.9e} {b:.9e} 0.8 {c:.9e} {d:.9e} {vrep:.9e}" for a, b, c, d in zip(t, smp, pre, vfb)]
-    (folder / "startup.dat").write_text("\n".join(rows) + "\n")
+    (folder / f"startup_{name}.dat").write_text("\n".join(rows) + "\n")
+
+
+def write_startup_cases(folder, pre_tau=5e-6, vfb_tau=5e-6, **options):
+    for name in measure.STARTUP_CASES:
+        write_startup(folder, name, pre_tau, vfb_tau, **options)
 
 
 def test_startup_bench_takes_the_slowest_signal(tmp_path):
-    write_startup(tmp_path, 20e-6, 10e-6)
+    write_startup_cases(tmp_path)
+    write_startup(tmp_path, "ramp_1ms", 20e-6, 10e-6)
     figures = measure.bench_startup(tmp_path)
+    assert figures["settle_ramp_1ms_us"] == pytest.approx(20 * math.log(0.1 / 1e-3), rel=0.02)
     assert figures["settle_us"] == pytest.approx(20 * math.log(0.1 / 1e-3), rel=0.02)
     assert figures["vfb_min_v"] == pytest.approx(0.2, abs=1e-3)
-    write_startup(tmp_path, 5e-6, 20e-6)
+    write_startup(tmp_path, "ramp_1ms", 5e-6, 20e-6)
     assert measure.bench_startup(tmp_path)["settle_us"] == pytest.approx(20 * math.log(0.3 / 1e-3), rel=0.02)
 
 
+def test_startup_bench_counts_from_each_case_reference(tmp_path):
+    # the same settling after a 10 ms ramp and after the late bias gives the same figure
+    write_startup_cases(tmp_path)
+    write_startup(tmp_path, "ramp_10ms", 10e-6, 5e-6)
+    write_startup(tmp_path, "bias_late", 10e-6, 5e-6)
+    figures = measure.bench_startup(tmp_path)
+    assert figures["settle_ramp_10ms_us"] == pytest.approx(10 * math.log(0.1 / 1e-3), rel=0.02)
+    assert figures["settle_bias_late_us"] == pytest.approx(10 * math.log(0.1 / 1e-3), rel=0.02)
+    assert figures["settle_ramp_1us_us"] == pytest.approx(5 * math.log(0.6 / 1e-3), rel=0.02)
+
+
+def test_startup_bench_worst_in_either_order(tmp_path):
+    write_startup_cases(tmp_path)
+    write_startup(tmp_path, "ramp_200us", 30e-6, 5e-6)
+    write_startup(tmp_path, "bias_late", 15e-6, 5e-6)
+    first = measure.bench_startup(tmp_path)["settle_us"]
+    write_startup(tmp_path, "ramp_200us", 15e-6, 5e-6)
+    write_startup(tmp_path, "bias_late", 30e-6, 5e-6)
+    second = measure.bench_startup(tmp_path)["settle_us"]
+    assert first == pytest.approx(30 * math.log(0.1 / 1e-3), rel=0.02)
+    assert second == pytest.approx(first, rel=1e-3)
+
+
+def test_startup_bench_lowest_vfb(tmp_path):
+    write_startup_cases(tmp_path)
+    write_startup(tmp_path, "ramp_200us", 5e-6, 5e-6, vfb_final=0.15)
+    assert measure.bench_startup(tmp_path)["vfb_min_v"] == pytest.approx(0.15, abs=1e-3)
+
+
 def test_startup_bench_replica_offset_sign(tmp_path):
-    write_startup(tmp_path, 5e-6, 5e-6, vrep=0.813)
+    write_startup_cases(tmp_path, vrep=0.813)
     assert measure.bench_startup(tmp_path)["vrep_offset_mv"] == pytest.approx(13, abs=0.01)
-    write_startup(tmp_path, 5e-6, 5e-6, vrep=0.794)
+    write_startup_cases(tmp_path, vrep=0.794)
     assert measure.bench_startup(tmp_path)["vrep_offset_mv"] == pytest.approx(-6, abs=0.01)
 
 
-def test_startup_bench_without_replica_fails(tmp_path):
-    write_startup(tmp_path, 5e-6, 5e-6)
-    text = (tmp_path / "startup.dat").read_text().splitlines()
-    stripped = [" ".join(line.split()[:-1]) for line in text]
-    (tmp_path / "startup.dat").write_text("\n".join(stripped) + "\n")
+def test_startup_bench_without_replica_or_a_case_fails(tmp_path):
+    write_startup_cases(tmp_path)
+    path = tmp_path / "startup_ramp_1ms.dat"
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(" ".join(line.split()[:-1]) for line in text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(tmp_path)
+    path.unlink()
+    with pytest.raises(measure.MeasureError):
+        measure.bench_startup(tmp_path)
+
+
+def test_startup_bench_record_ending_before_its_reference_fails(tmp_path):
+    write_startup_cases(tmp_path)
+    path = tmp_path / "startup_ramp_10ms.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:150]) + "\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_startup(tmp_path)
 

@@ -316,73 +316,100 @@ def test_supply_bench_missing_or_garbled_fails(tmp_path):
         measure.bench_supply(tmp_path)
 
 
-# injector from power-up
+# injector after power-up
 
-def write_powerup(folder, name, peak, node, t_fire=None, delay=16e-9):
-    t_fire = measure.POWERUP_FIRES[name] if t_fire is None else t_fire
-    t = np.concatenate([np.linspace(0, t_fire - 200e-9, 50), np.arange(t_fire - 200e-9, t_fire + 150e-9, 0.1e-9)[1:]])
+def write_powerup(folder, name, peak, node=1.8, t_fire=None, delay=16e-9, ready=True):
+    t_entry = measure.POWERUP_CASES[name][0]
+    t_fire = t_entry + measure.POWERUP_FIRE_DELAY if t_fire is None else t_fire
+    t = np.concatenate([np.linspace(0, t_entry - 100e-9, 50), np.arange(t_entry - 100e-9, t_fire + 150e-9, 0.1e-9)[1:]])
     v = 0.65 - crrc(t, t_fire, delay, peak)
+    supply = np.full_like(t, 1.8)
+    released = np.where(t > t_entry / 2, 1.8, 0.0) if ready else np.zeros_like(t)
     level = np.full_like(t, node)
-    write(folder / f"inj_powerup_{name}.dat", ["time", "v(smp)"] + measure.POWERUP_NODES, [t, v] + [level] * 7)
+    write(folder / f"inj_powerup_{name}.dat", ["time", "v(smp)", "v(por_n)", "v(vdd)"] + measure.POWERUP_NODES,
+          [t, v, released, supply] + [level] * 7)
+
+
+def write_powerup_cases(folder, peaks):
+    for name in measure.POWERUP_CASES:
+        write_powerup(folder, name, peaks.get(name, 0.5))
 
 
 def test_powerup_known_answer(tmp_path):
-    write_powerup(tmp_path, "op", 0.5, 1.8)
-    write_powerup(tmp_path, "ramp", 0.45, 0.56)
+    write_powerup_cases(tmp_path, {"ramp_1ms": 0.45, "op_high": 0.6, "step": 0.57})
+    write_powerup(tmp_path, "ramp_10ms", 0.5, node=0.56)
     figures = measure.bench_inj_powerup(tmp_path)
+    assert figures["diff_ramp_1ms_pct"] == pytest.approx(10, rel=1e-3)
+    assert figures["diff_step_pct"] == pytest.approx(5, rel=1e-3)
+    assert figures["diff_ramp_1us_pct"] == pytest.approx(0, abs=1e-3)
     assert figures["peak_diff_pct"] == pytest.approx(10, rel=1e-3)
     assert figures["peak_op_mv"] == pytest.approx(500, rel=1e-3)
-    assert figures["peak_ramp_mv"] == pytest.approx(450, rel=1e-3)
+    assert figures["peak_op_high_mv"] == pytest.approx(600, rel=1e-3)
+    assert figures["node_ramp_10ms_v"] == pytest.approx(0.56)
     assert figures["node_op_v"] == pytest.approx(1.8)
-    assert figures["node_ramp_v"] == pytest.approx(0.56)
 
 
-def test_powerup_difference_is_a_magnitude_of_the_op_peak(tmp_path):
-    write_powerup(tmp_path, "op", 0.5, 1.8)
-    write_powerup(tmp_path, "ramp", 0.55, 1.8)
-    assert measure.bench_inj_powerup(tmp_path)["peak_diff_pct"] == pytest.approx(10, rel=1e-3)
-    write_powerup(tmp_path, "op", 0.45, 1.8)
-    write_powerup(tmp_path, "ramp", 0.5, 1.8)
-    assert measure.bench_inj_powerup(tmp_path)["peak_diff_pct"] == pytest.approx(100 * 0.05 / 0.45, rel=1e-3)
+def test_powerup_step_is_held_against_its_own_reference(tmp_path):
+    # the step is right against op_high and 20% off op, so a mix-up shows
+    write_powerup_cases(tmp_path, {"op_high": 0.6, "step": 0.6})
+    assert measure.bench_inj_powerup(tmp_path)["diff_step_pct"] == pytest.approx(0, abs=1e-3)
+
+
+def test_powerup_difference_is_a_magnitude_and_the_worst_wins(tmp_path):
+    write_powerup_cases(tmp_path, {"dip": 0.55, "ramp_200us": 0.48})
+    figures = measure.bench_inj_powerup(tmp_path)
+    assert figures["diff_dip_pct"] == pytest.approx(10, rel=1e-3)
+    assert figures["diff_ramp_200us_pct"] == pytest.approx(4, rel=1e-3)
+    assert figures["peak_diff_pct"] == pytest.approx(10, rel=1e-3)
+    write_powerup_cases(tmp_path, {"dip": 0.48, "ramp_200us": 0.55})
+    figures = measure.bench_inj_powerup(tmp_path)
+    assert figures["diff_dip_pct"] == pytest.approx(4, rel=1e-3)
+    assert figures["peak_diff_pct"] == pytest.approx(10, rel=1e-3)
 
 
 def test_powerup_node_is_the_lowest(tmp_path):
-    write_powerup(tmp_path, "op", 0.5, 1.8)
-    write_powerup(tmp_path, "ramp", 0.5, 1.7)
-    path = tmp_path / "inj_powerup_ramp.dat"
+    write_powerup_cases(tmp_path, {})
+    path = tmp_path / "inj_powerup_ramp_1us.dat"
     lines = path.read_text().splitlines()
     rows = [lines[0]] + [" ".join(line.split()[:-1] + ["6.0e-01"]) for line in lines[1:]]
     path.write_text("\n".join(rows) + "\n")
-    assert measure.bench_inj_powerup(tmp_path)["node_ramp_v"] == pytest.approx(0.6)
+    assert measure.bench_inj_powerup(tmp_path)["node_ramp_1us_v"] == pytest.approx(0.6)
+
+
+def test_powerup_fire_before_the_release_fails(tmp_path):
+    write_powerup_cases(tmp_path, {})
+    write_powerup(tmp_path, "dip", 0.5, ready=False)
+    with pytest.raises(measure.MeasureError, match="reset"):
+        measure.bench_inj_powerup(tmp_path)
 
 
 def test_powerup_pulse_before_its_fire_fails(tmp_path):
-    write_powerup(tmp_path, "op", 0.5, 1.8)
-    write_powerup(tmp_path, "ramp", 0.5, 1.8, t_fire=measure.POWERUP_FIRES["ramp"] - 100e-9)
+    write_powerup_cases(tmp_path, {})
+    t_entry = measure.POWERUP_CASES["ramp_1ms"][0]
+    write_powerup(tmp_path, "ramp_1ms", 0.5, t_fire=t_entry + measure.POWERUP_FIRE_DELAY - 100e-9)
     with pytest.raises(measure.MeasureError):
         measure.bench_inj_powerup(tmp_path)
 
 
 def test_powerup_wrong_polarity_fails(tmp_path):
-    write_powerup(tmp_path, "op", 0.5, 1.8)
-    write_powerup(tmp_path, "ramp", -0.5, 1.8)
+    write_powerup_cases(tmp_path, {"ramp_1us": -0.5})
     with pytest.raises(measure.MeasureError):
         measure.bench_inj_powerup(tmp_path)
 
 
 def test_powerup_missing_or_garbled_fails(tmp_path):
-    write_powerup(tmp_path, "op", 0.5, 1.8)
+    write_powerup_cases(tmp_path, {})
+    (tmp_path / "inj_powerup_step.dat").unlink()
     with pytest.raises(measure.MeasureError):
         measure.bench_inj_powerup(tmp_path)
-    (tmp_path / "inj_powerup_ramp.dat").write_text("time v(smp)\n0 x\n1 2\n")
+    (tmp_path / "inj_powerup_step.dat").write_text("time v(smp)\n0 x\n1 2\n")
     with pytest.raises(measure.MeasureError):
         measure.bench_inj_powerup(tmp_path)
 
 
 def test_powerup_record_cut_before_the_fire_fails(tmp_path):
-    write_powerup(tmp_path, "op", 0.5, 1.8)
-    write_powerup(tmp_path, "ramp", 0.5, 1.8)
-    path = tmp_path / "inj_powerup_ramp.dat"
+    write_powerup_cases(tmp_path, {})
+    path = tmp_path / "inj_powerup_ramp_10ms.dat"
     lines = path.read_text().splitlines()
     path.write_text("\n".join(lines[:60]) + "\n")
     with pytest.raises(measure.MeasureError):

@@ -11,6 +11,7 @@ C {ipin.sym} -400 -520 0 0 {name=p3 lab=inj_en}
 C {ipin.sym} -400 -480 0 0 {name=p4 lab=inj_fire0}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=inj_fire1}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=inj_fire2}
+C {ipin.sym} -400 -380 0 0 {name=p11 lab=refresh}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
@@ -528,25 +529,24 @@ C {lab_pin.sym} 680 -1000 0 0 {name=l345 lab=vkeep}
 C {lab_pin.sym} 720 -970 0 1 {name=l346 lab=bottom2d}
 C {lab_pin.sym} 720 -1000 0 1 {name=l347 lab=vdd}
 T {gate caps in inversion, in series with the units} 0 -880 0 0 0.2 0.2 {}
-T {keepers, on only in start-up} 0 -1080 0 0 0.2 0.2 {}
-T {Their gates stay on the timer capacitor. A sharp turn-off from a driver kicks the nodes and slows start-up.} 0 -1190 0 0 0.2 0.2 {}
-T {A keeper conducts while vkeep is low, which is only during start-up, and sets the bottom plate to vdd
-as the operating point has it. Once vkeep reaches vdd it is an off pfet, whose leakage holds the plate
-at vdd over ms and never moves it within a pulse. A switch here in operation would take the charge back.} 0 -1160 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 1950 0 0 {name=Mtimer1 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 1920 0 1 {name=l348 lab=vdd}
-C {lab_pin.sym} -220 1950 0 0 {name=l349 lab=vbp}
-C {lab_pin.sym} -180 1980 0 1 {name=l350 lab=timer}
-C {lab_pin.sym} -180 1950 0 1 {name=l351 lab=vdd}
-T {two in series, about 30 nA off vbp} -140 1930 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -200 2100 0 0 {name=Mtimer2 L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -180 2070 0 1 {name=l352 lab=timer}
-C {lab_pin.sym} -220 2100 0 0 {name=l353 lab=vbp}
+T {keepers, on only while refresh is high} 0 -1080 0 0 0.2 0.2 {}
+T {The controller raises refresh at each test-mode entry, with the preamp loop held, so the keepers set every
+bottom plate to vdd whatever the supply did before. Otherwise they are off pfets and never move a pulse.} 0 -1160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1950 0 0 {name=Mkeepon L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 1920 0 1 {name=l348 lab=vkeep}
+C {lab_pin.sym} -220 1950 0 0 {name=l349 lab=refresh}
+C {lab_pin.sym} -180 1980 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} -180 1950 0 1 {name=l351 lab=vss}
+T {keepers on within a few ns} -140 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 2100 0 0 {name=Mkeepoff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 2070 0 1 {name=l352 lab=keepsrc}
+C {lab_pin.sym} -220 2100 0 0 {name=l353 lab=refresh}
 C {lab_pin.sym} -180 2130 0 1 {name=l354 lab=vkeep}
 C {lab_pin.sym} -180 2100 0 1 {name=l355 lab=vdd}
-T {second of the pair} -140 2080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} -120 2250 0 0 {name=Ctimer model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
-C {lab_pin.sym} -120 2220 0 1 {name=l356 lab=vkeep}
-C {lab_pin.sym} -120 2280 0 1 {name=l357 lab=vss}
-T {about 1 pF, keepers off 35 to 50 us after the ramp} -80 2230 0 0 0.2 0.2 {}
-T {start-up timer: vkeep starts at vss and ramps to vdd, and the operating point puts it at vdd} -200 1870 0 0 0.2 0.2 {}
+T {release switch} -140 2080 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 2250 0 0 {name=Mkeeplim L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 2220 0 1 {name=l356 lab=vdd}
+C {lab_pin.sym} -220 2250 0 0 {name=l357 lab=vbp}
+C {lab_pin.sym} -180 2280 0 1 {name=l358 lab=keepsrc}
+C {lab_pin.sym} -180 2250 0 1 {name=l359 lab=vdd}
+T {about 0.1 uA off vbp: the seven gates rise over about 150 ns, so the keepers let go gently} -140 2230 0 0 0.2 0.2 {}

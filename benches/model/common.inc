@@ -11,3 +11,5 @@ Rinj_en inj_en_source inj_en 100
 Rfire0 inj_fire0 vss 100
 Rfire1 inj_fire1 vss 100
 Rfire2 inj_fire2 vss 100
+Rrefresh refresh vss 100
+Rhold hold vss 100

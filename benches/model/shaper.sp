@@ -6,7 +6,8 @@
 
 * the preamp and its feedback bias only make vbp here; their output drives nothing
 Xpreamp in in pre_idle vdd vss ibias vbp vcp vcn preamp
-Xfbbias in pre_idle ibias vbp vdd vss vcp vcn fbbias
+Xfbbias in pre_idle ibias vbp vdd vss vcp vcn loop_rst fbbias
+Xpor hold loop_rst por_n ibias vbp vdd vss por
 Cdet in vss 10p
 
 * source in place of the preamp: the step that the preamp block run recorded, times scale
