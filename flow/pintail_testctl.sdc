@@ -25,16 +25,17 @@ set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # Asynchronous inputs get a zero reference delay so that no port is left
 # unconstrained. The bound and the hold exception below are what time them.
-set_input_delay -clock clk 0.0 [get_ports {test_en rst_n}]
+set_input_delay -clock clk 0.0 [get_ports {test_en rst_n por_n}]
 
 # test_en has no clock of its own and lands on the first synchronizer stage,
 # so it keeps only a wire bound of one port share and no hold check.
 set_max_delay -ignore_clock_latency $port_delay -from [get_ports test_en]
 set_false_path -hold -from [get_ports test_en]
 
-# rst_n is asynchronous too. After release every register but the first
-# synchronizer stage loads its own reset value again, so a release that misses
-# recovery or removal changes no state. The wire bound stays and removal is
-# not checked.
-set_max_delay -ignore_clock_latency $port_delay -from [get_ports rst_n]
-set_false_path -hold -from [get_ports rst_n]
+# rst_n and por_n are asynchronous too and reach only the two reset
+# synchronizer stages. A release that misses recovery or removal there costs
+# one clock of ready and no state, because the second stage lets the rest of
+# the controller go on a timed edge. The wire bound stays and removal is not
+# checked.
+set_max_delay -ignore_clock_latency $port_delay -from [get_ports {rst_n por_n}]
+set_false_path -hold -from [get_ports {rst_n por_n}]
