@@ -1,6 +1,6 @@
 * pintail-front feedback bias alone: gate of the feedback transistor at idle
 .include $ROOT/benches/supply.inc
-Xfbbias in pre ibias vbp vdd vss vcp vcn fbbias
+Xfbbias in pre ibias vbp vdd vss vcp vcn vss fbbias
 
 * input level, as the preamp holds it, through the strip bond
 Vlevel level 0 0.63

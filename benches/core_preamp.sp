@@ -2,7 +2,7 @@
 .param cdet=10p
 .include $ROOT/benches/supply.inc
 Xpreamp in in pre vdd vss ibias vbp vcp vcn preamp
-Xfbbias in pre ibias vbp vdd vss vcp vcn fbbias
+Xfbbias in pre ibias vbp vdd vss vcp vcn vss fbbias
 
 * strip, and the shaper's input capacitance as the load on pre
 Cdet in vss {cdet}

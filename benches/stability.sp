@@ -5,7 +5,7 @@
 
 * the channel's own wiring, with a zero-volt break in each feedback loop
 Xpreamp in return pre vdd vss ibias vbp vcp vcn preamp
-Xfbbias return pre ibias vbp vdd vss vcp vcn fbbias
+Xfbbias return pre ibias vbp vdd vss vcp vcn vss fbbias
 Xshaper pre sh feedback ibias vbp vdd vss shaper
 Xbuffer sh out ibias vbp vdd vss buffer
 Xinjector in vinj inj_en inj_fire0 inj_fire1 inj_fire2 ibias vbp vdd vss injector

@@ -23,6 +23,7 @@ set sizes {
     XMB4   pfet_01v8_lvt  5     0.35  1
     XMB5   pfet_01v8      2     1     1
     XMB6   nfet_01v8      0.42  2.5   1
+    XMSW   nfet_01v8      4     0.15  1
 }
 # The replica units XMR10..XMR17 and the array dummies take the size of XMF.
 
@@ -62,6 +63,7 @@ set pins {
     XMB4   vcp    vcp    srcb4   vdd
     XMB5   vcn    vbp    vdd     vdd
     XMB6   vcn    vcn    vcnsrc  vss
+    XMSW   pre    loop_rst in      vss
 }
 set ports {in pre ibias vbp vdd vss vcp vcn}
 
@@ -206,6 +208,18 @@ foreach array_row $array {
     lappend row_items $items
 }
 
+# The loop reset switch continues Mf's row outside the dummy ring, so its pre and in
+# stubs join Mf's own tracks in the channel below. It is no taller than an array
+# unit, which keeps the array pitch.
+set switch_row [expr {[llength $rows] + [llength $array] / 2}]
+set items [lindex $row_items $switch_row]
+lassign $size(XMSW) model w l nf
+lassign $pin(XMSW) d g s b
+for {set k 0} {$k < $nf} {incr k} {
+    add_unit items XMSW_$k $model [expr {double($w) / $nf}] $l 1 $d $g $s $b
+}
+lset row_items $switch_row $items
+
 # Half extent and terminals of each item, relative to its centre. The offsets are
 # those of the kit's generators with guard 1. Stubs run down from diffusion, guard
 # ring and resistor bottom, and up from gates and resistor top.
@@ -269,12 +283,14 @@ foreach items $row_items {
 }
 
 # Put pre at the end of its channel beside vdd only. Its coupling to in adds to Cf,
-# and coupling to vfb moves the gate of Mf with every pulse.
+# and coupling to vfb moves the gate of Mf with every pulse. The switch's vss track
+# runs the whole width from the spine, so it goes farthest from in.
 for {set c 0} {$c <= $row_count} {incr c} {
     foreach group {lower upper} {
         set nets [set ${group}($c)]
         if {"in" in $nets && "pre" in $nets} {
-            set rest [lsearch -all -inline -not -regexp $nets {^(in|pre|vdd)$}]
+            set rest [concat [lsearch -all -inline -exact $nets vss] \
+                [lsearch -all -inline -not -regexp $nets {^(in|pre|vdd|vss)$}]]
             set ${group}($c) [concat $rest in vdd pre]
             if {$group eq "upper" && "vdd" in $lower($c)} {
                 set lower($c) [concat [lsearch -all -inline -not -exact $lower($c) vdd] vdd]
@@ -438,6 +454,16 @@ foreach net $spine_nets {
         port make
     }
 }
+
+# loop_rst port on the switch's gate stub
+set c [expr {$switch_row + 1}]
+set ty $track_y($c,lower,loop_rst)
+set x [lindex [lsort -real $taps($c,lower,loop_rst)] end]
+rect metal2 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.6}]
+box [on_grid [expr {$x - 0.1}]]um [on_grid [expr {$ty + 0.3}]]um \
+    [on_grid [expr {$x + 0.1}]]um [on_grid [expr {$ty + 0.5}]]um
+label loop_rst c metal2
+port make
 
 select top cell
 file mkdir build/gds

@@ -102,7 +102,7 @@ def test_taken_port_name_fails():
 def test_channel_wiring_opens_the_feedback_bias_only(tmp_path):
     wiring = replica_loop.channel_wiring()
     opened = [line for line in wiring if "loop_gate loop_drive" in line]
-    assert opened == ["Xfbbias in pre ibias vbp vdd vss vcp vcn loop_gate loop_drive fbbias"]
+    assert opened == ["Xfbbias in pre ibias vbp vdd vss vcp vcn vss loop_gate loop_drive fbbias"]
     assert len(wiring) == 5
 
     channel = tmp_path / "channel.spice"

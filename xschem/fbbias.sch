@@ -13,6 +13,7 @@ C {devices/iopin.sym} -400 -40 0 0 {name=p_vdd lab=vdd}
 C {devices/iopin.sym} -400 0 0 0 {name=p_vss lab=vss}
 C {devices/iopin.sym} -400 40 0 0 {name=p_vcp lab=vcp}
 C {devices/iopin.sym} -400 80 0 0 {name=p_vcn lab=vcn}
+C {devices/iopin.sym} -400 120 0 0 {name=p_loop_rst lab=loop_rst}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MB0 L=1 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
@@ -200,3 +201,9 @@ C {lab_pin.sym} 2980 300 0 0 {name=l201 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 3020 330 0 0 {name=l202 sig_type=std_logic lab=xdrain}
 C {lab_pin.sym} 3020 300 0 0 {name=l203 sig_type=std_logic lab=vss}
 T {one MC finger, same density and Vds as M1} 3040 245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MSW L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 970 0 0 {name=l204 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 1180 1000 0 0 {name=l205 sig_type=std_logic lab=loop_rst}
+C {lab_pin.sym} 1220 1030 0 0 {name=l206 sig_type=std_logic lab=in}
+C {lab_pin.sym} 1220 1000 0 0 {name=l207 sig_type=std_logic lab=vss}
+T {loop reset, 6k at 0.75 V and 68k at 0.85 V at ss_cold, 3.3 fF on in when off} 1240 945 0 0 0.2 0.2 {}

@@ -5,7 +5,7 @@
 
 * the channel's own wiring, with each block's vdd through its own ammeter
 Xpreamp in in pre vdd_preamp vss ibias vbp vcp vcn preamp
-Xfbbias in pre ibias vbp vdd_fbbias vss vcp vcn fbbias
+Xfbbias in pre ibias vbp vdd_fbbias vss vcp vcn vss fbbias
 Xshaper pre sh sh ibias vbp vdd_shaper vss shaper
 Xbuffer sh out ibias vbp vdd_buffer vss buffer
 Xinjector in vinj inj_en inj_fire0 inj_fire1 inj_fire2 ibias vbp vdd_injector vss injector

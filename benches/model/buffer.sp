@@ -6,7 +6,7 @@
 
 * the preamp and its feedback bias only make vbp here
 Xpreamp in in pre_idle vdd vss ibias vbp vcp vcn preamp
-Xfbbias in pre_idle ibias vbp vdd vss vcp vcn fbbias
+Xfbbias in pre_idle ibias vbp vdd vss vcp vcn vss fbbias
 Cdet in vss 10p
 
 Vstep step_source 0 PWL(0 {sh_idle} 20n {sh_idle} 21n {sh_idle+step})

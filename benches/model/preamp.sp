@@ -5,7 +5,7 @@
 .include @ROOT@/benches/model/common.inc
 
 Xpreamp in in pre vdd vss ibias vbp vcp vcn preamp
-Xfbbias in pre ibias vbp vdd vss vcp vcn fbbias
+Xfbbias in pre ibias vbp vdd vss vcp vcn vss fbbias
 Xinjector in vinj inj_en inj_fire0 inj_fire1 inj_fire2 ibias vbp vdd vss injector
 Xshaper pre sh sh ibias vbp vdd vss shaper
 

@@ -6,7 +6,7 @@
 
 * the preamp and its feedback bias only make vbp here; their output drives nothing
 Xpreamp in in pre_idle vdd vss ibias vbp vcp vcn preamp
-Xfbbias in pre_idle ibias vbp vdd vss vcp vcn fbbias
+Xfbbias in pre_idle ibias vbp vdd vss vcp vcn vss fbbias
 Cdet in vss 10p
 
 * source in place of the preamp: the step that the preamp block run recorded, times scale
