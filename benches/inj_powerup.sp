@@ -34,11 +34,11 @@ Rfire0 fire_source inj_fire0 100
 Rfire1 fire_source inj_fire1 100
 Rfire2 fire_source inj_fire2 100
 
-* timing marks every 1 ns from the entry on, so that the entry and the pulse are taken at a fine step
-Vmarks marks 0 PULSE(0 1 {tentry} 0.2n 0.2n 0.1n 1n)
+* timing marks every 1 ns from 60 ns before the fire, so that the baseline and the pulse are taken at a fine step
+Vmarks marks 0 PULSE(0 1 {tentry+1140n} 0.2n 0.2n 0.1n 1n)
 Rmarks marks 0 1k
 
-* The cases from zero step at up to 1 us until the entry's edges and the marks.
+* The cases from zero step at up to 1 us until the marks begin.
 .control
 set num_threads=1
 set wr_singlescale

@@ -19,6 +19,9 @@ DEAD_SHARE = 0.02
 BLOCKS = ["preamp", "fbbias", "shaper", "buffer", "injector", "por"]
 IDLE_WINDOW = (500e-9, 1e-6)
 
+# bias references of the bias_range deck, in its own spelling
+BIAS_REFERENCES = ["8u", "10u", "12u"]
+
 # the deck's sweep, in its own spelling, because the file names carry it
 LEAKAGE_CURRENTS = ["-50n", "-20n", "-10n", "-5n", "-2n", "-1.5n", "-1n", "-0.7n", "-0.5n", "-0.3n", "-0.2n", "-0.1n",
                     "0", "5n", "10n", "20n", "50n", "100n", "150n", "200n", "250n", "300n", "400n", "500n", "700n",
@@ -431,10 +434,32 @@ def summary(runs):
     return lines
 
 
+# the bias reference's range
+
+
+def bias_range(folder):
+    """Idle power (mW), 1 MIP peak (mV) and ENC at 10 pF (e) for each bias reference of the deck."""
+    folder = Path(folder)
+    figures = {}
+    with reading(folder):
+        for text in BIAS_REFERENCES:
+            table = read_table(folder / f"bias_pulse_{text}.dat", ["time", "v(smp)"])
+            idle = table["time"] <= measure.CHARGE_START
+            peak = measure.pulse(table["time"], table["v(smp)"], measure.CHARGE_START)["peak"]
+            power = measure.number_file(folder / f"bias_power_{text}.txt")
+            noise = measure.number_file(folder / f"bias_noise_{text}.txt")
+            if np.count_nonzero(idle) < 2:
+                raise DatasheetError(f"bias_pulse_{text}.dat: no idle stretch before the charge")
+            figures[f"power_{text}_mw"] = 1e3 * power
+            figures[f"peak_{text}_mv"] = 1e3 * peak
+            figures[f"enc_{text}_e"] = measure.enc(noise, peak, measure.MIP_ELECTRONS)
+    return figures
+
+
 PLOTS = {"pulses": plot_pulses, "leakage": plot_leakage, "enc": plot_enc, "linearity": plot_linearity,
          "injection": plot_injection, "testmode": plot_testmode, "power": plot_power,
          "supply": plot_supply}
-FIGURES = {"leakage_sweep": leakage_figures, "power_split": power_figures}
+FIGURES = {"leakage_sweep": leakage_figures, "power_split": power_figures, "bias_range": bias_range}
 
 
 def main(argv=None):

@@ -182,7 +182,7 @@ def _pulse_file(folder, name, **options):
     return pulse(table["time"], table["v(smp)"], CHARGE_START, **options)
 
 
-def _rms_file(path):
+def number_file(path):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path.name}: missing")
@@ -250,7 +250,7 @@ def bench_noise(folder):
     figures, capacitances, charges = {}, [], []
     for name, picofarads in NOISE_CAPACITANCES.items():
         peak = _pulse_file(folder, f"noise_pulse_{name}.dat")["peak"]
-        electrons = enc(_rms_file(folder / f"noise_rms_{name}.txt"), peak, MIP_ELECTRONS)
+        electrons = enc(number_file(folder / f"noise_rms_{name}.txt"), peak, MIP_ELECTRONS)
         figures[f"enc_{picofarads}pf_e"] = electrons
         capacitances.append(picofarads)
         charges.append(electrons)

@@ -79,15 +79,18 @@ def write_power(folder, **currents):
 
 
 def test_power_split(tmp_path):
-    write_power(tmp_path, supply=1e-3, preamp=700e-6, fbbias=30e-6, shaper=140e-6, buffer=120e-6, injector=0)
+    write_power(tmp_path, supply=1e-3, preamp=700e-6, fbbias=30e-6, shaper=140e-6, buffer=120e-6, injector=0,
+                por=0.5e-6)
     powers = datasheet.power_split(tmp_path)
     assert powers["total"] == pytest.approx(1.8)
     assert powers["preamp"] == pytest.approx(1.26)
-    assert powers["reference"] == pytest.approx(0.018)
+    assert powers["por"] == pytest.approx(0.9e-3)
+    assert powers["reference"] == pytest.approx(0.0171)
 
 
 def test_power_split_not_adding_up_fails(tmp_path):
-    write_power(tmp_path, supply=0.9e-3, preamp=700e-6, fbbias=30e-6, shaper=140e-6, buffer=120e-6, injector=0)
+    write_power(tmp_path, supply=0.9e-3, preamp=700e-6, fbbias=30e-6, shaper=140e-6, buffer=120e-6, injector=0,
+                por=0.5e-6)
     with pytest.raises(datasheet.DatasheetError):
         datasheet.power_split(tmp_path)
     (tmp_path / "power_split.dat").write_text("time source\n0 1.8\n")
@@ -122,3 +125,41 @@ def test_supply_points_missing_sweep_fails(tmp_path):
     (tmp_path / "supply_ac.dat").unlink()
     with pytest.raises(datasheet.DatasheetError, match="supply_ac.dat: missing"):
         datasheet.supply_points(tmp_path)
+
+
+def write_bias_range(folder, peaks=(0.0475, 0.0493, 0.0504), powers=(1.42e-3, 1.76e-3, 2.10e-3), noise=2.5e-3):
+    for text, peak, power in zip(datasheet.BIAS_REFERENCES, peaks, powers):
+        write_table(folder / f"bias_pulse_{text}.dat", {"time": T, "v(smp)": crrc(peak)})
+        (folder / f"bias_power_{text}.txt").write_text(f"{power:.9e}\n")
+        (folder / f"bias_noise_{text}.txt").write_text(f"{noise:.9e}\n")
+
+
+def test_bias_range_known_answer(tmp_path):
+    write_bias_range(tmp_path)
+    figures = datasheet.bias_range(tmp_path)
+    assert figures["power_8u_mw"] == pytest.approx(1.42)
+    assert figures["power_12u_mw"] == pytest.approx(2.10)
+    assert figures["peak_10u_mv"] == pytest.approx(49.3, rel=1e-3)
+    assert figures["enc_10u_e"] == pytest.approx(2.5e-3 * 24000 / 0.0493, rel=1e-3)
+
+
+def test_bias_range_keeps_each_reference_apart(tmp_path):
+    # a smaller peak at 8 uA must give the larger ENC there, not at 12 uA
+    write_bias_range(tmp_path, peaks=(0.025, 0.05, 0.1))
+    figures = datasheet.bias_range(tmp_path)
+    assert figures["enc_8u_e"] == pytest.approx(2 * figures["enc_10u_e"], rel=1e-3)
+    assert figures["enc_12u_e"] == pytest.approx(figures["enc_10u_e"] / 2, rel=1e-3)
+
+
+def test_bias_range_missing_or_garbled_fails(tmp_path):
+    write_bias_range(tmp_path)
+    (tmp_path / "bias_noise_12u.txt").unlink()
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bias_range(tmp_path)
+    write_bias_range(tmp_path)
+    (tmp_path / "bias_power_8u.txt").write_text("1.4e-3 1.5e-3\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.bias_range(tmp_path)
+    write_bias_range(tmp_path, peaks=(-0.05, 0.05, 0.05))
+    with pytest.raises((datasheet.DatasheetError, measure.MeasureError)):
+        datasheet.bias_range(tmp_path)

@@ -102,8 +102,8 @@ def test_taken_port_name_fails():
 def test_channel_wiring_opens_the_feedback_bias_only(tmp_path):
     wiring = replica_loop.channel_wiring()
     opened = [line for line in wiring if "loop_gate loop_drive" in line]
-    assert opened == ["Xfbbias in pre ibias vbp vdd vss vcp vcn vss loop_gate loop_drive fbbias"]
-    assert len(wiring) == 5
+    assert opened == ["Xfbbias in pre ibias vbp vdd vss vcp vcn loop_rst loop_gate loop_drive fbbias"]
+    assert len(wiring) == 6
 
     channel = tmp_path / "channel.spice"
     channel.write_text(".subckt channel in out vdd vss\nXbuffer sh out vdd vss buffer\n.ends channel\n")
