@@ -32,6 +32,16 @@ POWERUP_NODES = [f"v(xdut.xinjector.bottom{unit})" for unit in ("0a", "1a", "1b"
 PREAMP_RESISTORS = r"onoise_total_r\.xdut\.xpreamp\.\S+\.(rbody|rhead)"
 SAMPLE_DELAY = 5e-9
 
+# power-on reset bench: the ramp's rise end and fall start, the bias step, the supply dip, and the
+# middles of the delay windows, from which the worse of two delays is picked
+POR_RAMP = (1.5e-3, 2.2e-3)
+POR_BIAS_STEP = 50e-6
+POR_DIP = (400e-6, 411e-6)
+POR_DELAY_MIDDLE = 60e-6
+POR_READY_MIDDLE = 65e-6
+POR_RAMP_COLUMNS = ["time", "v(vdd_ramp)", "v(xramp.vdd_ok)", "v(loop_rst_ramp)", "v(por_n_ramp)"]
+POR_STEP_COLUMNS = ["time", "v(vdd_step)", "v(loop_rst_step)", "v(por_n_step)", "i(vstep_cell)"]
+
 
 class MeasureError(Exception):
     pass
@@ -415,9 +425,101 @@ def bench_testmode(folder):
     return {"strobes_ok": figures["strobes_ok"], "stray_mip": figures["stray_mip"], "code7_mv": 1e3 * figures["peaks"][7]}
 
 
+def crossings(t, v, reference, rising, start=0.0, stop=math.inf):
+    """Times at which v crosses reference (a number or a waveform) in one direction, between start and stop."""
+    t = np.asarray(t, float)
+    difference = np.asarray(v, float) - np.broadcast_to(np.asarray(reference, float), t.shape)
+    if not rising:
+        difference = -difference
+    before, after = difference[:-1], difference[1:]
+    found = np.nonzero((before < 0) & (after >= 0))[0]
+    times = t[found] + (t[found + 1] - t[found]) * before[found] / (before[found] - after[found])
+    return times[(times >= start) & (times <= stop)]
+
+
+def first_crossing(t, v, reference, rising, start=0.0, stop=math.inf, what="signal"):
+    times = crossings(t, v, reference, rising, start, stop)
+    if len(times) == 0:
+        edge = "rise" if rising else "fall"
+        raise MeasureError(f"{what} does not {edge} between {start * 1e6:.1f} and {min(stop, t[-1]) * 1e6:.1f} us")
+    return float(times[0])
+
+
+def farther(values, middle):
+    """The value farther from middle."""
+    return max(values, key=lambda value: abs(value - middle))
+
+
+def fall_time(t, v, supply, start):
+    """10 to 90% fall time of v against the supply, for the first fall through half supply after start."""
+    middle = first_crossing(t, v, 0.5 * supply, False, start, what="the fall")
+    high = crossings(t, v, 0.9 * supply, False, start, middle)
+    if len(high) == 0:
+        raise MeasureError("no 90% crossing before the fall's middle")
+    low = first_crossing(t, v, 0.1 * supply, False, middle, what="the fall's tail")
+    return low - high[-1]
+
+
+def por(ramp_table, step_table):
+    """Figures of the power-on reset from its two runs: the slow ramp, and the bias step and dip."""
+    t = ramp_table["time"]
+    ramp, ok = ramp_table["v(vdd_ramp)"], ramp_table["v(xramp.vdd_ok)"]
+    loop_ramp, ready_ramp = ramp_table["v(loop_rst_ramp)"], ramp_table["v(por_n_ramp)"]
+
+    # trip levels: the last rise of vdd_ok before the top, the first fall after the ramp turns down
+    rises = crossings(t, ok, 0.5 * ramp, True, 0, POR_RAMP[0])
+    if len(rises) == 0:
+        raise MeasureError("vdd_ok does not rise on the ramp")
+    t_trip = float(rises[-1])
+    if len(crossings(t, ok, 0.5 * ramp, False, t_trip, POR_RAMP[1])):
+        raise MeasureError("vdd_ok falls again before the ramp turns down")
+    t_fall = first_crossing(t, ok, 0.5 * ramp, False, POR_RAMP[1], what="vdd_ok")
+    trip_rise = float(np.interp(t_trip, t, ramp))
+    trip_fall = float(np.interp(t_fall, t, ramp))
+
+    # delays on the ramp, from the trip, and on the settled supply, from the bias step
+    release_ramp = first_crossing(t, loop_ramp, 0.5 * ramp, False, t_trip, POR_RAMP[1], "loop_rst on the ramp")
+    ready_ramp_at = first_crossing(t, ready_ramp, 0.5 * ramp, True, release_ramp, POR_RAMP[1], "por_n on the ramp")
+
+    t = step_table["time"]
+    supply, loop, ready = step_table["v(vdd_step)"], step_table["v(loop_rst_step)"], step_table["v(por_n_step)"]
+    release = first_crossing(t, loop, 0.5 * supply, False, POR_BIAS_STEP, POR_DIP[0], "loop_rst after the bias step")
+    ready_at = first_crossing(t, ready, 0.5 * supply, True, release, POR_DIP[0], "por_n after the bias step")
+    delays = [release_ramp - t_trip, release - POR_BIAS_STEP]
+    readies = [ready_ramp_at - release_ramp, ready_at - release]
+
+    # idle supply current, from 10 us after por_n rises to the dip
+    idle = (t >= ready_at + 10e-6) & (t <= POR_DIP[0])
+    if np.count_nonzero(idle) < 3 or t[idle][-1] - t[idle][0] < 20e-6:
+        raise MeasureError("no idle stretch before the dip")
+    current = step_table["i(vstep_cell)"][idle]
+    idle_amps = float(np.trapezoid(current, t[idle]) / (t[idle][-1] - t[idle][0]))
+
+    # dip: both outputs asserted inside it, then both delays again from its end
+    dip = (t >= POR_DIP[0]) & (t <= POR_DIP[1])
+    asserted = bool(np.any(loop[dip] > 0.5 * supply[dip]) and np.any(ready[dip] < 0.5 * supply[dip]))
+    restarted = False
+    if asserted:
+        release_again = first_crossing(t, loop, 0.5 * supply, False, POR_DIP[1], what="loop_rst after the dip")
+        ready_again = first_crossing(t, ready, 0.5 * supply, True, release_again, what="por_n after the dip")
+        restarted = (release_again - POR_DIP[1] > 0.5 * delays[1]) and (ready_again - release_again > 0.5 * readies[1])
+
+    return {"trip_rise_v": trip_rise, "trip_fall_v": trip_fall, "hysteresis_v": trip_rise - trip_fall,
+            "delay_us": 1e6 * farther(delays, POR_DELAY_MIDDLE),
+            "ready_delay_us": 1e6 * farther(readies, POR_READY_MIDDLE),
+            "release_fall_ns": 1e9 * fall_time(t, loop, supply, POR_BIAS_STEP),
+            "idle_ua": 1e6 * idle_amps, "dip_restart": int(asserted and restarted),
+            "delay_supply_us": 1e6 * delays[0], "delay_bias_us": 1e6 * delays[1]}
+
+
+def bench_por(folder):
+    folder = Path(folder)
+    return por(read_table(folder / "por_ramp.dat", POR_RAMP_COLUMNS), read_table(folder / "por_step.dat", POR_STEP_COLUMNS))
+
+
 BENCHES = {"pulse": bench_pulse, "linearity": bench_linearity, "leakage": bench_leakage, "noise": bench_noise,
            "injection": bench_injection, "stability": bench_stability, "startup": bench_startup,
-           "testmode": bench_testmode, "supply": bench_supply, "inj_powerup": bench_inj_powerup}
+           "testmode": bench_testmode, "supply": bench_supply, "inj_powerup": bench_inj_powerup, "por": bench_por}
 
 
 def main(argv=None):
