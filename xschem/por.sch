@@ -234,11 +234,11 @@ T {2.5 uA, a quarter of the diode: slow fall} 2140 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l161 sig_type=std_logic lab=timer1}
 C {lab_pin.sym} 0 1530 0 0 {name=l162 sig_type=std_logic lab=vss}
-T {first delay, about 55 us} 20 1445 0 0 0.2 0.2 {}
+T {first delay, about 50 us at tt} 20 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 300 1500 0 0 {name=C2 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 300 1470 0 0 {name=l163 sig_type=std_logic lab=timer2}
 C {lab_pin.sym} 300 1530 0 0 {name=l164 sig_type=std_logic lab=vss}
-T {second delay, about 65 us} 320 1445 0 0 0.2 0.2 {}
+T {second delay, about 52 us at tt} 320 1445 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CL model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 600 1470 0 0 {name=l165 sig_type=std_logic lab=loop_rst}
 C {lab_pin.sym} 600 1530 0 0 {name=l166 sig_type=std_logic lab=vss}
