@@ -225,12 +225,12 @@ C {lab_pin.sym} 1780 1200 0 0 {name=l154 sig_type=std_logic lab=drive_n}
 C {lab_pin.sym} 1820 1230 0 0 {name=l155 sig_type=std_logic lab=limit}
 C {lab_pin.sym} 1820 1200 0 0 {name=l156 sig_type=std_logic lab=vss}
 T {release switch} 1840 1145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MNI L=1 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2100 1200 0 0 {name=MNI L=1 W=0.5 nf=1 mult=1 ad=0.145 pd=1.58 as=0.145 ps=1.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 1170 0 0 {name=l157 sig_type=std_logic lab=limit}
 C {lab_pin.sym} 2080 1200 0 0 {name=l158 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2120 1230 0 0 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2120 1200 0 0 {name=l160 sig_type=std_logic lab=vss}
-T {2.5 uA, a quarter of the diode: slow fall} 2140 1145 0 0 0.2 0.2 {}
+T {1.2 uA, an eighth of the diode: a fall of about 300 ns} 2140 1145 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1500 0 0 {name=C1 model=cap_mim_m3_1 W=26 L=26 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1470 0 0 {name=l161 sig_type=std_logic lab=timer1}
 C {lab_pin.sym} 0 1530 0 0 {name=l162 sig_type=std_logic lab=vss}
