@@ -41,6 +41,7 @@ Rmarks marks 0 1k
 * The cases from zero step at up to 1 us until the marks begin.
 .control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(por_n) v(vdd) v(xdut.xinjector.bottom0a) v(xdut.xinjector.bottom1a) v(xdut.xinjector.bottom1b)

@@ -15,6 +15,7 @@ Rbias vdd ibias 1G
 * Every case runs 400 us past the ramp's end or the bias's arrival at a step of up to 1 us.
 .control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(in) v(xdut.pre) v(xdut.xfbbias.vfb) v(xdut.xfbbias.vrep) v(xdut.loop_rst)

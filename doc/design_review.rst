@@ -10,6 +10,8 @@ corners, and rows P1 to P5 from the review of the plan for the drawn core, the m
 Rows S1 to S5 come from the review of the plan for start-up, supply rejection and the whole channel
 drawn (S4 concerns the shaper's layout, which is not drawn yet), and rows D1 to D8 from runs of the
 drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
+Rows PO1 to PO5 come from runs of the drawn core from slower supply ramps and from the review of the
+plan for the power-on reset.
 
 .. list-table::
    :header-rows: 1
@@ -241,9 +243,8 @@ drawn core from a supply ramp and with ripple on the supply, and from a reading 
        for milliseconds, so code 7 read 65 to 71% low against code 7 from the operating point.
        Every bench started from the operating point, which puts the nodes at vdd.
      - serious
-     - The keeper timer of S1. Ramps slower than the timer (a 200 us ramp) still leave the nodes
-       low. That needs a power-on reset that waits for the supply, which the channel does not
-       have.
+     - First the keeper timer of S1, which ramps slower than 100 us still defeated. The nodes are
+       now refreshed at every test-mode entry (PO1).
      - ``inj_powerup`` (project row, 1% or less, every corner)
    * - D2
      - 1 mV of supply ripple at 10 to 16 MHz was 2700 to 2800 e at the output. ``fold`` followed
@@ -297,3 +298,47 @@ drawn core from a supply ramp and with ripple on the supply, and from a reading 
        run of the CI falls back.
      - ``noise`` and ``model`` at every corner; signoff notes any bench whose operating point fell
        back
+   * - PO1
+     - A 10 ms ramp to 1.62 V at ss_cold passes the trip at 0.16 V/ms, so keepers released at the
+       trip plus a delay leave the injector's series-gate nodes 0.1 to 0.4 V below vdd. A supply
+       moved from 1.62 to 1.98 V after power-up leaves them 0.36 V low the same way (code 7 0.9%
+       low at tt, 1.1% at ss_cold).
+     - serious
+     - The keeper timer is gone. The controller refreshes the nodes at every test-mode entry: the
+       keepers pull them to vdd for 16 clocks while the preamp's loop is held, and are let go
+       slowly before the hold ends. Whatever the supply did before, each entry starts from the
+       same nodes.
+     - ``inj_powerup`` over ramps of 1 us to 10 ms, a dip to 1.0 V and a step from 1.62 to 1.98 V
+       (project row, 1% or less, every corner)
+   * - PO2
+     - Nothing kept test mode out of the reset. A tester raising ``test_en`` early fired strobes
+       while the preamp was held, and the controller's flops powered up at random until ``rst_n``
+       was pulsed.
+     - serious
+     - The reset cell's second release (``por_n``) resets the controller beside ``rst_n``,
+       through a two-flop reset synchronizer. ``ready`` rises three clocks after the release, and
+       a ``test_en`` held high through power-up starts test mode after it.
+     - ``ctl_bench`` (``test_en`` high through the reset, ``por_n`` pulses), ``ctl_reset``
+       (``por_n`` held low), ``inj_powerup`` (code 7 only after ``por_n``)
+   * - PO3
+     - At a 20 ns step the ramps would add about 12 ms of simulated time to ``startup`` and
+       ``inj_powerup``, 10 to 20 minutes a corner.
+     - serious
+     - The long cases step at up to 1 us, and ``inj_powerup`` takes 1 ns marks only from 60 ns
+       before each fire.
+     - run times in the README
+   * - PO4
+     - Pulling ``vfb`` to vss does not make Mf a switch: its Vsg is then only V(``in``), and a lifted
+       ``in`` takes about 15 us to come back at 20 pF.
+     - moderate
+     - An nfet switch (4/0.15) across Mf in the feedback bias cell, closed by ``loop_rst`` while
+       the reset or the controller's hold is on. ``vfb`` is not touched.
+     - ``startup`` over the ramps
+   * - PO5
+     - With a 200 us ramp and the bias ramped along, ``pre`` sat at vss and ``in`` stayed high for
+       288 to 1062 us after the ramp, and code 7 fired 200 us after it read 97% low.
+     - serious
+     - The reset cell holds the switch across Mf closed while vdd is below its trip (1.26 to
+       1.31 V) or the bias is absent, and for 39 to 69 us after both are there.
+     - ``startup`` over ramps of 1 us, 200 us, 1 ms and 10 ms and a late bias (200 us or less,
+       every corner), ``por`` rows

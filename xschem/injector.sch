@@ -535,9 +535,15 @@ bottom plate to vdd whatever the supply did before. Otherwise they are off pfets
 C {sky130_fd_pr/nfet_01v8.sym} -200 1950 0 0 {name=Mkeepon L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 1920 0 1 {name=l348 lab=vkeep}
 C {lab_pin.sym} -220 1950 0 0 {name=l349 lab=refresh}
-C {lab_pin.sym} -180 1980 0 1 {name=l350 lab=vss}
+C {lab_pin.sym} -180 1980 0 1 {name=l350 lab=keepsink}
 C {lab_pin.sym} -180 1950 0 1 {name=l351 lab=vss}
-T {keepers on within a few ns} -140 1930 0 0 0.2 0.2 {}
+T {refresh switch} -140 1930 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} -200 1800 0 0 {name=Mkeepsink L=1 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 1770 0 1 {name=l360 lab=keepsink}
+C {lab_pin.sym} -220 1800 0 0 {name=l361 lab=vbn}
+C {lab_pin.sym} -180 1830 0 1 {name=l362 lab=vss}
+C {lab_pin.sym} -180 1800 0 1 {name=l363 lab=vss}
+T {about 1 uA off vbn: the keepers come on over about 100 ns, after the loop hold has closed} -140 1780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -200 2100 0 0 {name=Mkeepoff L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} -180 2070 0 1 {name=l352 lab=keepsrc}
 C {lab_pin.sym} -220 2100 0 0 {name=l353 lab=refresh}

@@ -87,13 +87,13 @@ C {lab_pin.sym} 1220 330 0 0 {name=l51 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 300 0 0 {name=l52 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1500 300 0 0 {name=MPT1A L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1520 270 0 0 {name=l53 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1480 300 0 0 {name=l54 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1480 300 0 0 {name=l54 sig_type=std_logic lab=vbp_local}
 C {lab_pin.sym} 1520 330 0 0 {name=l55 sig_type=std_logic lab=timer1_mid}
 C {lab_pin.sym} 1520 300 0 0 {name=l56 sig_type=std_logic lab=vdd}
 T {30 nA into C1} 1540 245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 300 0 0 {name=MPT1B L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 270 0 0 {name=l57 sig_type=std_logic lab=timer1_mid}
-C {lab_pin.sym} 1780 300 0 0 {name=l58 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1780 300 0 0 {name=l58 sig_type=std_logic lab=vbp_local}
 C {lab_pin.sym} 1820 330 0 0 {name=l59 sig_type=std_logic lab=timer1}
 C {lab_pin.sym} 1820 300 0 0 {name=l60 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2100 300 0 0 {name=MND1 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -135,13 +135,13 @@ C {lab_pin.sym} 1520 630 0 0 {name=l87 sig_type=std_logic lab=s1n}
 C {lab_pin.sym} 1520 600 0 0 {name=l88 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 600 0 0 {name=MPT2A L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1820 570 0 0 {name=l89 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1780 600 0 0 {name=l90 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 1780 600 0 0 {name=l90 sig_type=std_logic lab=vbp_local}
 C {lab_pin.sym} 1820 630 0 0 {name=l91 sig_type=std_logic lab=timer2_mid}
 C {lab_pin.sym} 1820 600 0 0 {name=l92 sig_type=std_logic lab=vdd}
 T {30 nA into C2} 1840 545 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 600 0 0 {name=MPT2B L=20 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2120 570 0 0 {name=l93 sig_type=std_logic lab=timer2_mid}
-C {lab_pin.sym} 2080 600 0 0 {name=l94 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2080 600 0 0 {name=l94 sig_type=std_logic lab=vbp_local}
 C {lab_pin.sym} 2120 630 0 0 {name=l95 sig_type=std_logic lab=timer2}
 C {lab_pin.sym} 2120 600 0 0 {name=l96 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=MND2 L=0.5 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -243,3 +243,8 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CL model=cap_mim_m3_1 W=11 
 C {lab_pin.sym} 600 1470 0 0 {name=l165 sig_type=std_logic lab=loop_rst}
 C {lab_pin.sym} 600 1530 0 0 {name=l166 sig_type=std_logic lab=vss}
 T {own load, sets the release slope} 620 1445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2400 1500 0 0 {name=RVBP W=0.35 L=300 mult=1 model=res_high_po spiceprefix=X}
+C {lab_pin.sym} 2400 1470 0 0 {name=l400 sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 2400 1530 0 0 {name=l401 sig_type=std_logic lab=vbp_local}
+C {lab_pin.sym} 2380 1500 0 0 {name=l402 sig_type=std_logic lab=vss}
+T {about 300 kohm: the timers' gates would otherwise load vbp and let the supply into the shaper and buffer} 2420 1445 0 0 0.2 0.2 {}
