@@ -38,6 +38,10 @@ Rfire2 fire_source inj_fire2 100
 Vmarks marks 0 PULSE(0 1 {tentry+1140n} 0.2n 0.2n 0.1n 1n)
 Rmarks marks 0 1k
 
+* Trapezoidal steps of 1 us across the reset's release rang and left pre at a rail at ss_hot.
+* A tighter truncation-error control takes them finely there.
+.option trtol=1
+
 * The cases from zero step at up to 1 us until the marks begin.
 .control
 set num_threads=1

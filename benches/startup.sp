@@ -12,6 +12,10 @@ Vground vss 0 0
 Ibias vdd ibias PWL(0 0 {tbias} 0 {tbias+tedge} 10u)
 Rbias vdd ibias 1G
 
+* Trapezoidal steps of 1 us across the reset's release rang and left pre at a rail at ss_hot.
+* A tighter truncation-error control takes them finely there.
+.option trtol=1
+
 * Every case runs 400 us past the ramp's end or the bias's arrival at a step of up to 1 us.
 .control
 set num_threads=1

@@ -166,11 +166,12 @@ its use are in the datasheet.
 | Block | Source | Function |
 |---|---|---|
 | `preamp` | `xschem/preamp.sch`, `layout/preamp.tcl` | NMOS-input folded cascode, input 840/0.25 under a 140 um NMOS cascode with its gate filtered to vss, Cf 400 fF (cap_mim_m3_1), degenerated source and sink, filtered bias gates, 45 fF of supply compensation on `pre` |
-| `fbbias` | `xschem/fbbias.sch`, `layout/fbbias.tcl` | Mf and eight replica units (pfet_01v8 4/0.18), input-level replica with the input's cascode, nA mirror, every bias voltage |
+| `fbbias` | `xschem/fbbias.sch`, `layout/fbbias.tcl` | Mf and eight replica units (pfet_01v8 4/0.18), input-level replica with the input's cascode, nA mirror, every bias voltage, and the loop reset switch across Mf (nfet 4/0.15) |
 | `shaper` | `xschem/shaper.sch` | CR differentiator into an integrator on one current-mirror OTA, res_high_po and MIM |
 | `buffer` | `xschem/buffer.sch` | nfet_03v3_nvt source follower with a weak-inversion sink in 10 um fingers |
-| `injector` | `xschem/injector.sch` | seven units (1-2-4), each a 36.6 fF MIM in series with an nfet gate capacitor, with fast fire and slow ramps, and keepers that a start-up timer holds on while the supply comes up |
-| channel | `spice/channel.spice` | wiring of the five cells |
+| `injector` | `xschem/injector.sch` | seven units (1-2-4), each a 36.6 fF MIM in series with an nfet gate capacitor, with fast fire and slow ramps, and keepers that refresh the series-gate nodes at each test-mode entry |
+| `por` | `xschem/por.sch` | power-on reset: supply trip with hysteresis, bias detection, two timers, and the loop reset driver |
+| channel | `spice/channel.spice` | wiring of the six cells |
 | controller | `rtl/pintail_testctl.sv` | test-mode sequencer, clocked by the bunch clock |
 
 | Channel port | Direction | Meaning |
@@ -180,6 +181,8 @@ its use are in the datasheet.
 | `ibias` | input | 10 uA bias reference from the bench, into a diode |
 | `vinj` | input | injection level, 0.5 V from the bench |
 | `inj_en`, `inj_fire0` to `inj_fire2` | input | test mode, and the bits that fire on this strobe |
+| `refresh`, `hold` | input | from the controller at test-mode entry: keepers on, and the preamp's loop held |
+| `por_n` | output | the reset cell's second release, to the controller's asynchronous reset |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 A hit draws its charge out of `in`, so `pre` rises by Q/Cf, `sh` falls and the pulse at `out` is
