@@ -19,7 +19,7 @@ run_bench() {
     done
 }
 
-for bench in pulse leakage startup injection; do
+for bench in pulse leakage startup injection por; do
     run_bench "$bench" &
 done
 wait

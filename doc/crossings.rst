@@ -2,8 +2,9 @@ Crossings
 =========
 
 The locked corners pair the passives with the transistors (ss with R and C high, ff with R and C
-low) and cover the supply and temperature ends only in part. ``make crossings`` runs the four short
-benches (``pulse``, ``leakage``, ``startup`` and ``injection``) at 36 more corners, outside CI:
+low) and cover the supply and temperature ends only in part. ``make crossings`` runs the short
+benches (``pulse``, ``leakage``, ``startup``, ``injection`` and ``por``) at 36 more corners, outside
+CI:
 
 * every process corner (tt, ss, ff, sf, fs) with typical R and C;
 * ss with R and C low and ff with R and C high, the passives against the transistors;
@@ -48,6 +49,17 @@ tt, R high C low, 1.62 V, 70 C  0.503             1.70
 ff, 1.98 V, 0 C                 0.512             0.87
 fs, 1.98 V, 0 C                 0.515             0.55
 ==============================  ================  ==============
+
+Reset cell
+----------
+
+The reset cell ``por`` came after that run. Its own bench was run at the 36 crossings on its own, at
+commit 2b35e3e (``signoff sim crossings/crossings.toml por`` at each crossing, schematic), and every
+row is met at all of them. The rising trip spans 1.189 V (fs, 1.62 V, 70 C) to 1.397 V (sf,
+1.62 V, 0 C), the falling trip 1.112 to 1.316 V, and the hysteresis 74 to 87 mV. The first delay
+spans 35.9 to 68.5 us, the second 41.3 to 77.8 us, and the idle current 0.19 to 0.42 uA (ff, R and
+C high, 1.98 V, 70 C). Its table is the last below. The other benches have not been run at the
+crossings since the reset cell, the refresh and the input cascode went in.
 
 Failures found at the crossings
 -------------------------------
@@ -534,3 +546,307 @@ injection
    * - x_tt_rlch_1v98_70c
      - 4.5972 %
      - 0.58523 % FS
+
+por
+~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Supply at which the reset's comparator reports the supply present, on a slow rise with the bias on (at least 1, at most 1.5)
+     - Supply at which the comparator drops again on a slow fall, so that a dip to 1.0 V restarts the reset (at least 1.05)
+     - Rising trip less falling trip (at least 0.05)
+     - From supply and bias both present to the release of loop_rst, the worse of the slow ramp and the bias step (at least 20, at most 100)
+     - From the release of loop_rst to the rise of por_n, the worse of the slow ramp and the bias step (at least 30, at most 100)
+     - Supply current of the reset cell after the release, its bias mirrors included, averaged over a transient (at most 1)
+     - A 10 us dip of the supply to 1.0 V asserts both outputs and restarts both delays (at least 1)
+   * - x_ff_1v62_0c
+     - 1.3268 V
+     - 1.2507 V
+     - 0.076039 V
+     - 40.358 us
+     - 46.744 us
+     - 0.26045 uA
+     - 1 
+   * - x_ff_1v62_70c
+     - 1.2609 V
+     - 1.1788 V
+     - 0.082047 V
+     - 44.339 us
+     - 51.228 us
+     - 0.28349 uA
+     - 1 
+   * - x_ff_1v98_0c
+     - 1.3267 V
+     - 1.2505 V
+     - 0.076204 V
+     - 40.878 us
+     - 46.805 us
+     - 0.28836 uA
+     - 1 
+   * - x_ff_1v98_70c
+     - 1.2615 V
+     - 1.1789 V
+     - 0.082625 V
+     - 44.862 us
+     - 51.685 us
+     - 0.37788 uA
+     - 1 
+   * - x_ff_rhch_1v62_0c
+     - 1.3264 V
+     - 1.251 V
+     - 0.0754 V
+     - 45.261 us
+     - 52.355 us
+     - 0.2622 uA
+     - 1 
+   * - x_ff_rhch_1v62_70c
+     - 1.2605 V
+     - 1.1788 V
+     - 0.08166 V
+     - 50.259 us
+     - 57.984 us
+     - 0.29257 uA
+     - 1 
+   * - x_ff_rhch_1v98_0c
+     - 1.3266 V
+     - 1.2505 V
+     - 0.076076 V
+     - 45.207 us
+     - 52.744 us
+     - 0.29975 uA
+     - 1 
+   * - x_ff_rhch_1v98_70c
+     - 1.2614 V
+     - 1.1794 V
+     - 0.081959 V
+     - 50.466 us
+     - 58.497 us
+     - 0.41549 uA
+     - 1 
+   * - x_fs_1v62_0c
+     - 1.2447 V
+     - 1.1709 V
+     - 0.073783 V
+     - 44.676 us
+     - 49.224 us
+     - 0.19662 uA
+     - 1 
+   * - x_fs_1v62_70c
+     - 1.1885 V
+     - 1.1119 V
+     - 0.076677 V
+     - 52.993 us
+     - 59.685 us
+     - 0.23762 uA
+     - 1 
+   * - x_fs_1v98_0c
+     - 1.2452 V
+     - 1.1715 V
+     - 0.073714 V
+     - 44.326 us
+     - 49.982 us
+     - 0.20864 uA
+     - 1 
+   * - x_fs_1v98_70c
+     - 1.1889 V
+     - 1.1121 V
+     - 0.076836 V
+     - 52.462 us
+     - 70.454 us
+     - 0.30134 uA
+     - 1 
+   * - x_sf_1v62_0c
+     - 1.3967 V
+     - 1.3155 V
+     - 0.081228 V
+     - 39.435 us
+     - 45.443 us
+     - 0.24427 uA
+     - 1 
+   * - x_sf_1v62_70c
+     - 1.3411 V
+     - 1.2555 V
+     - 0.085589 V
+     - 47.144 us
+     - 55.238 us
+     - 0.23948 uA
+     - 1 
+   * - x_sf_1v98_0c
+     - 1.3962 V
+     - 1.3153 V
+     - 0.08084 V
+     - 38.856 us
+     - 46.245 us
+     - 0.26055 uA
+     - 1 
+   * - x_sf_1v98_70c
+     - 1.3419 V
+     - 1.2552 V
+     - 0.086687 V
+     - 47.664 us
+     - 55.775 us
+     - 0.28034 uA
+     - 1 
+   * - x_ss_1v62_0c
+     - 1.3146 V
+     - 1.2338 V
+     - 0.080858 V
+     - 43.229 us
+     - 48.754 us
+     - 0.18979 uA
+     - 1 
+   * - x_ss_1v62_70c
+     - 1.2698 V
+     - 1.1863 V
+     - 0.083559 V
+     - 56.307 us
+     - 69.864 us
+     - 0.18637 uA
+     - 1 
+   * - x_ss_1v98_0c
+     - 1.315 V
+     - 1.2334 V
+     - 0.081589 V
+     - 42.886 us
+     - 48.842 us
+     - 0.19425 uA
+     - 1 
+   * - x_ss_1v98_70c
+     - 1.2708 V
+     - 1.1861 V
+     - 0.084706 V
+     - 68.469 us
+     - 77.84 us
+     - 0.20255 uA
+     - 1 
+   * - x_ss_rlcl_1v62_0c
+     - 1.3143 V
+     - 1.2339 V
+     - 0.080393 V
+     - 38.113 us
+     - 43.196 us
+     - 0.18929 uA
+     - 1 
+   * - x_ss_rlcl_1v62_70c
+     - 1.2704 V
+     - 1.1863 V
+     - 0.084114 V
+     - 50.257 us
+     - 57.495 us
+     - 0.18543 uA
+     - 1 
+   * - x_ss_rlcl_1v98_0c
+     - 1.3147 V
+     - 1.2334 V
+     - 0.08127 V
+     - 38.303 us
+     - 43.601 us
+     - 0.19336 uA
+     - 1 
+   * - x_ss_rlcl_1v98_70c
+     - 1.2704 V
+     - 1.1861 V
+     - 0.084336 V
+     - 50.323 us
+     - 58.094 us
+     - 0.19714 uA
+     - 1 
+   * - x_tt_1v62_0c
+     - 1.3208 V
+     - 1.2436 V
+     - 0.077214 V
+     - 41.443 us
+     - 47.107 us
+     - 0.22258 uA
+     - 1 
+   * - x_tt_1v62_70c
+     - 1.2648 V
+     - 1.1831 V
+     - 0.081654 V
+     - 50.312 us
+     - 57.855 us
+     - 0.22317 uA
+     - 1 
+   * - x_tt_1v98_0c
+     - 1.321 V
+     - 1.2426 V
+     - 0.078361 V
+     - 41.267 us
+     - 47.748 us
+     - 0.2315 uA
+     - 1 
+   * - x_tt_1v98_70c
+     - 1.2647 V
+     - 1.1819 V
+     - 0.082823 V
+     - 50.562 us
+     - 57.984 us
+     - 0.27062 uA
+     - 1 
+   * - x_tt_rhcl_1v62_0c
+     - 1.3207 V
+     - 1.2426 V
+     - 0.078031 V
+     - 36.183 us
+     - 41.268 us
+     - 0.22199 uA
+     - 1 
+   * - x_tt_rhcl_1v62_70c
+     - 1.2653 V
+     - 1.1829 V
+     - 0.08238 V
+     - 44.463 us
+     - 51.236 us
+     - 0.22062 uA
+     - 1 
+   * - x_tt_rhcl_1v98_0c
+     - 1.3211 V
+     - 1.2426 V
+     - 0.078474 V
+     - 35.912 us
+     - 42.028 us
+     - 0.22895 uA
+     - 1 
+   * - x_tt_rhcl_1v98_70c
+     - 1.2656 V
+     - 1.1821 V
+     - 0.08356 V
+     - 44.244 us
+     - 51.222 us
+     - 0.25528 uA
+     - 1 
+   * - x_tt_rlch_1v62_0c
+     - 1.3207 V
+     - 1.2436 V
+     - 0.077101 V
+     - 46.136 us
+     - 53.208 us
+     - 0.22329 uA
+     - 1 
+   * - x_tt_rlch_1v62_70c
+     - 1.2651 V
+     - 1.1831 V
+     - 0.082002 V
+     - 56.408 us
+     - 68.931 us
+     - 0.22649 uA
+     - 1 
+   * - x_tt_rlch_1v98_0c
+     - 1.3207 V
+     - 1.2428 V
+     - 0.077878 V
+     - 46.939 us
+     - 53.59 us
+     - 0.2349 uA
+     - 1 
+   * - x_tt_rlch_1v98_70c
+     - 1.2656 V
+     - 1.1819 V
+     - 0.083674 V
+     - 67.298 us
+     - 76.597 us
+     - 0.29014 uA
+     - 1 
+

@@ -49,6 +49,9 @@ Pin                             Direction  Function
 ``vinj``                        input      injection level, 0.5 V
 ``inj_en``                      input      test mode, from the controller through kit buffers
 ``inj_fire0`` to ``inj_fire2``  input      injector bits that fire on this strobe
+``refresh``                     input      keepers of the injector on, at test-mode entry
+``hold``                        input      preamp loop held closed, at test-mode entry
+``por_n``                       output     reset cell's second release, to the controller
 ``vdd``, ``vss``                supply     1.62 to 1.98 V
 ==============================  =========  =========================================================
 
@@ -59,12 +62,17 @@ Pin                Direction  Function
 =================  =========  ================================================================
 ``clk``            input      bunch clock, 40 MHz
 ``rst_n``          input      asynchronous reset, active low
+``por_n``          input      asynchronous reset from the channel's reset cell, active low
 ``test_en``        input      test mode from the tester, asynchronous to ``clk``
 ``period[7:0]``    input      bunch clocks per strobe, taken as 16 when lower
-``inj_en``         output     injector plates to ``vinj``, one period ahead of the first strobe
+``inj_en``         output     injector plates to ``vinj``, 32 clocks and one period ahead of
+                              the first strobe
 ``inj_fire[2:0]``  output     bits of the current code, high for the first half of the period
 ``code[2:0]``      output     current injection code, 0 to 7
 ``strobe_flag``    output     high for one clock at each strobe
+``refresh``        output     first 16 clocks after ``inj_en`` rises
+``hold``           output     first 32 clocks after ``inj_en`` rises
+``ready``          output     high from the third clock after both resets are released
 =================  =========  ================================================================
 
 Operating conditions
@@ -77,7 +85,7 @@ Supply ``vdd``           1.62 to 1.98 V
 Temperature              0 to 70 C
 Strip capacitance        5 to 20 pF          on ``in``
 Strip leakage            see Leakage         the readout polarity only, drawn out of ``in``
-Bias reference           10 uA               into ``ibias``
+Bias reference           10 uA within 2%     into ``ibias``; 8 to 12 uA works, see below
 Injection level          0.5 V               on ``vinj``, through 100 ohm in the benches
 Bunch clock              40 MHz              ``clk``, and the sampling switch's gate
 Test period              16 clocks or more   ``period``
@@ -89,6 +97,20 @@ The five corners of the tables are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, R an
 and C low). Mismatch rows take ten fixed seeds at tt. The short benches were also run at 36
 crossings of the ranges at commit 5ba5759, before the input cascode and the keeper timer, which
 ``doc/crossings.rst`` lists. That run has not been repeated on the present channel.
+
+The bias reference sets every current of the channel, so the supply power follows it. The power row
+(1.8 mW at tt) holds only up to about 10.2 uA, which is why the reference must be within 2% of
+10 uA. Over a wider range the channel keeps working, with more noise and a little less gain at the
+low end. The figures are at tt and 10 pF, from the datasheet bench ``benches/datasheet/bias_range.sp``
+(extracted core, ``signoff sim doc/datasheet.toml bias_range --corner tt`` at commit 2b35e3e).
+
+================  ============  ===========  ==============
+``ibias``         Power (mW)    1 MIP (mV)   ENC at 10 pF
+================  ============  ===========  ==============
+8 uA              1.420         47.3         1244 e
+10 uA             1.764         49.1         1183 e
+12 uA             2.099         50.3         1138 e
+================  ============  ===========  ==============
 
 Levels
 ------
@@ -495,21 +517,27 @@ Test mode
 .. figure:: img/testmode.png
 
    The sampling clock, ``inj_en``, ``strobe_flag`` and ``smp`` over the ``testmode`` run at tt
-   (period of 16 clocks, ``test_en`` high from 0.11 to 3.5 us). The controller runs in Icarus
-   under ngspice and drives the injector through kit buffers. Extracted core, ``make datasheet``.
+   (period of 16 clocks, ``test_en`` high from 0.11 to 4.3 us). The controller runs in Icarus
+   under ngspice and drives the injector and the reset cell through kit buffers. Extracted core,
+   ``signoff sim doc/datasheet.toml testmode --corner tt`` at commit 2b35e3e.
 
-When ``test_en`` rises, ``inj_en`` follows after the two-flop synchronizer, and the first strobe
-comes one period later, once the injector plates have ramped up to ``vinj``. The codes then step
+When ``test_en`` rises, ``inj_en`` follows after the two-flop synchronizer, and the plates ramp up
+to ``vinj``. For the first 16 clocks ``refresh`` and ``hold`` are high too: the keepers set the
+injector's series-gate nodes to ``vdd`` while the switch across Mf holds the preamp's loop, so the
+charge that the refresh puts on ``in`` is absorbed. The keepers then let go over about 150 ns, the
+loop is released 32 clocks after entry, and the first strobe comes one period later. The reset
+cell slows the loop's release to 220 to 410 ns so that the switch's own charge makes no visible
+pulse. The codes then step
 from 0 to 7, one strobe each period, while the sampling switch follows the bunch clock. When
 ``test_en`` falls, the current period is finished, ``inj_en`` drops, and the plates ramp back to
 ``vss`` over several microseconds, so the exit makes no pulse.
 
-The plates' ramps make small pulses of the reverse polarity. Entry gives +139 mV at ``smp``, and
-each strobe's return to ``vinj`` gives about a quarter of that code's peak (+138 mV after code 7,
-whose peak is -477 mV), at tt in the datasheet run. At the shortest period of 16 clocks this tail
-has not decayed by the next strobe, which starts up to 38 mV above the idle baseline. A tester
-should therefore take each strobe's baseline just before the strobe, as the ``testmode`` bench
-does, or use a longer period.
+The plates' ramps make small pulses of the reverse polarity. Entry gives only +14 mV at ``smp``,
+because the plates rise while the loop is held. Each strobe's return to ``vinj`` gives about a
+quarter of that code's peak (+126 mV after code 7, whose peak is -467 mV), at tt in the run of the
+plot. At the shortest period of 16 clocks this tail has not decayed by the next strobe, which
+starts up to 42 mV above the idle baseline. A tester should therefore take each strobe's baseline
+just before the strobe, as the ``testmode`` bench does, or use a longer period.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -563,10 +591,10 @@ Power
 ~~~~~
 
 Idle power is averaged over the second half of a 1 us transient, because an operating point that
-fails in ngspice silently turns into a transient one. The datasheet bench wires the five cells as
+fails in ngspice silently turns into a transient one. The datasheet bench wires the six cells as
 the channel does, and feeds each block's ``vdd`` through its own 0 V source. The 10 uA bias
 reference comes from ``vdd`` in every bench, so it counts in the supply power. The table comes from
-the datasheet run at tt.
+``signoff sim doc/datasheet.toml power_split --corner tt`` at commit 2b35e3e, extracted core.
 
 ========================  ==========  ========
 Block                     Power (mW)  Share
@@ -576,8 +604,9 @@ Block                     Power (mW)  Share
 ``shaper``                0.250       14.2 %
 ``buffer``                0.180       10.2 %
 ``injector``              0.001       0.1 %
+``por``                   0.0004      0.02 %
 bias reference (10 uA)    0.018       1.0 %
-Total                     1.763
+Total                     1.764
 ========================  ==========  ========
 
 The total is taken as the ``power`` bench takes it, from the same source and window.
@@ -594,13 +623,14 @@ The preamp and the feedback bias are drawn by Magic Tcl scripts (``layout/preamp
 ``layout/fbbias.tcl``). The input device sits in eight rows with dummy fingers at the row ends,
 and each row runs on into 14 fingers of its cascode on the same drain strap.
 The feedback transistor Mf and its eight replica units form a 3 x 3 common centroid with Mf in
-the centre, inside a ring of dummies. ``make layout`` draws the pictures from the GDS.
+the centre, inside a ring of dummies. The loop reset switch sits at the end of Mf's row, outside
+the ring. ``make layout`` draws the pictures from the GDS.
 
 ==========  ==========  ====================================================
 Cell        Area (um2)  Source
 ==========  ==========  ====================================================
 ``preamp``  35,241      bounding box of the drawn layout, ``make layout`` at 74d07d9
-``fbbias``  12,630      bounding box of the drawn layout, ``make layout`` at 74d07d9
+``fbbias``  12,740      bounding box of the drawn layout, ``make layout`` at dd748c2
 ==========  ==========  ====================================================
 
 .. figure:: img/preamp.png

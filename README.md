@@ -95,7 +95,9 @@ cells and nets.
 
 The short benches were also run at 36 crossings of the operating range (`make crossings`, outside
 CI) at commit 5ba5759, and every row of those benches was met at all 36 (`doc/crossings.rst`). That
-run has not been repeated since the input cascode and the keeper timer went in. Two crossings of
+run has not been repeated since the input cascode, the reset cell and the entry refresh went in. The
+reset cell's own bench was run at the 36 crossings at commit 2b35e3e, and each of its rows is met
+at all of them (rising trip 1.19 to 1.40 V, hysteresis 74 to 87 mV). Two crossings of
 the gain were run again by hand on the cascoded channel: 10 MIP reads 0.406 V at tt with R low and
 C high at 1.62 V and 70 C, and linearity 1.65% at tt with R high and C low at 1.98 V and 70 C.
 
@@ -104,12 +106,12 @@ C high at 1.62 V and 70 C, and linearity 1.65% at tt with R high and C low at 1.
 The preamp and the feedback bias are drawn by one Magic Tcl script each (`layout/preamp.tcl`,
 `layout/fbbias.tcl`) from the kit's device generators. Both pass Magic's and KLayout's DRC with no
 error and match their schematics in LVS (`signoff run signoff/core.toml`, in the CI run above).
-Magic extracts 1901 fF of wiring capacitance in the preamp and 678 fF in the feedback bias.
+Magic extracts 1901 fF of wiring capacitance in the preamp and 691 fF in the feedback bias.
 
 | Cell | Area | Matching |
 |---|---|---|
 | `preamp` | 35,241 um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends, each row followed by 14 fingers of its cascode on the same drain strap; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise |
-| `fbbias` | 12,630 um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies |
+| `fbbias` | 12,740 um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies; the loop reset switch at the end of Mf's row, outside the ring |
 
 ![preamp layout](doc/img/preamp.png)
 ![fbbias layout](doc/img/fbbias.png)
@@ -124,13 +126,25 @@ is caught by LVS.
 
 ## Power-up and supply ripple
 
-The channel is also checked where a chip meets it. The `inj_powerup` bench fires code 7 after
-test-mode entry twice in one deck, once from the operating point and once 200 us after a supply
-ramp from zero. The injector's series-gate nodes have no DC path but a keeper's leakage, and a
-start-up timer holds the keepers on while the supply comes up, so both peaks agree within 0.01%.
-Without the timer the nodes stayed 1.0 to 1.3 V below `vdd` and code 7 read 65 to 71% low. The
-timer covers supply ramps of up to 100 us (single runs at tt and ss_cold), and a slower supply
-needs a power-on reset, which the channel does not have.
+The channel is also checked where a chip meets it. A supply from a regulator or a bench supply ramps
+in anything from microseconds to tens of milliseconds, and the bias reference may come with it or
+later. The reset cell `por` holds a switch across the feedback transistor Mf closed while `vdd` is
+below its trip (about 1.26 to 1.31 V rising, with 80 mV of hysteresis) or the bias is absent, and for
+about 40 to 70 us after both are there, so that `in` and `pre` come up together. A second release
+about 45 to 80 us later resets the controller through its synchronizer, and the controller's `ready`
+output tells the tester when test mode may start. A dip below the trip starts both again. Once
+released the cell draws 0.2 to 0.35 uA.
+
+The injector's series-gate nodes have no DC path but a keeper's leakage, so they keep whatever level
+the supply's history left them at. The controller refreshes them at every test-mode entry: the
+keepers pull them to `vdd` for 16 clocks while the loop switch holds the preamp, then let go while
+the loop is still held, and the loop is released one lead period before the first strobe.
+
+The `startup` bench runs supply ramps of 1 us, 200 us, 1 ms and 10 ms with the bias ramped along,
+and the bias arriving 100 us after a settled supply, and takes the slowest settling. The
+`inj_powerup` bench fires code 7 after each of those ramps, after a 10 us dip to 1.0 V and after the
+supply is moved from 1.62 to 1.98 V, each time after the reset's release, and compares it with code 7
+from the operating point.
 
 The `supply` bench turns ripple on the bench's supply source into the input charge that 1 mV of it
 looks like at `smp`, from 10 kHz to 100 MHz. The input device's drain sits under an NMOS cascode
