@@ -19,9 +19,10 @@ further.
  charge pulse            Cf 400 fF MIM      R2 || C2 feedback      follower       (bench load)
         ^                Mf feedback pfet   (res_high_po, MIM)
         |                    ^
-   injector, 3-bit MIM   fbbias: replica of Mf, level shift, nA mirror, all bias voltages
-        ^
-   pintail_testctl (SystemVerilog) <-- bunch clock 40 MHz, test_en, period
+   injector, 3-bit MIM   fbbias: replica of Mf, level shift, nA mirror, all bias voltages,
+        ^                        and the loop reset switch across Mf  <-- por: power-on reset
+        |                                                                   |  (por_n)
+   pintail_testctl (SystemVerilog) <-- bunch clock 40 MHz, test_en, period <-+  --> ready
 ```
 
 The datasheet, with every figure's source and run, the plots, the levels and the tester's record
