@@ -95,8 +95,9 @@ Output load              nfet switch, 1 pF   nfet_01v8_lvt 20/0.15 and a cap_mim
 The five corners of the tables are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, R and C high), ss_hot
 (1.62 V, 70 C, R and C high), ff_hot (1.98 V, 70 C, R and C low) and ff_hot_low (1.62 V, 70 C, R
 and C low). Mismatch rows take ten fixed seeds at tt. The short benches were also run at 36
-crossings of the ranges at commit 5ba5759, before the input cascode and the keeper timer, which
-``doc/crossings.rst`` lists. That run has not been repeated on the present channel.
+crossings of the ranges at commit 5ba5759, before the input cascode and the reset cell, which
+``doc/crossings.rst`` lists. That run has not been repeated on the present channel. The reset cell's
+own bench was run at the same crossings at commit 2b35e3e, and every one of its rows is met there.
 
 The bias reference sets every current of the channel, so the supply power follows it. The power row
 (1.8 mW at tt) holds only up to about 10.2 uA, which is why the reference must be within 2% of
@@ -134,9 +135,10 @@ Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit 74f1f47 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
-``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The datasheet
-run was made on the same circuits. "Worst" is the value nearest to or furthest past the limit over
+commit c0a85e2 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The plots
+come from the datasheet run, made at commit 31700bf before the reset cell and the entry refresh,
+except where a plot says otherwise. "Worst" is the value nearest to or furthest past the limit over
 the five corners, or over the ten mismatch samples at tt for the rows marked (mm). The
 rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
 
@@ -154,276 +156,332 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
    * - ``enc_10pf``
      - ENC at 10 pF, ``.noise``, injector off
      - ≤ 1500 e
-     - 1182
-     - 1380 (ff_hot_low)
+     - 1183
+     - 1381 (ff_hot_low)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
      - 19.1
      - 23.5 (ss_hot, 20 pF)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
-     - 8.94, 12.5
+     - 8.93, 12.5
      - 22.8 (ss_hot, 20 pF)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
-     - 0.674
-     - 1.74 (ff_hot)
+     - 0.663
+     - 1.7 (ff_hot)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
-     - 2.04
-     - 2.79 (ss_cold)
+     - 2.03
+     - 2.77 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
-     - 0.266
-     - 4.73 (ff_hot_low)
+     - 0.392
+     - 4.89 (ff_hot_low)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
-     - 0.653
-     - 1.20 (ff_hot)
+     - 0.633
+     - 1.16 (ff_hot)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
-     - 1.763
-     - tt only
+     - 1.764
+     - 1.764 (tt)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
-     - 49.3
-     - tt only
+     - 49.1
+     - 49.1 (tt, 10 pF)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
-     - 0.484
-     - 0.432 (ss_hot)
+     - 0.483
+     - 0.431 (ss_hot)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
-     - 64.1, 99.3
-     - 63.3 (ss_cold, 5 pF)
+     - 64.3, 99.3
+     - 63.6 (ss_cold, 5 pF)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
-     - 88.9
-     - 84.0 (ss_cold)
+     - 89.0
+     - 84.1 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
-     - 107
-     - 165 (ss_cold)
+     - 90.0
+     - 141 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.906 (sample 5)
+     - 0.886 (sample 5)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
-     - 0.475 (sample 6)
+     - 0.478 (sample 1)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
-     - 2.13 (sample 2)
+     - 2.08 (sample 5)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
-     - 0.473 (sample 6)
+     - 0.583 (sample 1)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.836 (sample 5)
+     - 0.85 (sample 5)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
-     - 0.69
-     - 0.85 (ff_hot_low)
+     - 0.688
+     - 0.845 (ff_hot_low)
      - model and extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
-     - 1174
+     - 1175
      - 1367 (ff_hot_low)
      - model
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
-     - 3.96
+     - 4.38
      - one run
      - routed layout, OpenROAD
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
-     - 0.416
+     - 0.413
      - one run
      - routed layout, OpenROAD
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
-     - 4.56
+     - 4.81
      - one run
      - routed layout, OpenROAD
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
-     - 0.16
+     - 0.157
      - one run
      - routed layout, OpenROAD
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
-     - 0.064
-     - 0.126 (ss_hot)
+     - 0.0582
+     - 0.132 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``inj_powerup``
-     - code 7 after a supply ramp against code 7 from the operating point
+     - code 7 after the reset's release, seven supply histories, against the operating point
      - ≤ 1 %
-     - 0.0058
-     - 0.0080 (ss_hot)
+     - 0.00681
+     - 0.00966 (ff_hot_low)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``supply_rejection``
      - input charge of 1 mV of supply ripple, worst from 10 kHz to 100 MHz
      - ≤ 250 e/mV
-     - 49.4
-     - 57.4 (ss_cold)
+     - 51.8
+     - 61.6 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``pm_replica``
      - phase margin of the replica amplifier's loop
      - ≥ 60 deg
      - 85.1
-     - 85.0 (ss_cold)
+     - 85.1 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
-     - 5.16
+     - 5.15
      - 4.86 (ss_cold)
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
-     - 2.32
-     - 2.06 (ss_hot)
+     - 2.31
+     - 2.05 (ss_hot)
      - extracted cell
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted cell
-     - CI, 74f1f47
+     - CI, c0a85e2
+   * - ``por_trip_rise``
+     - supply at which the reset's comparator trips, rising
+     - 1.0 to 1.5 V
+     - 1.300
+     - 1.315 (ss_cold)
+     - schematic (``por``)
+     - CI, c0a85e2
+   * - ``por_trip_fall``
+     - supply at which it drops again, falling
+     - ≥ 1.05 V
+     - 1.220
+     - 1.179 (ff_hot_low)
+     - schematic (``por``)
+     - CI, c0a85e2
+   * - ``por_hysteresis``
+     - rising trip less falling trip
+     - ≥ 0.05 V
+     - 0.080
+     - 0.080 (tt)
+     - schematic (``por``)
+     - CI, c0a85e2
+   * - ``por_delay``
+     - supply and bias present to the loop's release
+     - 20 to 100 us
+     - 45.4
+     - 69.0 (ss_hot)
+     - schematic (``por``)
+     - CI, c0a85e2
+   * - ``por_ready_delay``
+     - loop's release to the rise of ``por_n``
+     - 30 to 100 us
+     - 51.9
+     - 78.4 (ss_hot)
+     - schematic (``por``)
+     - CI, c0a85e2
+   * - ``por_current``
+     - reset cell's supply current after the release
+     - ≤ 1 uA
+     - 0.227
+     - 0.347 (ff_hot)
+     - schematic (``por``)
+     - CI, c0a85e2
+   * - ``por_dip_restart``
+     - a 10 us dip to 1.0 V restarts the reset
+     - ≥ 1
+     - 1
+     - 1 (every corner)
+     - schematic (``por``)
+     - CI, c0a85e2
+   * - ``por_trip_rise_mm``
+     - rising trip under mismatch (mm)
+     - 1.0 to 1.5 V
+     -
+     - 1.308 (sample 5)
+     - schematic (``por``)
+     - CI, c0a85e2
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
      - 71.7
-     - 85.0 (ff_hot_low), missed
+     - 84.9 (ff_hot_low), missed
      - extracted core
-     - CI, 74f1f47
+     - CI, c0a85e2
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
      - 3.18
      - 4.18 (ss_hot)
      - model
-     - CI, 74f1f47
+     - CI, c0a85e2
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -550,15 +608,15 @@ from the same deck. The input device's drain sits under an NMOS cascode whose ga
 device's gate-drain capacitance. What the fold still draws enters inside the preamp's loop, which
 returns it, and a 45 fF capacitor from ``vdd`` to ``pre`` cancels about half of that.
 
-============  =================  ==================  ==========
-Corner        Worst, e per mV    At 40 MHz, e per mV Worst at
-============  =================  ==================  ==========
-tt            49.4               43.2                5.6 MHz
-ss_cold       60.0               35.9                7.1 MHz
-ss_hot        51.7               42.0                4.2 MHz
-ff_hot        51.9               50.5                47 MHz
-ff_hot_low    43.8               43.0                45 MHz
-============  =================  ==================  ==========
+============  =================  ====================  ==========
+Corner        Worst, e per mV    At 40 MHz, e per mV   Worst at
+============  =================  ====================  ==========
+tt            49.4               43.2                  5.6 MHz
+ss_cold       60.0               35.9                  7.1 MHz
+ss_hot        51.7               42.0                  4.2 MHz
+ff_hot        51.9               50.5                  47 MHz
+ff_hot_low    43.8               43.0                  45 MHz
+============  =================  ====================  ==========
 
 The figures come from the datasheet run (10 kHz to 100 MHz, extracted core). Before the cascode the
 same bench read 2724 e/mV at tt and 2777 e/mV at ff_hot.
@@ -571,21 +629,53 @@ same bench read 2724 e/mV at tt and 2777 e/mV at ff_hot.
 Power-up
 ~~~~~~~~
 
-Each injector unit is a MIM in series with an nfet gate, and the node between them has no DC path
-but the leakage of a keeper pfet. A start-up timer (two long pfets on ``vbp`` charging a 1 pF MIM)
-holds the keepers on while the supply comes up, so the nodes follow ``vdd``, and releases them 35 to
-50 us after the ramp. From then on the keepers are off in either direction, as the operating point
-has them, and test-mode entry moves nothing. The ``inj_powerup`` bench fires code 7 one lead period
-(800 ns) after test-mode entry, once from the operating point and once 200 us after a supply ramp
-from zero. The two peaks agree within 0.008% at every corner (CI run at 74f1f47, extracted core),
-where they differed by 65 to 71% before the timer.
+The reset cell ``por`` holds the channel in reset while ``vdd`` is below its trip level or the bias
+reference is absent, and for a delay after both are present. During the reset ``loop_rst`` closes
+an nfet switch across the feedback transistor Mf, so that ``in`` and ``pre`` come up together at the
+input device's level whatever the supply's ramp. A second, later release (``por_n``) resets the
+controller, whose ``ready`` output rises three clocks after it. A ``test_en`` that is already high
+starts test mode only then. A dip below the falling trip starts both delays again. Once released,
+``loop_rst`` sits at ``vss`` and the cell draws only its bias leg.
 
-The timer counts from the moment that ``vbp`` comes up. It covers supply ramps of up to 100 us in
-single runs (tt and ss_cold). A ramp of 200 us leaves the nodes near 1.35 V, because the keepers
-are off before the supply has arrived, and code 7 then injects less than its nominal charge until
-leakage lifts the nodes. A slower supply needs a power-on reset that waits for it to settle.
-Holding ``ibias`` off until then should serve, because the timer starts with ``vbp``, but that
-case has not been simulated.
+==============================  ============  ======================  ==============
+Figure                          tt            Over the five corners   Limit
+==============================  ============  ======================  ==============
+Trip, rising                    1.300 V       1.261 to 1.315 V        1.0 to 1.5 V
+Trip, falling                   1.220 V       1.179 to 1.234 V        1.05 V or more
+Hysteresis                      80 mV         80 to 84 mV             50 mV or more
+Delay to the loop's release     45.4 us       39.2 to 69.0 us         20 to 100 us
+Then to ``por_n``               51.9 us       45.0 to 78.4 us         30 to 100 us
+``loop_rst`` fall, 10 to 90%    331 ns        224 to 407 ns
+Current after the release       0.23 uA       0.19 to 0.35 uA         1 uA or less
+==============================  ============  ======================  ==============
+
+The figures come from the ``por`` bench in the CI run at c0a85e2 (schematic). Ten mismatch samples
+at tt put the rising trip at 1.288 to 1.308 V. The bench reads the trip on a slow supply ramp up and
+down with the bias on, the delays after a ramp and after the bias is stepped on a settled supply,
+and the restart after a 10 us dip to 1.0 V.
+
+The injector's series-gate nodes have no DC path but the leakage of a keeper pfet, so they keep
+whatever level the supply's history has left. The controller therefore refreshes them at every
+test-mode entry (see Test mode), and code 7 after any supply history matches code 7 from the
+operating point. The ``startup`` bench takes the slowest settling of ``smp``, ``pre`` against ``in``
+and ``vfb`` over five cases, and ``inj_powerup`` fires code 7 after the reset's release in seven.
+Figures from the CI run at c0a85e2, extracted core, with start-up counted from the ramp's end or the
+bias's arrival:
+
+===================================  ==========  ================  ==========  ====================
+Case                                 Start-up    Worst             Code 7      Worst
+===================================  ==========  ================  ==========  ====================
+Ramp of 1 us, bias along             90 us       114 us (ss_hot)   0.0013%     0.0097% (ff_hot_low)
+Ramp of 200 us, bias along           86 us       87 us (ss_cold)   0.0004%     0.0087% (ff_hot_low)
+Ramp of 1 ms, bias along             73 us       141 us (ss_cold)  0.0068%     0.0073% (ff_hot)
+Ramp of 10 ms, bias along            30 us       86 us (ss_cold)   0.0060%     0.0060% (tt)
+Bias 100 us after the supply         86 us       126 us (ss_hot)
+Dip to 1.0 V for 10 us                                             0.0060%     0.0079% (ff_hot_low)
+Supply moved from 1.62 to 1.98 V                                   0.0017%     0.0054% (ff_hot)
+===================================  ==========  ================  ==========  ====================
+
+The start-up row allows 200 us and the power-up row 1%. Without the reset cell, a 200 us ramp
+left ``in`` high for 288 to 1062 us after the ramp, and code 7 fired 200 us after it read 97% low.
 
 Power
 ~~~~~

@@ -31,61 +31,70 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit 74f1f47 on 2026-12-21 (8 cores, empty HOME, 1290 s). The preamp
+clone of this repository at commit c0a85e2 on 2026-12-21 (8 cores, empty HOME, 1840 s). The preamp
 and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
 (Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
-their schematics, with junction areas and estimated wire loads. signoff's own table reads "on the
-schematic" for these rows and notes that the shaper, buffer and injector come from SPICE; the
-source column here says "extracted core". The rows `model_agreement`, `model_enc_10pf` and `pileup`
-come from the model, fitted by the `model` bench from block runs of the extracted core at the same
-corner. The tt column gives the value at the typical corner (two values where the row is taken at
-two detector capacitances, 5 and 20 pF). "Worst" is the value nearest to or furthest past its
-limit over the five corners (tt, ss_cold, ss_hot, ff_hot and ff_hot_low) or over the ten mismatch
-samples at tt. `vfb_min`, `stray_pulse`, `preamp_resistor_noise`, `model_enc_10pf`,
-`ctl_reset_idle`, `inj_powerup`, `supply_rejection` and `pm_replica` are the project's own rows, and `preamp_charge_gain` and `fbbias_vfb` are the rows
-on each drawn cell alone (`signoff/core.toml`); the rest are the specification's. Both runs end in
-`SIGNOFF PASS`.
+their schematics, with junction areas and estimated wire loads, and the reset cell `por` from its
+schematic. signoff's own table reads "on the schematic" for these rows and notes which cells come
+from SPICE; the source column here says "extracted core". The rows `model_agreement`,
+`model_enc_10pf` and `pileup` come from the model, fitted by the `model` bench from block runs of
+the extracted core at the same corner. The tt column gives the value at the typical corner (two
+values where the row is taken at two detector capacitances, 5 and 20 pF). "Worst" is the value
+nearest to or furthest past its limit over the five corners (tt, ss_cold, ss_hot, ff_hot and
+ff_hot_low) or over the ten mismatch samples at tt. `vfb_min`, `stray_pulse`,
+`preamp_resistor_noise`, `model_enc_10pf`, `ctl_reset_idle`, `inj_powerup`, `supply_rejection`,
+`pm_replica` and the `por_` rows are the project's own rows, and `preamp_charge_gain` and
+`fbbias_vfb` are the rows on each drawn cell alone (`signoff/core.toml`); the rest are the
+specification's. Both runs end in `SIGNOFF PASS`, and all five planted faults are caught.
 
 | Row | Limit | tt | Worst (where) | Status | Source |
 |---|---|---|---|---|---|
-| `enc_10pf` | ≤ 1500 e | 1182 | 1380 (ff_hot_low) | met | extracted core |
+| `enc_10pf` | ≤ 1500 e | 1183 | 1381 (ff_hot_low) | met | extracted core |
 | `peaking_20pf` | ≤ 25 ns | 19.1 | 23.5 (ss_hot cdet=20p) | met | extracted core |
-| `residue_50ns` | ≤ 40 % | 8.94, 12.5 | 22.8 (ss_hot cdet=20p) | met | extracted core |
-| `linearity` | ≤ 2 % FS | 0.674 | 1.74 (ff_hot) | met | extracted core |
-| `leakage_50na` | ≤ 10 % | 2.04 | 2.79 (ss_cold) | met | extracted core |
-| `inj_fullscale` | ≤ 10 % | 0.266 | 4.73 (ff_hot_low) | met | extracted core |
-| `inj_steps` | ≤ 2 % FS | 0.653 | 1.20 (ff_hot) | met | extracted core |
-| `power` | ≤ 1.8 mW | 1.763 | 1.763 (tt) | met | extracted core |
-| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.3 | 49.3 (tt cdet=10p) | met | extracted core |
-| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.484 | 0.432 (ss_hot) | met | extracted core |
+| `residue_50ns` | ≤ 40 % | 8.93, 12.5 | 22.8 (ss_hot cdet=20p) | met | extracted core |
+| `linearity` | ≤ 2 % FS | 0.663 | 1.7 (ff_hot) | met | extracted core |
+| `leakage_50na` | ≤ 10 % | 2.03 | 2.77 (ss_cold) | met | extracted core |
+| `inj_fullscale` | ≤ 10 % | 0.392 | 4.89 (ff_hot_low) | met | extracted core |
+| `inj_steps` | ≤ 2 % FS | 0.633 | 1.16 (ff_hot) | met | extracted core |
+| `power` | ≤ 1.8 mW | 1.764 | 1.764 (tt) | met | extracted core |
+| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.1 | 49.1 (tt cdet=10p) | met | extracted core |
+| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.483 | 0.431 (ss_hot) | met | extracted core |
 | `testmode` | ≥ 8 strobes | 8 | 8 (every corner) | met | extracted core |
-| `pm_preamp` | ≥ 60 deg | 64.1, 99.3 | 63.3 (ss_cold cdet=5p) | met | extracted core |
-| `pm_shaper` | ≥ 60 deg | 88.9 | 84.0 (ss_cold) | met | extracted core |
-| `startup` | ≤ 200 us | 107 | 165 (ss_cold) | met | extracted core |
-| `linearity_mm` | ≤ 2 % FS |  | 0.906 (tt sample 5) | met | extracted core |
-| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.475 (tt sample 6) | met | extracted core |
-| `leakage_50na_mm` | ≤ 10 % |  | 2.13 (tt sample 2) | met | extracted core |
-| `inj_fullscale_mm` | ≤ 10 % |  | 0.473 (tt sample 6) | met | extracted core |
-| `inj_steps_mm` | ≤ 2 % FS |  | 0.836 (tt sample 5) | met | extracted core |
-| `model_agreement` | ≤ 5 % | 0.69 | 0.85 (ff_hot_low) | met | model against extracted core |
+| `pm_preamp` | ≥ 60 deg | 64.3, 99.3 | 63.6 (ss_cold cdet=5p) | met | extracted core |
+| `pm_shaper` | ≥ 60 deg | 89.0 | 84.1 (ss_cold) | met | extracted core |
+| `startup` | ≤ 200 us | 90.0 | 141 (ss_cold) | met | extracted core |
+| `linearity_mm` | ≤ 2 % FS |  | 0.886 (tt sample 5) | met | extracted core |
+| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.478 (tt sample 1) | met | extracted core |
+| `leakage_50na_mm` | ≤ 10 % |  | 2.08 (tt sample 5) | met | extracted core |
+| `inj_fullscale_mm` | ≤ 10 % |  | 0.583 (tt sample 1) | met | extracted core |
+| `inj_steps_mm` | ≤ 2 % FS |  | 0.85 (tt sample 5) | met | extracted core |
+| `model_agreement` | ≤ 5 % | 0.688 | 0.845 (ff_hot_low) | met | model against extracted core |
 | `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
 | `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
 | `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
-| `ctl_setup_slow` | ≥ 0 ns | 3.96 | one run | met | OpenROAD flow |
-| `ctl_hold_slow` | ≥ 0 ns | 0.416 | one run | met | OpenROAD flow |
-| `ctl_setup_fast` | ≥ 0 ns | 4.56 | one run | met | OpenROAD flow |
-| `ctl_hold_fast` | ≥ 0 ns | 0.16 | one run | met | OpenROAD flow |
-| `enc_slope` | ≤ 60 e/pF | 71.7 | 85.0 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
+| `ctl_setup_slow` | ≥ 0 ns | 4.38 | one run | met | OpenROAD flow |
+| `ctl_hold_slow` | ≥ 0 ns | 0.413 | one run | met | OpenROAD flow |
+| `ctl_setup_fast` | ≥ 0 ns | 4.81 | one run | met | OpenROAD flow |
+| `ctl_hold_fast` | ≥ 0 ns | 0.157 | one run | met | OpenROAD flow |
+| `enc_slope` | ≤ 60 e/pF | 71.7 | 84.9 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
 | `pileup` | ≤ 5 % | 3.18 | 4.18 (ss_hot) | stretch, met | model |
 | `vfb_min` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted core |
-| `stray_pulse` | ≤ 0.25 MIP | 0.064 | 0.126 (ss_hot) | met | extracted core |
-| `preamp_resistor_noise` | ≥ 1 % | 5.16 | 4.86 (ss_cold) | met | extracted core |
-| `model_enc_10pf` | ≤ 1500 e | 1174 | 1367 (ff_hot_low) | met | model |
+| `stray_pulse` | ≤ 0.25 MIP | 0.0582 | 0.132 (ss_cold) | met | extracted core |
+| `preamp_resistor_noise` | ≥ 1 % | 5.15 | 4.86 (ss_cold) | met | extracted core |
+| `model_enc_10pf` | ≤ 1500 e | 1175 | 1367 (ff_hot_low) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
-| `inj_powerup` | ≤ 1 % | 0.0058 | 0.0080 (ss_hot) | met | extracted core |
-| `supply_rejection` | ≤ 250 e/mV | 49.4 | 57.4 (ss_cold) | met | extracted core |
-| `pm_replica` | ≥ 60 deg | 85.1 | 85.0 (ss_cold) | met | extracted core |
-| `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.32 | 2.06 (ss_hot) | met | extracted cell |
+| `inj_powerup` | ≤ 1 % | 0.00681 | 0.00966 (ff_hot_low) | met | extracted core |
+| `supply_rejection` | ≤ 250 e/mV | 51.8 | 61.6 (ss_cold) | met | extracted core |
+| `pm_replica` | ≥ 60 deg | 85.1 | 85.1 (ss_cold) | met | extracted core |
+| `por_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.300 | 1.315 (ss_cold) | met | schematic (`por`) |
+| `por_trip_fall` | ≥ 1.05 V | 1.220 | 1.179 (ff_hot_low) | met | schematic (`por`) |
+| `por_hysteresis` | ≥ 0.05 V | 0.080 | 0.080 (tt) | met | schematic (`por`) |
+| `por_delay` | ≥ 20 and ≤ 100 us | 45.4 | 69.0 (ss_hot) | met | schematic (`por`) |
+| `por_ready_delay` | ≥ 30 and ≤ 100 us | 51.9 | 78.4 (ss_hot) | met | schematic (`por`) |
+| `por_current` | ≤ 1 uA | 0.227 | 0.347 (ff_hot) | met | schematic (`por`) |
+| `por_dip_restart` | ≥ 1 | 1 | 1 (every corner) | met | schematic (`por`) |
+| `por_trip_rise_mm` | ≥ 1.0 and ≤ 1.5 V |  | 1.308 (tt sample 5) | met | schematic (`por`) |
+| `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.31 | 2.05 (ss_hot) | met | extracted cell |
 | `fbbias_vfb` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted cell |
 
 The ENC is a `.noise` estimate at the sampling capacitor with the injector off, divided by the
@@ -145,7 +154,22 @@ The `startup` bench runs supply ramps of 1 us, 200 us, 1 ms and 10 ms with the b
 and the bias arriving 100 us after a settled supply, and takes the slowest settling. The
 `inj_powerup` bench fires code 7 after each of those ramps, after a 10 us dip to 1.0 V and after the
 supply is moved from 1.62 to 1.98 V, each time after the reset's release, and compares it with code 7
-from the operating point.
+from the operating point. The CI run above gives these figures (extracted core, reset cell from its
+schematic); start-up is counted from the ramp's end or the bias's arrival.
+
+| Case | Start-up at tt (us) | Worst (us) | Code 7 against `.op` at tt (%) | Worst (%) |
+|---|---|---|---|---|
+| Ramp of 1 us, bias along | 90 | 114 (ss_hot) | 0.0013 | 0.0097 (ff_hot_low) |
+| Ramp of 200 us, bias along | 86 | 87 (ss_cold) | 0.0004 | 0.0087 (ff_hot_low) |
+| Ramp of 1 ms, bias along | 73 | 141 (ss_cold) | 0.0068 | 0.0073 (ff_hot) |
+| Ramp of 10 ms, bias along | 30 | 86 (ss_cold) | 0.0060 | 0.0060 (tt) |
+| Bias 100 us after a settled supply | 86 | 126 (ss_hot) | | |
+| 10 us dip to 1.0 V after power-up | | | 0.0060 | 0.0079 (ff_hot_low) |
+| Supply moved from 1.62 to 1.98 V | | | 0.0017 | 0.0054 (ff_hot) |
+
+Before the reset cell, a 200 us ramp left `in` high for 288 to 1062 us after the ramp, and code 7
+fired 200 us after it read 97% low. A supply moved from 1.62 to 1.98 V left code 7 0.9 to 1.1%
+low.
 
 The `supply` bench turns ripple on the bench's supply source into the input charge that 1 mV of it
 looks like at `smp`, from 10 kHz to 100 MHz. The input device's drain sits under an NMOS cascode
@@ -240,6 +264,13 @@ the list is the stretch row `enc_slope`, which is missed at every corner (85 e/p
 `doc/attempts/inj_fullscale.rst`. Design failures met on the way, with their causes and fixes, are
 in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
+Some checks of the power-on work were not made. The reset cell is a schematic, with no wire
+estimates, until it is drawn with the shaper, buffer and injector. Its recovery when the bias
+reference disappears after the release was not simulated (a leaker then pulls the trip
+comparator's output low slowly). `startup` and `inj_powerup` have no mismatch rows, and
+`make crossings` has not been run as a whole since the input cascode, so only the reset cell's own
+bench has been run at the crossings. The tester's transistor record still comes from 58cdd24.
+
 One of the project's own test cases fails and stays in as a listed miss (an expected failure in
 pytest, which does not fail CI):
 
@@ -256,10 +287,26 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` took 1290 s of wall time on this machine's 8 cores at commit 74f1f47, from
-a clean clone with an empty HOME. `signoff run signoff/pintail.toml` reported 696 s for its spec
-check (it runs the benches in parallel, the `model` bench about 2.5 minutes a corner among them) and
-467 s for its three planted faults, of which the ENC fault reruns the `model` bench at all five
-corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS and the layout fault. The
-controller's flow alone took 2 to 3 minutes on 2 and on 8 cores. A 2-core machine has not run the
-whole of CI yet.
+The whole of `.ci/run` took 1840 s of wall time on this machine's 8 cores at commit c0a85e2, from
+a clean clone with an empty HOME, which is just past the 30 minutes that CI aims at.
+`signoff run signoff/pintail.toml` reported 1090 s for its spec check (it runs the benches in
+parallel) and 568 s for its four planted faults, of which the ENC fault reruns the `model` bench
+at all five corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS and the
+layout fault. The wall time of each run in that spec check, with every core busy, was:
+
+| Bench | Each corner (s) |
+|---|---|
+| `testmode` | 603 to 652 |
+| `model` | 195 to 264 |
+| `inj_powerup` | 224 to 236 |
+| `injection` | 76 to 85 |
+| `linearity` | 64 to 71 |
+| `startup` | 50 to 57 |
+| `por` | 43 to 51 |
+| `noise` | 29 to 31 |
+| `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 20 or less |
+| `ctl_flow` | 281 (one run) |
+
+`testmode` is the longest. A single `signoff sim` run of it at tt took 3.6 minutes while other
+simulations shared the machine, against 2.6 minutes alone before the entry got its refresh and
+hold stretches (800 ns more of the channel under the controller). A 2-core machine has not run the whole of CI yet.
