@@ -444,12 +444,9 @@ def bias_range(folder):
     with reading(folder):
         for text in BIAS_REFERENCES:
             table = read_table(folder / f"bias_pulse_{text}.dat", ["time", "v(smp)"])
-            idle = table["time"] <= measure.CHARGE_START
             peak = measure.pulse(table["time"], table["v(smp)"], measure.CHARGE_START)["peak"]
             power = measure.number_file(folder / f"bias_power_{text}.txt")
             noise = measure.number_file(folder / f"bias_noise_{text}.txt")
-            if np.count_nonzero(idle) < 2:
-                raise DatasheetError(f"bias_pulse_{text}.dat: no idle stretch before the charge")
             figures[f"power_{text}_mw"] = 1e3 * power
             figures[f"peak_{text}_mv"] = 1e3 * peak
             figures[f"enc_{text}_e"] = measure.enc(noise, peak, measure.MIP_ELECTRONS)

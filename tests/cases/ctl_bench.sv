@@ -365,6 +365,21 @@ module ctl_bench;
         end
     endtask
 
+    // Both resets overlapping: the one asserted first is released first, and
+    // the controller stays idle until the other lets go.
+    task automatic overlap_resets(input logic por_last);
+        #3 if (por_last) rst_n = 1'b0; else por_n = 1'b0;
+        wait_clocks(2);
+        #5 if (por_last) por_n = 1'b0; else rst_n = 1'b0;
+        wait_clocks(2);
+        #2 if (por_last) rst_n = 1'b1; else por_n = 1'b1;
+        wait_clocks(4);
+        #1 check_idle(por_last ? "por_n held after rst_n" : "rst_n held after por_n");
+        #5 if (por_last) por_n = 1'b1; else rst_n = 1'b1;
+        check_release(por_last ? "por_n released last" : "rst_n released last", 1'b1);
+        wait_clocks(EntryClocks + 16 * 3);
+    endtask
+
     // Counts the rising edges from the synchronized test_en edge to each
     // entry event.
     task automatic check_entry(input logic [7:0] setting);
@@ -557,29 +572,9 @@ module ctl_bench;
         check_release("por_n in a run", 1'b1);
         wait_clocks(EntryClocks + 16 * 5);
 
-        // rst_n and por_n overlapping, por_n released last
-        #3 rst_n = 1'b0;
-        wait_clocks(2);
-        #5 por_n = 1'b0;
-        wait_clocks(2);
-        #2 rst_n = 1'b1;
-        wait_clocks(4);
-        #1 check_idle("por_n held after rst_n");
-        #5 por_n = 1'b1;
-        check_release("por_n released last", 1'b1);
-        wait_clocks(EntryClocks + 16 * 3);
-
-        // rst_n and por_n overlapping, rst_n released last
-        #3 por_n = 1'b0;
-        wait_clocks(2);
-        #5 rst_n = 1'b0;
-        wait_clocks(2);
-        #2 por_n = 1'b1;
-        wait_clocks(4);
-        #1 check_idle("rst_n held after por_n");
-        #5 rst_n = 1'b1;
-        check_release("rst_n released last", 1'b1);
-        wait_clocks(EntryClocks + 16 * 3);
+        // rst_n and por_n overlapping, each one released last
+        overlap_resets(1'b1);
+        overlap_resets(1'b0);
         set_enable(1'b0, 3.0);
         wait_idle();
 
