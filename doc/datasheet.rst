@@ -103,7 +103,7 @@ The bias reference sets every current of the channel, so the supply power follow
 (1.8 mW at tt) holds only up to about 10.2 uA, which is why the reference must be within 2% of
 10 uA. Over a wider range the channel keeps working, with more noise and a little less gain at the
 low end. The figures are at tt and 10 pF, from the datasheet bench ``benches/datasheet/bias_range.sp``
-(extracted core, ``signoff sim doc/datasheet.toml bias_range --corner tt`` at commit 2b35e3e).
+(extracted core, ``signoff sim doc/datasheet.toml bias_range --corner tt`` at commit 7f41db6).
 
 ================  ============  ===========  ==============
 ``ibias``         Power (mW)    1 MIP (mV)   ENC at 10 pF
