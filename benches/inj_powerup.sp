@@ -1,16 +1,17 @@
 * pintail-front injector after power-up: code 7 after the reset's release, from each supply history, against the operating point
 .param cdet=10p
 .param a0=1 b0=0 a1=1 b1=0 amid=1 bmid=0 a2=1 b2=0
-.param tramp=1u tmove=1 tedge=1u twidth=1u ibias0=10u tentry=1u
+.param tramp=1u tbias=1p tmove=1 tedge=1u twidth=1u ibias0=10u tentry=1u
 .include $ROOT/spice/channel.spice
 Xdut in out ibias vinj inj_en inj_fire0 inj_fire1 inj_fire2 refresh hold por_n vdd vss channel
 
 * supply: from v0, ramped to v1, then moved through vmid to v2 (a dip or a step); each level is a*vdd + b
+* reference: ramped along the supply from tbias on
 .param v0={a0*vdd+b0} v1={a1*vdd+b1} vmid={amid*vdd+bmid} v2={a2*vdd+b2}
 Vsupply vdd_source 0 PWL(0 {v0} {tramp} {v1} {tmove} {v1} {tmove+tedge} {vmid} {tmove+tedge+twidth} {vmid} {tmove+2*tedge+twidth} {v2})
 Rsupply vdd_source vdd 1
 Vground vss 0 0
-Ibias vdd ibias PWL(0 {ibias0} {tramp} 10u)
+Ibias vdd ibias PWL(0 {ibias0} {tbias} {ibias0} {tbias+tramp} 10u)
 Rbias vdd ibias 1G
 Vinj vinj_source 0 0.5
 Rinj vinj_source vinj 100
@@ -104,10 +105,18 @@ reset
 tran 0.05n 10301.4u 0 1u uic
 wrdata inj_powerup_ramp_10ms.dat v(smp) v(por_n) v(vdd) v(xdut.xinjector.bottom0a) v(xdut.xinjector.bottom1a) v(xdut.xinjector.bottom1b) v(xdut.xinjector.bottom2a) v(xdut.xinjector.bottom2b) v(xdut.xinjector.bottom2c) v(xdut.xinjector.bottom2d)
 
+* bias 100 us after a settled supply
+alterparam tramp=1u
+alterparam tbias=101u
+alterparam tentry=402u
+reset
+tran 0.05n 403.4u 0 1u uic
+wrdata inj_powerup_bias_late.dat v(smp) v(por_n) v(vdd) v(xdut.xinjector.bottom0a) v(xdut.xinjector.bottom1a) v(xdut.xinjector.bottom1b) v(xdut.xinjector.bottom2a) v(xdut.xinjector.bottom2b) v(xdut.xinjector.bottom2c) v(xdut.xinjector.bottom2d)
+
 * 10 us dip to 1.0 V after power-up
 alterparam amid=0
 alterparam bmid=1
-alterparam tramp=1u
+alterparam tbias=1p
 alterparam tmove=300u
 alterparam twidth=10u
 alterparam tentry=612u

@@ -28,7 +28,8 @@ STARTUP_CASES = {"ramp_1us": 1e-6, "ramp_200us": 200e-6, "ramp_1ms": 1e-3, "ramp
 # injector after power-up: test-mode entry of each case, and the case whose code 7 it is held against;
 # code 7 fires after the refresh, the hold and one lead period, and the series-gate nodes are read just before
 POWERUP_CASES = {"op": (1e-6, None), "op_high": (1e-6, None), "ramp_1us": (301e-6, "op"), "ramp_200us": (500e-6, "op"),
-                 "ramp_1ms": (1.3e-3, "op"), "ramp_10ms": (10.3e-3, "op"), "dip": (612e-6, "op"),
+                 "ramp_1ms": (1.3e-3, "op"), "ramp_10ms": (10.3e-3, "op"), "bias_late": (402e-6, "op"),
+                 "dip": (612e-6, "op"),
                  "step": (611e-6, "op_high")}
 POWERUP_FIRE_DELAY = 1.2e-6
 POWERUP_NODES = [f"v(xdut.xinjector.bottom{unit})" for unit in ("0a", "1a", "1b", "2a", "2b", "2c", "2d")]
