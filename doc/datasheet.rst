@@ -135,7 +135,7 @@ Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit c0a85e2 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+commit 2ba65a9 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
 ``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The plots
 come from the datasheet run, made at commit 31700bf before the reset cell and the entry refresh,
 except where a plot says otherwise. "Worst" is the value nearest to or furthest past the limit over
@@ -159,329 +159,329 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
      - 1183
      - 1381 (ff_hot_low)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
      - 19.1
      - 23.5 (ss_hot, 20 pF)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
      - 8.93, 12.5
      - 22.8 (ss_hot, 20 pF)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
      - 0.663
      - 1.7 (ff_hot)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
      - 2.03
      - 2.77 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
      - 0.392
      - 4.89 (ff_hot_low)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
      - 0.633
      - 1.16 (ff_hot)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
      - 1.764
      - 1.764 (tt)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
      - 49.1
      - 49.1 (tt, 10 pF)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
      - 0.483
      - 0.431 (ss_hot)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
      - 64.3, 99.3
      - 63.6 (ss_cold, 5 pF)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
      - 89.0
      - 84.1 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
      - 90.0
      - 141 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
      - 0.886 (sample 5)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
      - 0.478 (sample 1)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
      - 2.08 (sample 5)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
      - 0.583 (sample 1)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
      - 0.85 (sample 5)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
      - 0.688
      - 0.845 (ff_hot_low)
      - model and extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
      - 1175
      - 1367 (ff_hot_low)
      - model
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
      - 4.38
      - one run
      - routed layout, OpenROAD
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
      - 0.413
      - one run
      - routed layout, OpenROAD
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
      - 4.81
      - one run
      - routed layout, OpenROAD
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
      - 0.157
      - one run
      - routed layout, OpenROAD
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
      - 0.0582
      - 0.132 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``inj_powerup``
      - code 7 after the reset's release, seven supply histories, against the operating point
      - ≤ 1 %
      - 0.00681
-     - 0.00966 (ff_hot_low)
+     - 0.0093 (ff_hot_low)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``supply_rejection``
      - input charge of 1 mV of supply ripple, worst from 10 kHz to 100 MHz
      - ≤ 250 e/mV
      - 51.8
      - 61.6 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``pm_replica``
      - phase margin of the replica amplifier's loop
      - ≥ 60 deg
      - 85.1
      - 85.1 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
      - 5.15
      - 4.86 (ss_cold)
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
      - 2.31
      - 2.05 (ss_hot)
      - extracted cell
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted cell
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_trip_rise``
      - supply at which the reset's comparator trips, rising
      - 1.0 to 1.5 V
      - 1.300
      - 1.315 (ss_cold)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_trip_fall``
      - supply at which it drops again, falling
      - ≥ 1.05 V
      - 1.220
      - 1.179 (ff_hot_low)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_hysteresis``
      - rising trip less falling trip
      - ≥ 0.05 V
      - 0.080
      - 0.080 (tt)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_delay``
      - supply and bias present to the loop's release
      - 20 to 100 us
      - 45.4
      - 69.0 (ss_hot)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_ready_delay``
      - loop's release to the rise of ``por_n``
      - 30 to 100 us
      - 51.9
      - 78.4 (ss_hot)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_current``
      - reset cell's supply current after the release
      - ≤ 1 uA
      - 0.227
      - 0.347 (ff_hot)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_dip_restart``
      - a 10 us dip to 1.0 V restarts the reset
      - ≥ 1
      - 1
      - 1 (every corner)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``por_trip_rise_mm``
      - rising trip under mismatch (mm)
      - 1.0 to 1.5 V
      -
      - 1.308 (sample 5)
      - schematic (``por``)
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
      - 71.7
      - 84.9 (ff_hot_low), missed
      - extracted core
-     - CI, c0a85e2
+     - CI, 2ba65a9
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
      - 3.18
      - 4.18 (ss_hot)
      - model
-     - CI, c0a85e2
+     - CI, 2ba65a9
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -649,7 +649,7 @@ Then to ``por_n``               51.9 us       45.0 to 78.4 us         30 to 100 
 Current after the release       0.23 uA       0.19 to 0.35 uA         1 uA or less
 ==============================  ============  ======================  ==============
 
-The figures come from the ``por`` bench in the CI run at c0a85e2 (schematic). Ten mismatch samples
+The figures come from the ``por`` bench in the CI run at 2ba65a9 (schematic). Ten mismatch samples
 at tt put the rising trip at 1.288 to 1.308 V. The bench reads the trip on a slow supply ramp up and
 down with the bias on, the delays after a ramp and after the bias is stepped on a settled supply,
 and the restart after a 10 us dip to 1.0 V.
@@ -658,19 +658,19 @@ The injector's series-gate nodes have no DC path but the leakage of a keeper pfe
 whatever level the supply's history has left. The controller therefore refreshes them at every
 test-mode entry (see Test mode), and code 7 after any supply history matches code 7 from the
 operating point. The ``startup`` bench takes the slowest settling of ``smp``, ``pre`` against ``in``
-and ``vfb`` over five cases, and ``inj_powerup`` fires code 7 after the reset's release in seven.
-Figures from the CI run at c0a85e2, extracted core, with start-up counted from the ramp's end or the
+and ``vfb`` over five cases, and ``inj_powerup`` fires code 7 after the reset's release in those five and in two more.
+Figures from the CI run at 2ba65a9, extracted core, with start-up counted from the ramp's end or the
 bias's arrival:
 
 ===================================  ==========  ================  ==========  ====================
 Case                                 Start-up    Worst             Code 7      Worst
 ===================================  ==========  ================  ==========  ====================
-Ramp of 1 us, bias along             90 us       114 us (ss_hot)   0.0013%     0.0097% (ff_hot_low)
-Ramp of 200 us, bias along           86 us       87 us (ss_cold)   0.0004%     0.0087% (ff_hot_low)
+Ramp of 1 us, bias along             90 us       114 us (ss_hot)   0.0040%     0.0093% (ff_hot_low)
+Ramp of 200 us, bias along           86 us       87 us (ss_cold)   0.0004%     0.0084% (ff_hot_low)
 Ramp of 1 ms, bias along             73 us       141 us (ss_cold)  0.0068%     0.0073% (ff_hot)
 Ramp of 10 ms, bias along            30 us       86 us (ss_cold)   0.0060%     0.0060% (tt)
-Bias 100 us after the supply         86 us       126 us (ss_hot)
-Dip to 1.0 V for 10 us                                             0.0060%     0.0079% (ff_hot_low)
+Bias 100 us after the supply         86 us       126 us (ss_hot)   0.0066%     0.0087% (ff_hot_low)
+Dip to 1.0 V for 10 us                                             0.0060%     0.0076% (ff_hot_low)
 Supply moved from 1.62 to 1.98 V                                   0.0017%     0.0054% (ff_hot)
 ===================================  ==========  ================  ==========  ====================
 

@@ -308,7 +308,7 @@ plan for the power-on reset.
        keepers pull them to vdd for 16 clocks while the preamp's loop is held, and are let go
        slowly before the hold ends. Whatever the supply did before, each entry starts from the
        same nodes.
-     - ``inj_powerup`` over ramps of 1 us to 10 ms, a dip to 1.0 V and a step from 1.62 to 1.98 V
+     - ``inj_powerup`` over ramps of 1 us to 10 ms, a late bias, a dip to 1.0 V and a step from 1.62 to 1.98 V
        (project row, 1% or less, every corner)
    * - PO2
      - Nothing kept test mode out of the reset. A tester raising ``test_en`` early fired strobes

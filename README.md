@@ -31,7 +31,7 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit c0a85e2 on 2026-12-21 (8 cores, empty HOME, 1840 s). The preamp
+clone of this repository at commit 2ba65a9 on 2026-12-21 (8 cores, empty HOME, 1910 s). The preamp
 and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
 (Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
 their schematics, with junction areas and estimated wire loads, and the reset cell `por` from its
@@ -83,7 +83,7 @@ specification's. Both runs end in `SIGNOFF PASS`, and all five planted faults ar
 | `preamp_resistor_noise` | ≥ 1 % | 5.15 | 4.86 (ss_cold) | met | extracted core |
 | `model_enc_10pf` | ≤ 1500 e | 1175 | 1367 (ff_hot_low) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
-| `inj_powerup` | ≤ 1 % | 0.00681 | 0.00966 (ff_hot_low) | met | extracted core |
+| `inj_powerup` | ≤ 1 % | 0.00681 | 0.0093 (ff_hot_low) | met | extracted core |
 | `supply_rejection` | ≤ 250 e/mV | 51.8 | 61.6 (ss_cold) | met | extracted core |
 | `pm_replica` | ≥ 60 deg | 85.1 | 85.1 (ss_cold) | met | extracted core |
 | `por_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.300 | 1.315 (ss_cold) | met | schematic (`por`) |
@@ -152,19 +152,19 @@ the loop is still held, and the loop is released one lead period before the firs
 
 The `startup` bench runs supply ramps of 1 us, 200 us, 1 ms and 10 ms with the bias ramped along,
 and the bias arriving 100 us after a settled supply, and takes the slowest settling. The
-`inj_powerup` bench fires code 7 after each of those ramps, after a 10 us dip to 1.0 V and after the
-supply is moved from 1.62 to 1.98 V, each time after the reset's release, and compares it with code 7
+`inj_powerup` bench fires code 7 after each of those five cases, after a 10 us dip to 1.0 V and after
+the supply is moved from 1.62 to 1.98 V, each time after the reset's release, and compares it with code 7
 from the operating point. The CI run above gives these figures (extracted core, reset cell from its
 schematic); start-up is counted from the ramp's end or the bias's arrival.
 
 | Case | Start-up at tt (us) | Worst (us) | Code 7 against `.op` at tt (%) | Worst (%) |
 |---|---|---|---|---|
-| Ramp of 1 us, bias along | 90 | 114 (ss_hot) | 0.0013 | 0.0097 (ff_hot_low) |
-| Ramp of 200 us, bias along | 86 | 87 (ss_cold) | 0.0004 | 0.0087 (ff_hot_low) |
+| Ramp of 1 us, bias along | 90 | 114 (ss_hot) | 0.0040 | 0.0093 (ff_hot_low) |
+| Ramp of 200 us, bias along | 86 | 87 (ss_cold) | 0.0004 | 0.0084 (ff_hot_low) |
 | Ramp of 1 ms, bias along | 73 | 141 (ss_cold) | 0.0068 | 0.0073 (ff_hot) |
 | Ramp of 10 ms, bias along | 30 | 86 (ss_cold) | 0.0060 | 0.0060 (tt) |
-| Bias 100 us after a settled supply | 86 | 126 (ss_hot) | | |
-| 10 us dip to 1.0 V after power-up | | | 0.0060 | 0.0079 (ff_hot_low) |
+| Bias 100 us after a settled supply | 86 | 126 (ss_hot) | 0.0066 | 0.0087 (ff_hot_low) |
+| 10 us dip to 1.0 V after power-up | | | 0.0060 | 0.0076 (ff_hot_low) |
 | Supply moved from 1.62 to 1.98 V | | | 0.0017 | 0.0054 (ff_hot) |
 
 Before the reset cell, a 200 us ramp left `in` high for 288 to 1062 us after the ramp, and code 7
@@ -287,25 +287,25 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` took 1840 s of wall time on this machine's 8 cores at commit c0a85e2, from
+The whole of `.ci/run` took 1910 s of wall time on this machine's 8 cores at commit 2ba65a9, from
 a clean clone with an empty HOME, which is just past the 30 minutes that CI aims at.
-`signoff run signoff/pintail.toml` reported 1090 s for its spec check (it runs the benches in
-parallel) and 568 s for its four planted faults, of which the ENC fault reruns the `model` bench
+`signoff run signoff/pintail.toml` reported 1072 s for its spec check (it runs the benches in
+parallel) and 668 s for its four planted faults, of which the ENC fault reruns the `model` bench
 at all five corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS and the
 layout fault. The wall time of each run in that spec check, with every core busy, was:
 
 | Bench | Each corner (s) |
 |---|---|
-| `testmode` | 603 to 652 |
-| `model` | 195 to 264 |
-| `inj_powerup` | 224 to 236 |
-| `injection` | 76 to 85 |
-| `linearity` | 64 to 71 |
-| `startup` | 50 to 57 |
-| `por` | 43 to 51 |
-| `noise` | 29 to 31 |
+| `testmode` | 507 to 586 |
+| `model` | 220 to 278 |
+| `inj_powerup` | 246 to 295 |
+| `injection` | 50 to 72 |
+| `linearity` | 50 to 59 |
+| `startup` | 41 to 58 |
+| `por` | 34 to 59 |
+| `noise` | 20 to 29 |
 | `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 20 or less |
-| `ctl_flow` | 281 (one run) |
+| `ctl_flow` | 292 (one run) |
 
 `testmode` is the longest. A single `signoff sim` run of it at tt took 3.6 minutes while other
 simulations shared the machine, against 2.6 minutes alone before the entry got its refresh and
