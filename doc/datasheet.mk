@@ -2,7 +2,7 @@
 
 DATASHEET_JOBS ?= 2
 DATASHEET_CORNERS := tt ss_cold ss_hot ff_hot ff_hot_low
-DATASHEET_RUNS := $(foreach bench,pulse noise linearity injection leakage_sweep supply,$(addprefix $(bench).,$(DATASHEET_CORNERS))) \
+DATASHEET_RUNS := $(foreach bench,pulse noise linearity injection leakage_sweep supply stability_sweep,$(addprefix $(bench).,$(DATASHEET_CORNERS))) \
   testmode.tt power_split.tt bias_range.tt
 DATASHEET_INPUTS := doc/datasheet.toml signoff/pintail.toml signoff/pintail.limits.toml spice/channel.spice \
   $(wildcard benches/*.inc) $(NETLISTS) $(PEX) build/cosim/pintail_testctl.vvp $(VENV)/.installed

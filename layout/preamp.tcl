@@ -4,11 +4,11 @@
 array set size {
     m1_w 2.5   m1_l 0.25  m1_rows 8  m1_fingers 42
     mc_w 1.25  mc_l 0.35  mc_fingers 14
-    m2_w 8     m2_l 1     m2_rows 4  m2_fingers 18
+    m2_w 4.5   m2_l 0.5   m2_rows 4  m2_fingers 18
     m3_w 5     m3_l 0.35  m3_fingers 12
     m4_w 4     m4_l 1     m4_fingers 8
     m5_w 2     m5_l 0.5   m5_fingers 26
-    mp0_w 8    mp0_l 1
+    mp0_w 4.5  mp0_l 0.5
     mn0_w 8    mn0_l 1
     mp1_w 4    mp1_l 1
     mn1_w 8    mn1_l 1
@@ -16,7 +16,7 @@ array set size {
     rs4_l 14    rs4_count 8
     rvbp_l 400  rvcp_l 100  rvcn_l 300  rvbn_l 300
     rvbp_seg 16  rvcp_seg 20  rvcn_seg 20  rvbn_seg 20
-    cfilter 30  cf 14  ccomp 4.5
+    cfilter 30  cf 14  ccomp 4.5  cbyp 12
 }
 
 units microns
@@ -251,20 +251,24 @@ set over [stacked_mim xcf $size(cf) [expr {$cy3 + $size(m3_w) / 2.0 + 2.5 + $siz
 
 # supply compensation above Cf, top plate on pre and bottom plate on vdd
 set over [stacked_mim xccomp $size(ccomp) [expr {$over + 2.0 + $size(ccomp) / 2.0}] pre vdd]
+
+# fold bypass across M3 above Ccomp, top plate on pre and bottom plate on the fold
+set over [stacked_mim xcbyp $size(cbyp) [expr {$over + 2.0 + $size(cbyp) / 2.0}] pre fold]
 set y [expr {$over + 2.0}]
 
 # source array: M2 rows around MP0, MN1 at the end of the middle row
+# The row pitch follows the taller MN1, so the wells keep the spacing of the middle row.
 set nf $size(m2_fingers)
 set hw2 [half_width $nf $size(m2_l)]
 set body [expr {$size(m2_w) / 2.0 + 0.45}]
-set step [expr {$size(m2_w) + 4.5}]
+set step [expr {max($size(m2_w), $size(mn1_w)) + 4.5}]
 set cy [expr {$y + $size(m2_w) / 2.0 + 1.5}]
 for {set row 0} {$row < $size(m2_rows)} {incr row} {
     if {$row == $size(m2_rows) / 2} {
-        mos xmp0 p $size(mp0_w) $size(mp0_l) 1 $hw2 $cy vbpl -1.75 \
-            [list vbpl 0 2.5 srcp 1 -2.5] vdd $body
+        mos xmp0 p $size(mp0_w) $size(mp0_l) 1 $hw2 $cy vbpl -2.0 \
+            [list vbpl 0 1.25 srcp 1 -1.25] vdd $body
         mos xmn1 p $size(mn1_w) $size(mn1_l) 1 [expr {$trunk(pre) + 6.0}] $cy vbp 1.75 \
-            [list vbnl 0 3.4 vdd 1 -3.4] vdd $body
+            [list vbnl 0 3.4 vdd 1 -3.4] vdd [expr {$size(mn1_w) / 2.0 + 0.45}]
         set cy [expr {$cy + $step}]
     }
     mos xm2_$row p $size(m2_w) $size(m2_l) $nf $hw2 $cy vbpf 0 \

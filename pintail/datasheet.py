@@ -27,6 +27,12 @@ LEAKAGE_CURRENTS = ["-50n", "-20n", "-10n", "-5n", "-2n", "-1.5n", "-1n", "-0.7n
                     "0", "5n", "10n", "20n", "50n", "100n", "150n", "200n", "250n", "300n", "400n", "500n", "700n",
                     "1u", "2u"]
 
+# the stability sweep's strips, in the deck's spelling, with the rows' margins and the tester's strip
+STABILITY_STRIPS = ["0p", "0.5p", "1p", "2p", "3p", "5p", "7p", "10p", "15p", "20p"]
+MARGIN_OPEN = 45
+MARGIN_SPEC = 60
+TESTER_STRIP_PF = 1
+
 IMAGE_INCHES = (6.4, 4.0)
 IMAGE_DPI = 100
 IMAGE_BYTES = 80_000
@@ -429,9 +435,68 @@ def summary(runs):
         lines.append(f"levels {corner}: in = {np.mean(sweep['v(in)'][idle]):.4g} V, "
                      f"pre = {np.mean(sweep['pre'][idle]):.4g} V, smp idle = {hit['baseline']:.4g} V, "
                      f"smp at 10 MIP = {np.min(full['v(smp)']):.4g} V")
+    for corner in CORNERS:
+        points = stability_sweep(run_point(runs, "stability_sweep", corner))
+        words = ", ".join(f"{strip:g} pF {margin:.1f} deg at {1e-6 * frequency:.0f} MHz"
+                          for strip, margin, frequency in points)
+        lines.append(f"stability_sweep {corner}: {words}")
     powers = power_split(run_point(runs, "power_split", "tt"))
     lines.append("power_split tt: " + ", ".join(f"{name} = {value:.4g} mW" for name, value in powers.items()))
     return lines
+
+
+# the preamp's loop against the strip
+
+
+def strip_label(text):
+    """A strip of the sweep as a figure's name: 0.5p gives 0p5pf."""
+    return text[:-1].replace(".", "p") + "pf"
+
+
+def stability_sweep(folder):
+    """Strip (pF), phase margin (degrees) and crossover (Hz) of the preamp's loop at each strip of the sweep,
+    from the deck's voltage and current injections."""
+    folder = Path(folder)
+    points = []
+    with reading(folder):
+        for text in STABILITY_STRIPS:
+            voltage = read_table(folder / f"stability_sweep_v_{text}.dat", ["frequency", "tv_re", "tv_im"])
+            current = read_table(folder / f"stability_sweep_i_{text}.dat", ["frequency", "ti_re", "ti_im"])
+            if (len(voltage["frequency"]) != len(current["frequency"])
+                    or not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9)):
+                raise DatasheetError(f"{folder}: the two injections at {text} are on different frequencies")
+            tv = voltage["tv_re"] + 1j * voltage["tv_im"]
+            ti = current["ti_re"] + 1j * current["ti_im"]
+            loop = (tv * ti - 1) / (tv + ti + 2)
+            points.append((1e12 * spice_number(text), measure.phase_margin(voltage["frequency"], loop),
+                           measure.crossover(voltage["frequency"], loop)))
+    return points
+
+
+def stability_figures(folder):
+    figures = {}
+    for text, (_, margin, frequency) in zip(STABILITY_STRIPS, stability_sweep(folder)):
+        figures[f"pm_{strip_label(text)}_deg"] = margin
+        figures[f"fc_{strip_label(text)}_mhz"] = 1e-6 * frequency
+    return figures
+
+
+def plot_stability(runs, path):
+    figure, axis = _figure()
+    for corner in CORNERS:
+        strips, margins, _ = zip(*stability_sweep(run_point(runs, "stability_sweep", corner)))
+        axis.plot(strips, margins, color=CORNER_COLOURS[corner], linestyle=CORNER_LINES[corner], linewidth=0.9,
+                  marker=".", label=corner)
+    axis.axhline(MARGIN_OPEN, color="grey", linestyle="--", linewidth=0.8, label="project row, 0 and 1 pF")
+    axis.axhline(MARGIN_SPEC, color="grey", linestyle=":", linewidth=0.8, label="specification, 5 to 20 pF")
+    axis.axvline(TESTER_STRIP_PF, color="grey", linestyle="-.", linewidth=0.8, label="tester, 1 pF")
+    axis.set_xlabel("strip capacitance (pF)")
+    axis.set_ylabel("phase margin (degrees)")
+    axis.set_title("Phase margin of the preamp's loop against the strip")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="lower right")
+    figure.tight_layout(rect=(0, 0.02, 1, 1))
+    return save(figure, path)
 
 
 # the bias reference's range
@@ -455,8 +520,9 @@ def bias_range(folder):
 
 PLOTS = {"pulses": plot_pulses, "leakage": plot_leakage, "enc": plot_enc, "linearity": plot_linearity,
          "injection": plot_injection, "testmode": plot_testmode, "power": plot_power,
-         "supply": plot_supply}
-FIGURES = {"leakage_sweep": leakage_figures, "power_split": power_figures, "bias_range": bias_range}
+         "supply": plot_supply, "stability": plot_stability}
+FIGURES = {"leakage_sweep": leakage_figures, "power_split": power_figures, "bias_range": bias_range,
+           "stability_sweep": stability_figures}
 
 
 def main(argv=None):

@@ -143,9 +143,9 @@ def slope(x, y):
     return float(np.polyfit(x, y, 1)[0])
 
 
-def phase_margin(frequency, gain):
-    """Phase margin in degrees of a loop gain given as complex values (positive at low frequency
-    for negative feedback). Every unity crossing counts, and the worst margin is returned."""
+def unity_crossings(frequency, gain):
+    """Each falling unity crossing of a loop gain given as complex values (positive at low frequency
+    for negative feedback), as (frequency, phase margin in degrees), both interpolated on log|T|."""
     frequency, gain = np.asarray(frequency, float), np.asarray(gain, complex)
     magnitude = np.abs(gain)
     if magnitude[0] <= 1:
@@ -155,13 +155,25 @@ def phase_margin(frequency, gain):
     crossings = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
     if len(crossings) == 0:
         raise MeasureError("the loop gain never falls below one")
-    margins = []
+    found = []
     for index in crossings:
         m0, m1 = np.log(magnitude[index]), np.log(magnitude[index + 1])
         share = m0 / (m0 - m1)
         at = phase[index] + share * (phase[index + 1] - phase[index])
-        margins.append(180 + math.degrees(at))
-    return float(min(margins))
+        f0, f1 = np.log(frequency[index]), np.log(frequency[index + 1])
+        found.append((float(np.exp(f0 + share * (f1 - f0))), 180 + math.degrees(at)))
+    return found
+
+
+def phase_margin(frequency, gain):
+    """Phase margin in degrees of a loop gain given as complex values (positive at low frequency
+    for negative feedback). Every unity crossing counts, and the worst margin is returned."""
+    return float(min(margin for _, margin in unity_crossings(frequency, gain)))
+
+
+def crossover(frequency, gain):
+    """Frequency of the unity crossing that has the worst phase margin."""
+    return min(unity_crossings(frequency, gain), key=lambda crossing: crossing[1])[0]
 
 
 def loop_gain_middlebrook(voltage_forward, voltage_back, current_forward, current_back):
@@ -297,7 +309,9 @@ def _loop_file(path):
 
 def bench_stability(folder):
     folder = Path(folder)
-    return {"pm_preamp_deg": phase_margin(*_loop_file(folder / "stability_preamp.dat")),
+    preamp = _loop_file(folder / "stability_preamp.dat")
+    return {"pm_preamp_deg": phase_margin(*preamp),
+            "fc_preamp_mhz": 1e-6 * crossover(*preamp),
             "pm_shaper_deg": phase_margin(*_loop_file(folder / "stability_shaper.dat"))}
 
 

@@ -131,6 +131,7 @@ def test_stability_bench(tmp_path):
     figures = measure.bench_stability(tmp_path)
     assert figures["pm_preamp_deg"] == pytest.approx(60, abs=0.2)
     assert figures["pm_shaper_deg"] == pytest.approx(60, abs=0.2)
+    assert figures["fc_preamp_mhz"] == pytest.approx(100, rel=0.01)
 
 
 def write_startup(folder, name, pre_tau, vfb_tau, vrep=0.8, vfb_final=0.2):

@@ -163,3 +163,45 @@ def test_bias_range_missing_or_garbled_fails(tmp_path):
     write_bias_range(tmp_path, peaks=(-0.05, 0.05, 0.05))
     with pytest.raises((datasheet.DatasheetError, measure.MeasureError)):
         datasheet.bias_range(tmp_path)
+
+
+# the stability sweep: an integrator with a second pole, crossing at 100 MHz, its pole set per strip
+
+def write_stability(folder, pole_of, skip=None):
+    frequency = np.logspace(3, 10, 281)
+    s = 2j * np.pi * frequency
+    w = 2 * np.pi * 1e8
+    for text in datasheet.STABILITY_STRIPS:
+        if text == skip:
+            continue
+        p = 2 * np.pi * pole_of(datasheet.spice_number(text))
+        loop = w * np.sqrt(1 + (w / p) ** 2) / (s * (1 + s / p))
+        # ideal break: the current ratio is huge, so the loop gain equals the voltage ratio
+        write_table(folder / f"stability_sweep_v_{text}.dat",
+                    {"frequency": frequency, "tv_re": loop.real, "tv_im": loop.imag})
+        write_table(folder / f"stability_sweep_i_{text}.dat",
+                    {"frequency": frequency, "ti_re": np.full_like(frequency, 1e12), "ti_im": np.zeros_like(frequency)})
+
+
+def test_stability_sweep_known_answers(tmp_path):
+    # 45 degrees with no strip, 60 degrees from 1 pF on
+    write_stability(tmp_path, lambda strip: 1e8 if strip < 0.5e-12 else 1e8 * np.sqrt(3))
+    points = datasheet.stability_sweep(tmp_path)
+    assert [strip for strip, _, _ in points] == pytest.approx([0, 0.5, 1, 2, 3, 5, 7, 10, 15, 20])
+    assert points[0][1] == pytest.approx(45, abs=0.3)
+    assert points[2][1] == pytest.approx(60, abs=0.3)
+    assert points[0][2] == pytest.approx(1e8, rel=0.01)
+    figures = datasheet.stability_figures(tmp_path)
+    assert figures["pm_0pf_deg"] == pytest.approx(45, abs=0.3)
+    assert figures["pm_0p5pf_deg"] == pytest.approx(60, abs=0.3)
+    assert figures["fc_20pf_mhz"] == pytest.approx(100, rel=0.01)
+
+
+def test_stability_sweep_missing_or_garbled_fails(tmp_path):
+    write_stability(tmp_path, lambda strip: 1e8, skip="5p")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.stability_sweep(tmp_path)
+    (tmp_path / "stability_sweep_v_5p.dat").write_text("frequency tv_re tv_im\n1e3 abc 0\n")
+    (tmp_path / "stability_sweep_i_5p.dat").write_text("frequency ti_re ti_im\n1e3 1e12 0\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.stability_sweep(tmp_path)

@@ -143,6 +143,23 @@ def test_phase_margin_takes_the_worst_crossing_in_either_order():
     assert measure.phase_margin(*two_crossings(-150, -100)) == pytest.approx(30)
 
 
+def test_crossover_known_answers():
+    f = np.logspace(3, 11, 4000)
+    assert measure.crossover(f, integrator_with_pole(f, 1e8, 1e8)) == pytest.approx(1e8, rel=0.01)
+    assert measure.crossover(f, integrator_with_pole(f, 2e8, 1e9)) == pytest.approx(2e8, rel=0.01)
+
+
+def test_crossover_is_the_worst_crossing_in_either_order():
+    assert measure.crossover(*two_crossings(-100, -150)) == pytest.approx(10 ** 6.5, rel=0.01)
+    assert measure.crossover(*two_crossings(-150, -100)) == pytest.approx(10 ** 4.6, rel=0.01)
+
+
+def test_crossover_without_crossing_fails():
+    f = np.logspace(3, 6, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.crossover(f, integrator_with_pole(f, 1e8, 1e9))
+
+
 def test_phase_margin_without_crossing_fails():
     f = np.logspace(3, 6, 100)
     with pytest.raises(measure.MeasureError):

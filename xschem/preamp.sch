@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 200 0 0 {name=l2 sig_type=std_logic lab=in}
 C {lab_pin.sym} 20 230 0 0 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 200 0 0 {name=l4 sig_type=std_logic lab=vss}
 T {input, 840/0.25 for 1/f} 40 145 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 L=1 W=576 nf=72 mult=1 ad=85.04 pd=607.73 as=85.04 ps=607.73 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=M2 L=0.5 W=324 nf=72 mult=1 ad=46.98 pd=344.88 as=46.98 ps=344.88 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l5 sig_type=std_logic lab=src2}
 C {lab_pin.sym} -20 0 0 0 {name=l6 sig_type=std_logic lab=vbpf}
 C {lab_pin.sym} 20 30 0 0 {name=l7 sig_type=std_logic lab=fold}
 C {lab_pin.sym} 20 0 0 0 {name=l8 sig_type=std_logic lab=vdd}
-T {72 units, 660 uA} 40 -55 0 0 0.2 0.2 {}
+T {72 units of 4.5/0.5, 680 uA: a small drain keeps the fold light and its ripple from vdd low} 40 -55 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -200 0 0 {name=Rs2 W=0.35 L=19.3 mult=72 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 0 -230 0 0 {name=l9 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 0 -170 0 0 {name=l10 sig_type=std_logic lab=src2}
@@ -54,12 +54,12 @@ C {lab_pin.sym} 300 670 0 0 {name=l24 sig_type=std_logic lab=src4}
 C {lab_pin.sym} 300 730 0 0 {name=l25 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 280 700 0 0 {name=l26 sig_type=std_logic lab=vss}
 T {degeneration, 0.2 V} 320 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP0 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 600 -400 0 0 {name=MP0 L=0.5 W=4.5 nf=1 mult=1 ad=1.305 pd=9.58 as=1.305 ps=9.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 -430 0 0 {name=l27 sig_type=std_logic lab=srcp}
 C {lab_pin.sym} 580 -400 0 0 {name=l28 sig_type=std_logic lab=vbpl}
 C {lab_pin.sym} 620 -370 0 0 {name=l29 sig_type=std_logic lab=vbpl}
 C {lab_pin.sym} 620 -400 0 0 {name=l30 sig_type=std_logic lab=vdd}
-T {M2 reference unit} 640 -455 0 0 0.2 0.2 {}
+T {M2 reference unit, the same 4.5/0.5} 640 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 600 -600 0 0 {name=Rp0 W=0.35 L=19.3 mult=1 model=res_high_po spiceprefix=X}
 C {lab_pin.sym} 600 -630 0 0 {name=l31 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 600 -570 0 0 {name=l32 sig_type=std_logic lab=srcp}
@@ -140,3 +140,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 600 400 0 0 {name=Ccomp model=cap_mim_m3_1 W=4
 C {lab_pin.sym} 600 370 0 0 {name=l79 sig_type=std_logic lab=pre}
 C {lab_pin.sym} 600 430 0 0 {name=l80 sig_type=std_logic lab=vdd}
 T {45 fF from vdd returns about half of the current that the fold's capacitance to vss draws} 620 345 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 600 0 0 {name=Cbyp model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+C {lab_pin.sym} 600 570 0 0 {name=l81 sig_type=std_logic lab=pre}
+C {lab_pin.sym} 600 630 0 0 {name=l82 sig_type=std_logic lab=fold}
+T {fold bypass, 300 fF across M3: the signal passes the cascode above its pole, which keeps 45 deg with no strip; bottom plate on the fold} 620 545 0 0 0.2 0.2 {}
