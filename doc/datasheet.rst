@@ -84,6 +84,7 @@ Condition                Value               Note
 Supply ``vdd``           1.62 to 1.98 V
 Temperature              0 to 70 C
 Strip capacitance        5 to 20 pF          on ``in``
+Open input               0 to 5 pF           stable, 45 degrees or more; the tester's is 1 pF
 Strip leakage            see Leakage         the readout polarity only, drawn out of ``in``
 Bias reference           10 uA within 2%     into ``ibias``; 8 to 12 uA works, see below
 Injection level          0.5 V               on ``vinj``, through 100 ohm in the benches
@@ -520,6 +521,36 @@ Linearity
    in % of full scale, at the five corners. From the ``linearity`` bench's waveforms, extracted
    core, ``make datasheet``.
 
+Stability against the strip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. figure:: img/stability.png
+
+   Phase margin of the preamp's loop against the strip capacitance from 0 to 20 pF at the five
+   corners, from the datasheet bench ``benches/datasheet/stability_sweep.sp`` (Middlebrook's double
+   injection at ``in``, as the ``stability`` bench), extracted core, ``make datasheet`` at
+   dac9e71.
+
+The specification's row covers 5 to 20 pF. A channel also runs with no strip: at wafer test, where
+the tester's test capacitance on ``in`` is 1 pF, and on a strip left unbonded in a module. The
+project row ``pm_preamp_open`` holds 45 degrees or more at 0 and 1 pF at every corner. A bypass of
+295 fF across the output cascode M3 carries the signal past the fold's pole (design note "An open
+input"). Margin and crossover from the same runs:
+
+============  ==================  ==================  ==================  ==================
+Corner        0 pF                1 pF                5 pF                20 pF
+============  ==================  ==================  ==================  ==================
+tt            50.5 deg, 375 MHz   54.8 deg, 288 MHz   70.2 deg, 156 MHz   100.0 deg, 50 MHz
+ss_cold       50.2 deg, 385 MHz   54.4 deg, 294 MHz   68.9 deg, 160 MHz   96.8 deg, 53 MHz
+ss_hot        51.3 deg, 332 MHz   55.6 deg, 253 MHz   70.5 deg, 136 MHz   98.9 deg, 44 MHz
+ff_hot        51.1 deg, 346 MHz   55.9 deg, 265 MHz   72.9 deg, 142 MHz   105.5 deg, 41 MHz
+ff_hot_low    51.3 deg, 327 MHz   56.2 deg, 250 MHz   73.4 deg, 134 MHz   106.2 deg, 38 MHz
+============  ==================  ==================  ==================  ==================
+
+The margin rises with the strip, because the feedback factor Cf / (Cf + Cin) falls and the loop
+crosses over lower. ``make datasheet`` runs the sweep at each corner; the other plots of this
+datasheet were not redrawn at dac9e71.
+
 Leakage
 ~~~~~~~
 
@@ -719,7 +750,7 @@ the ring. ``make layout`` draws the pictures from the GDS.
 ==========  ==========  ====================================================
 Cell        Area (um2)  Source
 ==========  ==========  ====================================================
-``preamp``  35,241      bounding box of the drawn layout, ``make layout`` at 74d07d9
+``preamp``  36,984      bounding box of the drawn layout, ``make layout`` at dac9e71
 ``fbbias``  12,740      bounding box of the drawn layout, ``make layout`` at dd748c2
 ==========  ==========  ====================================================
 
