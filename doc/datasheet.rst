@@ -16,7 +16,10 @@ by ``make pex``) and the shaper, buffer and injector from their schematics, with
 estimated wire loads. "Model" means the behavioural model of ``pintail/model.py`` with parameters
 fitted by the ``model`` bench from block runs at the same corner. The plots and the figures in the
 text come from one ``make datasheet`` run started on 2026-12-21, with the circuits of commit 31700bf
-and the extracted core, called the datasheet run below.
+and the extracted core, called the datasheet run below. Three parts were run again on the present
+preamp, each with the runs of the datasheet's own benches at the commit it names: the margin
+against the strip (dac9e71, whose circuits are those of 2677435), the power split and the bias
+range (2677435).
 
 Block diagram
 -------------
@@ -101,17 +104,17 @@ crossings of the ranges at commit 5ba5759, before the input cascode and the rese
 own bench was run at the same crossings at commit 2b35e3e, and every one of its rows is met there.
 
 The bias reference sets every current of the channel, so the supply power follows it. The power row
-(1.8 mW at tt) holds only up to about 10.2 uA, which is why the reference must be within 2% of
+(1.8 mW at tt) holds only up to about 10.3 uA, which is why the reference must be within 2% of
 10 uA. Over a wider range the channel keeps working, with more noise and a little less gain at the
 low end. The figures are at tt and 10 pF, from the datasheet bench ``benches/datasheet/bias_range.sp``
-(extracted core, ``signoff sim doc/datasheet.toml bias_range --corner tt`` at commit 7f41db6).
+(extracted core, ``signoff sim doc/datasheet.toml bias_range --corner tt`` at commit 2677435).
 
 ================  ============  ===========  ==============
 ``ibias``         Power (mW)    1 MIP (mV)   ENC at 10 pF
 ================  ============  ===========  ==============
-8 uA              1.420         47.3         1244 e
-10 uA             1.764         49.1         1183 e
-12 uA             2.099         50.3         1138 e
+8 uA              1.409         47.2         1244 e
+10 uA             1.755         49.0         1182 e
+12 uA             2.095         50.2         1136 e
 ================  ============  ===========  ==============
 
 Levels
@@ -136,10 +139,10 @@ Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit 2ba65a9 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+commit 2677435 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
 ``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The plots
-come from the datasheet run, made at commit 31700bf before the reset cell and the entry refresh,
-except where a plot says otherwise. "Worst" is the value nearest to or furthest past the limit over
+come from the datasheet run, made at commit 31700bf before the reset cell, the entry refresh and
+the fold bypass, except where a plot says otherwise. "Worst" is the value nearest to or furthest past the limit over
 the five corners, or over the ten mismatch samples at tt for the rows marked (mm). The
 rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
 
@@ -157,332 +160,339 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
    * - ``enc_10pf``
      - ENC at 10 pF, ``.noise``, injector off
      - ≤ 1500 e
-     - 1183
-     - 1381 (ff_hot_low)
+     - 1182
+     - 1377 (ff_hot_low)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
-     - 19.1
+     - 19.2
      - 23.5 (ss_hot, 20 pF)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
-     - 8.93, 12.5
+     - 8.94, 12.6
      - 22.8 (ss_hot, 20 pF)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
-     - 0.663
-     - 1.7 (ff_hot)
+     - 0.654
+     - 1.68 (ff_hot_low)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
-     - 2.03
-     - 2.77 (ss_cold)
+     - 1.99
+     - 2.75 (ss_cold)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
-     - 0.392
-     - 4.89 (ff_hot_low)
+     - 0.388
+     - 4.88 (ff_hot_low)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
-     - 0.633
-     - 1.16 (ff_hot)
+     - 0.625
+     - 1.14 (ff_hot)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
-     - 1.764
-     - 1.764 (tt)
+     - 1.755
+     - 1.755 (tt)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
-     - 49.1
-     - 49.1 (tt, 10 pF)
+     - 49.0
+     - 49.0 (tt, 10 pF)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
-     - 0.483
+     - 0.482
      - 0.431 (ss_hot)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
-     - 64.3, 99.3
-     - 63.6 (ss_cold, 5 pF)
+     - 70.2, 100.0
+     - 68.9 (ss_cold, 5 pF)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
+   * - ``pm_preamp_open``
+     - phase margin of the preamp loop, 0 and 1 pF (no strip, tester)
+     - ≥ 45 deg
+     - 50.5, 54.8
+     - 50.2 (ss_cold, 0 pF)
+     - extracted core
+     - CI, 2677435
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
-     - 89.0
-     - 84.1 (ss_cold)
+     - 91.0
+     - 85.4 (ss_cold)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
-     - 90.0
-     - 141 (ss_cold)
+     - 86.0
+     - 133 (ss_cold)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.886 (sample 5)
+     - 0.828 (sample 8)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
-     - 0.478 (sample 1)
+     - 0.478 (sample 10)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
-     - 2.08 (sample 5)
+     - 2.08 (sample 9)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
-     - 0.583 (sample 1)
+     - 0.584 (sample 2)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.85 (sample 5)
+     - 0.828 (sample 8)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
-     - 0.688
-     - 0.845 (ff_hot_low)
+     - 0.726
+     - 0.838 (ff_hot_low)
      - model and extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
-     - 1175
-     - 1367 (ff_hot_low)
+     - 1178
+     - 1371 (ff_hot_low)
      - model
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
      - 4.38
      - one run
      - routed layout, OpenROAD
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
      - 0.413
      - one run
      - routed layout, OpenROAD
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
      - 4.81
      - one run
      - routed layout, OpenROAD
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
      - 0.157
      - one run
      - routed layout, OpenROAD
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
-     - 0.0582
-     - 0.132 (ss_cold)
+     - 0.0610
+     - 0.133 (ss_cold)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``inj_powerup``
      - code 7 after the reset's release, seven supply histories, against the operating point
      - ≤ 1 %
-     - 0.00681
-     - 0.0093 (ff_hot_low)
+     - 0.0068
+     - 0.0092 (ff_hot)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``supply_rejection``
      - input charge of 1 mV of supply ripple, worst from 10 kHz to 100 MHz
      - ≤ 250 e/mV
-     - 51.8
-     - 61.6 (ss_cold)
+     - 53.8
+     - 63.3 (ff_hot)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``pm_replica``
      - phase margin of the replica amplifier's loop
      - ≥ 60 deg
      - 85.1
      - 85.1 (ss_cold)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
-     - 5.15
-     - 4.86 (ss_cold)
+     - 5.81
+     - 5.25 (ss_cold)
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
      - 2.31
      - 2.05 (ss_hot)
      - extracted cell
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted cell
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_trip_rise``
      - supply at which the reset's comparator trips, rising
      - 1.0 to 1.5 V
      - 1.300
      - 1.315 (ss_cold)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_trip_fall``
      - supply at which it drops again, falling
      - ≥ 1.05 V
      - 1.220
      - 1.179 (ff_hot_low)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_hysteresis``
      - rising trip less falling trip
      - ≥ 0.05 V
      - 0.080
      - 0.080 (tt)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_delay``
      - supply and bias present to the loop's release
      - 20 to 100 us
      - 45.4
      - 69.0 (ss_hot)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_ready_delay``
      - loop's release to the rise of ``por_n``
      - 30 to 100 us
      - 51.9
      - 78.4 (ss_hot)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_current``
      - reset cell's supply current after the release
      - ≤ 1 uA
      - 0.227
      - 0.347 (ff_hot)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_dip_restart``
      - a 10 us dip to 1.0 V restarts the reset
      - ≥ 1
      - 1
      - 1 (every corner)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``por_trip_rise_mm``
      - rising trip under mismatch (mm)
      - 1.0 to 1.5 V
      -
      - 1.308 (sample 5)
      - schematic (``por``)
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
      - 71.7
      - 84.9 (ff_hot_low), missed
      - extracted core
-     - CI, 2ba65a9
+     - CI, 2677435
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
      - 3.18
      - 4.18 (ss_hot)
      - model
-     - CI, 2ba65a9
+     - CI, 2677435
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -548,8 +558,8 @@ ff_hot_low    51.3 deg, 327 MHz   56.2 deg, 250 MHz   73.4 deg, 134 MHz   106.2 
 ============  ==================  ==================  ==================  ==================
 
 The margin rises with the strip, because the feedback factor Cf / (Cf + Cin) falls and the loop
-crosses over lower. ``make datasheet`` runs the sweep at each corner; the other plots of this
-datasheet were not redrawn at dac9e71.
+crosses over lower. ``make datasheet`` runs the sweep at each corner. Of the other plots only the
+power split was drawn again on the present preamp.
 
 Leakage
 ~~~~~~~
@@ -680,7 +690,7 @@ Then to ``por_n``               51.9 us       45.0 to 78.4 us         30 to 100 
 Current after the release       0.23 uA       0.19 to 0.35 uA         1 uA or less
 ==============================  ============  ======================  ==============
 
-The figures come from the ``por`` bench in the CI run at 2ba65a9 (schematic). Ten mismatch samples
+The figures come from the ``por`` bench in the CI run at 2677435 (schematic). Ten mismatch samples
 at tt put the rising trip at 1.288 to 1.308 V. The bench reads the trip on a slow supply ramp up and
 down with the bias on, the delays after a ramp and after the bias is stepped on a settled supply,
 and the restart after a 10 us dip to 1.0 V.
@@ -690,19 +700,19 @@ whatever level the supply's history has left. The controller therefore refreshes
 test-mode entry (see Test mode), and code 7 after any supply history matches code 7 from the
 operating point. The ``startup`` bench takes the slowest settling of ``smp``, ``pre`` against ``in``
 and ``vfb`` over five cases, and ``inj_powerup`` fires code 7 after the reset's release in those five and in two more.
-Figures from the CI run at 2ba65a9, extracted core, with start-up counted from the ramp's end or the
+Figures from the CI run at 2677435, extracted core, with start-up counted from the ramp's end or the
 bias's arrival:
 
 ===================================  ==========  ================  ==========  ====================
 Case                                 Start-up    Worst             Code 7      Worst
 ===================================  ==========  ================  ==========  ====================
-Ramp of 1 us, bias along             90 us       114 us (ss_hot)   0.0040%     0.0093% (ff_hot_low)
-Ramp of 200 us, bias along           86 us       87 us (ss_cold)   0.0004%     0.0084% (ff_hot_low)
-Ramp of 1 ms, bias along             73 us       141 us (ss_cold)  0.0068%     0.0073% (ff_hot)
-Ramp of 10 ms, bias along            30 us       86 us (ss_cold)   0.0060%     0.0060% (tt)
-Bias 100 us after the supply         86 us       126 us (ss_hot)   0.0066%     0.0087% (ff_hot_low)
-Dip to 1.0 V for 10 us                                             0.0060%     0.0076% (ff_hot_low)
-Supply moved from 1.62 to 1.98 V                                   0.0017%     0.0054% (ff_hot)
+Ramp of 1 us, bias along             86 us       114 us (ss_hot)   0.0018%     0.0081% (ff_hot)
+Ramp of 200 us, bias along           86 us       86 us (tt)        0.0012%     0.0071% (ff_hot)
+Ramp of 1 ms, bias along             73 us       133 us (ss_cold)  0.0068%     0.0092% (ff_hot)
+Ramp of 10 ms, bias along            29 us       72 us (ss_cold)   0.0058%     0.0088% (ff_hot)
+Bias 100 us after the supply         84 us       108 us (ss_hot)   0.0035%     0.0079% (ff_hot)
+Dip to 1.0 V for 10 us                                             0.0061%     0.0072% (ff_hot)
+Supply moved from 1.62 to 1.98 V                                   0.0052%     0.0075% (ss_hot)
 ===================================  ==========  ================  ==========  ====================
 
 The start-up row allows 200 us and the power-up row 1%. Without the reset cell, a 200 us ramp
@@ -715,19 +725,19 @@ Idle power is averaged over the second half of a 1 us transient, because an oper
 fails in ngspice silently turns into a transient one. The datasheet bench wires the six cells as
 the channel does, and feeds each block's ``vdd`` through its own 0 V source. The 10 uA bias
 reference comes from ``vdd`` in every bench, so it counts in the supply power. The table comes from
-``signoff sim doc/datasheet.toml power_split --corner tt`` at commit 2b35e3e, extracted core.
+``signoff sim doc/datasheet.toml power_split --corner tt`` at commit 2677435, extracted core.
 
 ========================  ==========  ========
 Block                     Power (mW)  Share
 ========================  ==========  ========
-``preamp``                1.267       71.9 %
+``preamp``                1.259       71.7 %
 ``fbbias``                0.047       2.7 %
 ``shaper``                0.250       14.2 %
-``buffer``                0.180       10.2 %
+``buffer``                0.180       10.3 %
 ``injector``              0.001       0.1 %
 ``por``                   0.0004      0.02 %
 bias reference (10 uA)    0.018       1.0 %
-Total                     1.764
+Total                     1.755
 ========================  ==========  ========
 
 The total is taken as the ``power`` bench takes it, from the same source and window.
@@ -735,14 +745,15 @@ The total is taken as the ``power`` bench takes it, from the same source and win
 .. figure:: img/power.png
 
    Idle supply power by block at tt, from the datasheet bench
-   ``benches/datasheet/power_split.sp``, extracted core, ``make datasheet``.
+   ``benches/datasheet/power_split.sp``, extracted core, run at 2677435.
 
 Layout
 ------
 
 The preamp and the feedback bias are drawn by Magic Tcl scripts (``layout/preamp.tcl``,
 ``layout/fbbias.tcl``). The input device sits in eight rows with dummy fingers at the row ends,
-and each row runs on into 14 fingers of its cascode on the same drain strap.
+and each row runs on into 14 fingers of its cascode on the same drain strap. The fold bypass sits
+above Cf and Ccomp, with its bottom plate on the fold.
 The feedback transistor Mf and its eight replica units form a 3 x 3 common centroid with Mf in
 the centre, inside a ring of dummies. The loop reset switch sits at the end of Mf's row, outside
 the ring. ``make layout`` draws the pictures from the GDS.

@@ -11,7 +11,8 @@ Rows S1 to S5 come from the review of the plan for start-up, supply rejection an
 drawn (S4 concerns the shaper's layout, which is not drawn yet), and rows D1 to D8 from runs of the
 drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
 Rows PO1 to PO5 come from runs of the drawn core from slower supply ramps and from the review of the
-plan for the power-on reset.
+plan for the power-on reset. Row OI1 comes from the review's run of ``stability`` below 5 pF on the
+extracted preamp.
 
 .. list-table::
    :header-rows: 1
@@ -342,3 +343,15 @@ plan for the power-on reset.
        1.31 V) or the bias is absent, and for 39 to 69 us after both are there.
      - ``startup`` over ramps of 1 us, 200 us, 1 ms and 10 ms and a late bias (200 us or less,
        every corner), ``por`` rows
+   * - OI1
+     - With no strip (wafer test, an unbonded strip) the preamp's loop crossed over at 370 to 430
+       MHz, above the fold's pole (about 330 MHz at tt), and kept 24.9 to 29.4 degrees at 0 pF and
+       36.6 to 40.8 at 1 pF, the tester's test capacitance. A probe's or a bond's inductance had
+       no room left.
+     - serious
+     - A 295 fF bypass from the fold to ``pre`` across the output cascode M3, and M2 with its
+       reference MP0 at 4.5/0.5, which takes about 100 fF off the fold and keeps the supply
+       rejection (design note "An open input").
+     - ``stability`` at 0 and 1 pF (project row ``pm_preamp_open``, 45 degrees or more, every
+       corner) and at 5 and 20 pF (``pm_preamp``); planted fault ``fold_bypass_small``; the
+       datasheet's sweep from 0 to 20 pF

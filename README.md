@@ -31,7 +31,7 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit 2ba65a9 on 2026-12-21 (8 cores, empty HOME, 1910 s). The preamp
+clone of this repository at commit 2677435 on 2026-12-21 (8 cores, empty HOME, 2376 s). The preamp
 and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
 (Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
 their schematics, with junction areas and estimated wire loads, and the reset cell `por` from its
@@ -39,36 +39,37 @@ schematic. signoff's own table reads "on the schematic" for these rows and notes
 from SPICE; the source column here says "extracted core". The rows `model_agreement`,
 `model_enc_10pf` and `pileup` come from the model, fitted by the `model` bench from block runs of
 the extracted core at the same corner. The tt column gives the value at the typical corner (two
-values where the row is taken at two detector capacitances, 5 and 20 pF). "Worst" is the value
+values where the row is taken at two detector capacitances: 5 and 20 pF, or 0 and 1 pF for
+`pm_preamp_open`). "Worst" is the value
 nearest to or furthest past its limit over the five corners (tt, ss_cold, ss_hot, ff_hot and
 ff_hot_low) or over the ten mismatch samples at tt. `vfb_min`, `stray_pulse`,
 `preamp_resistor_noise`, `model_enc_10pf`, `ctl_reset_idle`, `inj_powerup`, `supply_rejection`,
-`pm_replica` and the `por_` rows are the project's own rows, and `preamp_charge_gain` and
+`pm_replica`, `pm_preamp_open` and the `por_` rows are the project's own rows, and `preamp_charge_gain` and
 `fbbias_vfb` are the rows on each drawn cell alone (`signoff/core.toml`); the rest are the
-specification's. Both runs end in `SIGNOFF PASS`, and all five planted faults are caught.
+specification's. Both runs end in `SIGNOFF PASS`, and all six planted faults are caught.
 
 | Row | Limit | tt | Worst (where) | Status | Source |
 |---|---|---|---|---|---|
-| `enc_10pf` | ≤ 1500 e | 1183 | 1381 (ff_hot_low) | met | extracted core |
-| `peaking_20pf` | ≤ 25 ns | 19.1 | 23.5 (ss_hot cdet=20p) | met | extracted core |
-| `residue_50ns` | ≤ 40 % | 8.93, 12.5 | 22.8 (ss_hot cdet=20p) | met | extracted core |
-| `linearity` | ≤ 2 % FS | 0.663 | 1.7 (ff_hot) | met | extracted core |
-| `leakage_50na` | ≤ 10 % | 2.03 | 2.77 (ss_cold) | met | extracted core |
-| `inj_fullscale` | ≤ 10 % | 0.392 | 4.89 (ff_hot_low) | met | extracted core |
-| `inj_steps` | ≤ 2 % FS | 0.633 | 1.16 (ff_hot) | met | extracted core |
-| `power` | ≤ 1.8 mW | 1.764 | 1.764 (tt) | met | extracted core |
-| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.1 | 49.1 (tt cdet=10p) | met | extracted core |
-| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.483 | 0.431 (ss_hot) | met | extracted core |
+| `enc_10pf` | ≤ 1500 e | 1182 | 1377 (ff_hot_low) | met | extracted core |
+| `peaking_20pf` | ≤ 25 ns | 19.2 | 23.5 (ss_hot cdet=20p) | met | extracted core |
+| `residue_50ns` | ≤ 40 % | 8.94, 12.6 | 22.8 (ss_hot cdet=20p) | met | extracted core |
+| `linearity` | ≤ 2 % FS | 0.654 | 1.68 (ff_hot_low) | met | extracted core |
+| `leakage_50na` | ≤ 10 % | 1.99 | 2.75 (ss_cold) | met | extracted core |
+| `inj_fullscale` | ≤ 10 % | 0.388 | 4.88 (ff_hot_low) | met | extracted core |
+| `inj_steps` | ≤ 2 % FS | 0.625 | 1.14 (ff_hot) | met | extracted core |
+| `power` | ≤ 1.8 mW | 1.755 | 1.755 (tt) | met | extracted core |
+| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.0 | 49.0 (tt cdet=10p) | met | extracted core |
+| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.482 | 0.431 (ss_hot) | met | extracted core |
 | `testmode` | ≥ 8 strobes | 8 | 8 (every corner) | met | extracted core |
-| `pm_preamp` | ≥ 60 deg | 64.3, 99.3 | 63.6 (ss_cold cdet=5p) | met | extracted core |
-| `pm_shaper` | ≥ 60 deg | 89.0 | 84.1 (ss_cold) | met | extracted core |
-| `startup` | ≤ 200 us | 90.0 | 141 (ss_cold) | met | extracted core |
-| `linearity_mm` | ≤ 2 % FS |  | 0.886 (tt sample 5) | met | extracted core |
-| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.478 (tt sample 1) | met | extracted core |
-| `leakage_50na_mm` | ≤ 10 % |  | 2.08 (tt sample 5) | met | extracted core |
-| `inj_fullscale_mm` | ≤ 10 % |  | 0.583 (tt sample 1) | met | extracted core |
-| `inj_steps_mm` | ≤ 2 % FS |  | 0.85 (tt sample 5) | met | extracted core |
-| `model_agreement` | ≤ 5 % | 0.688 | 0.845 (ff_hot_low) | met | model against extracted core |
+| `pm_preamp` | ≥ 60 deg | 70.2, 100.0 | 68.9 (ss_cold cdet=5p) | met | extracted core |
+| `pm_shaper` | ≥ 60 deg | 91.0 | 85.4 (ss_cold) | met | extracted core |
+| `startup` | ≤ 200 us | 86.0 | 133 (ss_cold) | met | extracted core |
+| `linearity_mm` | ≤ 2 % FS |  | 0.828 (tt sample 8) | met | extracted core |
+| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.478 (tt sample 10) | met | extracted core |
+| `leakage_50na_mm` | ≤ 10 % |  | 2.08 (tt sample 9) | met | extracted core |
+| `inj_fullscale_mm` | ≤ 10 % |  | 0.584 (tt sample 2) | met | extracted core |
+| `inj_steps_mm` | ≤ 2 % FS |  | 0.828 (tt sample 8) | met | extracted core |
+| `model_agreement` | ≤ 5 % | 0.726 | 0.838 (ff_hot_low) | met | model against extracted core |
 | `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
 | `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
 | `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
@@ -79,13 +80,14 @@ specification's. Both runs end in `SIGNOFF PASS`, and all five planted faults ar
 | `enc_slope` | ≤ 60 e/pF | 71.7 | 84.9 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
 | `pileup` | ≤ 5 % | 3.18 | 4.18 (ss_hot) | stretch, met | model |
 | `vfb_min` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted core |
-| `stray_pulse` | ≤ 0.25 MIP | 0.0582 | 0.132 (ss_cold) | met | extracted core |
-| `preamp_resistor_noise` | ≥ 1 % | 5.15 | 4.86 (ss_cold) | met | extracted core |
-| `model_enc_10pf` | ≤ 1500 e | 1175 | 1367 (ff_hot_low) | met | model |
+| `stray_pulse` | ≤ 0.25 MIP | 0.0610 | 0.133 (ss_cold) | met | extracted core |
+| `preamp_resistor_noise` | ≥ 1 % | 5.81 | 5.25 (ss_cold) | met | extracted core |
+| `model_enc_10pf` | ≤ 1500 e | 1178 | 1371 (ff_hot_low) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
-| `inj_powerup` | ≤ 1 % | 0.00681 | 0.0093 (ff_hot_low) | met | extracted core |
-| `supply_rejection` | ≤ 250 e/mV | 51.8 | 61.6 (ss_cold) | met | extracted core |
+| `inj_powerup` | ≤ 1 % | 0.0068 | 0.0092 (ff_hot) | met | extracted core |
+| `supply_rejection` | ≤ 250 e/mV | 53.8 | 63.3 (ff_hot) | met | extracted core |
 | `pm_replica` | ≥ 60 deg | 85.1 | 85.1 (ss_cold) | met | extracted core |
+| `pm_preamp_open` | ≥ 45 deg | 50.5, 54.8 | 50.2 (ss_cold cdet=0) | met | extracted core |
 | `por_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.300 | 1.315 (ss_cold) | met | schematic (`por`) |
 | `por_trip_fall` | ≥ 1.05 V | 1.220 | 1.179 (ff_hot_low) | met | schematic (`por`) |
 | `por_hysteresis` | ≥ 0.05 V | 0.080 | 0.080 (tt) | met | schematic (`por`) |
@@ -116,11 +118,11 @@ C high at 1.62 V and 70 C, and linearity 1.65% at tt with R high and C low at 1.
 The preamp and the feedback bias are drawn by one Magic Tcl script each (`layout/preamp.tcl`,
 `layout/fbbias.tcl`) from the kit's device generators. Both pass Magic's and KLayout's DRC with no
 error and match their schematics in LVS (`signoff run signoff/core.toml`, in the CI run above).
-Magic extracts 1901 fF of wiring capacitance in the preamp and 691 fF in the feedback bias.
+Magic extracts 1786 fF of wiring capacitance in the preamp and 691 fF in the feedback bias.
 
 | Cell | Area | Matching |
 |---|---|---|
-| `preamp` | 35,241 um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends, each row followed by 14 fingers of its cascode on the same drain strap; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise |
+| `preamp` | 36,984 um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends, each row followed by 14 fingers of its cascode on the same drain strap; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise; the fold bypass Cbyp above Cf and Ccomp |
 | `fbbias` | 12,740 um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies; the loop reset switch at the end of Mf's row, outside the ring |
 
 ![preamp layout](doc/img/preamp.png)
@@ -159,13 +161,13 @@ schematic); start-up is counted from the ramp's end or the bias's arrival.
 
 | Case | Start-up at tt (us) | Worst (us) | Code 7 against `.op` at tt (%) | Worst (%) |
 |---|---|---|---|---|
-| Ramp of 1 us, bias along | 90 | 114 (ss_hot) | 0.0040 | 0.0093 (ff_hot_low) |
-| Ramp of 200 us, bias along | 86 | 87 (ss_cold) | 0.0004 | 0.0084 (ff_hot_low) |
-| Ramp of 1 ms, bias along | 73 | 141 (ss_cold) | 0.0068 | 0.0073 (ff_hot) |
-| Ramp of 10 ms, bias along | 30 | 86 (ss_cold) | 0.0060 | 0.0060 (tt) |
-| Bias 100 us after a settled supply | 86 | 126 (ss_hot) | 0.0066 | 0.0087 (ff_hot_low) |
-| 10 us dip to 1.0 V after power-up | | | 0.0060 | 0.0076 (ff_hot_low) |
-| Supply moved from 1.62 to 1.98 V | | | 0.0017 | 0.0054 (ff_hot) |
+| Ramp of 1 us, bias along | 86 | 114 (ss_hot) | 0.0018 | 0.0081 (ff_hot) |
+| Ramp of 200 us, bias along | 86 | 86 (tt) | 0.0012 | 0.0071 (ff_hot) |
+| Ramp of 1 ms, bias along | 73 | 133 (ss_cold) | 0.0068 | 0.0092 (ff_hot) |
+| Ramp of 10 ms, bias along | 29 | 72 (ss_cold) | 0.0058 | 0.0088 (ff_hot) |
+| Bias 100 us after a settled supply | 84 | 108 (ss_hot) | 0.0035 | 0.0079 (ff_hot) |
+| 10 us dip to 1.0 V after power-up | | | 0.0061 | 0.0072 (ff_hot) |
+| Supply moved from 1.62 to 1.98 V | | | 0.0052 | 0.0075 (ss_hot) |
 
 Before the reset cell, a 200 us ramp left `in` high for 288 to 1062 us after the ramp, and code 7
 fired 200 us after it read 97% low. A supply moved from 1.62 to 1.98 V left code 7 0.9 to 1.1%
@@ -175,8 +177,17 @@ The `supply` bench turns ripple on the bench's supply source into the input char
 looks like at `smp`, from 10 kHz to 100 MHz. The input device's drain sits under an NMOS cascode
 whose gate is filtered to `vss`, so the fold's swing with the supply no longer reaches `in`
 through the input device's 840 um of gate-drain overlap. That took the worst figure from 2777 to
-57 e/mV (ss_cold, CI run above), against the project's row of 250 and its goal of 100. The cost is phase
-margin in the preamp's loop, 63 degrees at worst against 76 before.
+about 57 e/mV when the cascode went in; the CI run above reads 63 e/mV at worst (ff_hot, at
+100 MHz), against the project's row of 250 and its goal of 100. The cascode cost the preamp's loop
+13 degrees, and with no strip the loop then kept only 25 degrees. A bypass across the output
+cascode and a smaller fold source now give 68.9 degrees at 5 pF and 50.2 at 0 pF at worst (CI run
+above; design note "An open input").
+
+The preamp is also stable with no strip on `in`, as at wafer test (the tester's test capacitance is
+1 pF) or on an unbonded strip: the project row `pm_preamp_open` holds 45 degrees or more at 0 and
+1 pF at every corner, and the datasheet plots the margin from 0 to 20 pF.
+
+![preamp phase margin against the strip](doc/img/stability.png)
 
 ![supply rejection](doc/img/supply.png)
 
@@ -271,6 +282,15 @@ comparator's output low slowly). `startup` and `inj_powerup` have no mismatch ro
 `make crossings` has not been run as a whole since the input cascode, so only the reset cell's own
 bench has been run at the crossings. The tester's transistor record still comes from 58cdd24.
 
+Some checks of the open input were not made. The margin is the loop's phase margin from the
+`stability` bench; no probe or bond inductance was put on `in`, no pulse was run at 0 pF after the
+bypass went in, and no row takes the gain margin. Read by hand from the `stability` runs of the
+extracted core, it is 22.9 dB or more at 0 pF at every corner (ss_cold the lowest), against 7.6 to
+9.0 dB before. The model's stored tt set
+(`pintail/data/model_tt.json`, from 7fbfd86) was not refitted; the `model` bench refits it at every
+corner in CI, and its rows are met. The datasheet's plots other than the margin against the strip
+and the power split still come from the datasheet run at 31700bf.
+
 One of the project's own test cases fails and stays in as a listed miss (an expected failure in
 pytest, which does not fail CI):
 
@@ -287,25 +307,28 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` took 1910 s of wall time on this machine's 8 cores at commit 2ba65a9, from
-a clean clone with an empty HOME, which is just past the 30 minutes that CI aims at.
-`signoff run signoff/pintail.toml` reported 1072 s for its spec check (it runs the benches in
-parallel) and 668 s for its four planted faults, of which the ENC fault reruns the `model` bench
-at all five corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS and the
-layout fault. The wall time of each run in that spec check, with every core busy, was:
+The whole of `.ci/run` took 2376 s of wall time on this machine's 8 cores at commit 2677435, from
+a clean clone with an empty HOME, past the 30 minutes that CI aims at (1910 s at 2ba65a9, before
+the open-input row and its fault). `signoff run signoff/pintail.toml` took 2190 s: about 1095 s for
+its spec check (it runs the benches in parallel) and 1095 s for its five planted faults, which run
+side by side. The ENC fault reruns the `model` bench at all five corners, two at a time beside the
+other faults, and took 18 minutes of that alone. `signoff run signoff/core.toml` took under a
+minute with DRC, LVS and the layout fault. The wall time of each run in that spec check, with every
+core busy, was (from the times of the run folders' files; `pm_replica` and `ctl_flow`, which
+keep no such files, from the CI run at 2ba65a9):
 
 | Bench | Each corner (s) |
 |---|---|
-| `testmode` | 507 to 586 |
-| `model` | 220 to 278 |
-| `inj_powerup` | 246 to 295 |
-| `injection` | 50 to 72 |
-| `linearity` | 50 to 59 |
-| `startup` | 41 to 58 |
-| `por` | 34 to 59 |
-| `noise` | 20 to 29 |
-| `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 20 or less |
-| `ctl_flow` | 292 (one run) |
+| `testmode` | 299 to 346 |
+| `inj_powerup` | 264 to 288 |
+| `model` | 208 to 263 |
+| `injection` | 69 to 87 |
+| `linearity` | 62 to 80 |
+| `por` | 44 to 62 |
+| `startup` | 49 to 54 |
+| `noise` | 24 to 31 |
+| `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 21 or less |
+| `ctl_flow` | 292 (one run, at 2ba65a9) |
 
 `testmode` is the longest. A single `signoff sim` run of it at tt took 3.6 minutes while other
 simulations shared the machine, against 2.6 minutes alone before the entry got its refresh and
