@@ -455,21 +455,14 @@ def strip_label(text):
 
 def stability_sweep(folder):
     """Strip (pF), phase margin (degrees) and crossover (Hz) of the preamp's loop at each strip of the sweep,
-    from the deck's voltage and current injections."""
+    from the deck's records of the two injections, read as the stability bench reads its own."""
     folder = Path(folder)
     points = []
     with reading(folder):
         for text in STABILITY_STRIPS:
-            voltage = read_table(folder / f"stability_sweep_v_{text}.dat", ["frequency", "tv_re", "tv_im"])
-            current = read_table(folder / f"stability_sweep_i_{text}.dat", ["frequency", "ti_re", "ti_im"])
-            if (len(voltage["frequency"]) != len(current["frequency"])
-                    or not np.allclose(voltage["frequency"], current["frequency"], rtol=1e-9)):
-                raise DatasheetError(f"{folder}: the two injections at {text} are on different frequencies")
-            tv = voltage["tv_re"] + 1j * voltage["tv_im"]
-            ti = current["ti_re"] + 1j * current["ti_im"]
-            loop = (tv * ti - 1) / (tv + ti + 2)
-            points.append((1e12 * spice_number(text), measure.phase_margin(voltage["frequency"], loop),
-                           measure.crossover(voltage["frequency"], loop)))
+            frequency, loop = measure.loop_file(folder / f"stability_sweep_{text}.dat")
+            points.append((1e12 * spice_number(text), measure.phase_margin(frequency, loop),
+                           measure.crossover(frequency, loop)))
     return points
 
 

@@ -300,7 +300,8 @@ def bench_injection(folder):
             "code7_mv": 1e3 * peaks[7], "strip_mv": 1e3 * strip}
 
 
-def _loop_file(path):
+def loop_file(path):
+    """Frequency and loop gain from a record of Middlebrook's two ratios, tv and ti, as the stability decks write it."""
     table = read_table(path, ["frequency", "tv_re", "tv_im", "ti_re", "ti_im"])
     tv = table["tv_re"] + 1j * table["tv_im"]
     ti = table["ti_re"] + 1j * table["ti_im"]
@@ -309,10 +310,10 @@ def _loop_file(path):
 
 def bench_stability(folder):
     folder = Path(folder)
-    preamp = _loop_file(folder / "stability_preamp.dat")
+    preamp = loop_file(folder / "stability_preamp.dat")
     return {"pm_preamp_deg": phase_margin(*preamp),
             "fc_preamp_mhz": 1e-6 * crossover(*preamp),
-            "pm_shaper_deg": phase_margin(*_loop_file(folder / "stability_shaper.dat"))}
+            "pm_shaper_deg": phase_margin(*loop_file(folder / "stability_shaper.dat"))}
 
 
 def startup_case(path, t_ref, tolerance=1e-3):

@@ -177,10 +177,9 @@ def write_stability(folder, pole_of, skip=None):
         p = 2 * np.pi * pole_of(datasheet.spice_number(text))
         loop = w * np.sqrt(1 + (w / p) ** 2) / (s * (1 + s / p))
         # ideal break: the current ratio is huge, so the loop gain equals the voltage ratio
-        write_table(folder / f"stability_sweep_v_{text}.dat",
-                    {"frequency": frequency, "tv_re": loop.real, "tv_im": loop.imag})
-        write_table(folder / f"stability_sweep_i_{text}.dat",
-                    {"frequency": frequency, "ti_re": np.full_like(frequency, 1e12), "ti_im": np.zeros_like(frequency)})
+        write_table(folder / f"stability_sweep_{text}.dat",
+                    {"frequency": frequency, "tv_re": loop.real, "tv_im": loop.imag,
+                     "ti_re": np.full_like(frequency, 1e12), "ti_im": np.zeros_like(frequency)})
 
 
 def test_stability_sweep_known_answers(tmp_path):
@@ -201,7 +200,6 @@ def test_stability_sweep_missing_or_garbled_fails(tmp_path):
     write_stability(tmp_path, lambda strip: 1e8, skip="5p")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.stability_sweep(tmp_path)
-    (tmp_path / "stability_sweep_v_5p.dat").write_text("frequency tv_re tv_im\n1e3 abc 0\n")
-    (tmp_path / "stability_sweep_i_5p.dat").write_text("frequency ti_re ti_im\n1e3 1e12 0\n")
+    (tmp_path / "stability_sweep_5p.dat").write_text("frequency tv_re tv_im ti_re ti_im\n1e3 abc 0 1e12 0\n")
     with pytest.raises(datasheet.DatasheetError):
         datasheet.stability_sweep(tmp_path)

@@ -29,14 +29,16 @@ foreach strip 0p 0.5p 1p 2p 3p 5p 7p 10p 15p 20p
   let tv = -v(return) / v(in)
   let tv_re = real(tv)
   let tv_im = imag(tv)
-  wrdata stability_sweep_v_{$strip}.dat tv_re tv_im
+  set voltage_plot = $curplot
   alter vinject_pre acmag = 0
   alter iinject_pre acmag = 1
   ac dec 40 1k 10G
   let ti = i(vinject_pre) / i(vsense_pre)
   let ti_re = real(ti)
   let ti_im = imag(ti)
-  wrdata stability_sweep_i_{$strip}.dat ti_re ti_im
+  let tv_re = {$voltage_plot}.tv_re
+  let tv_im = {$voltage_plot}.tv_im
+  wrdata stability_sweep_{$strip}.dat tv_re tv_im ti_re ti_im
   destroy all
 end
 .endc
