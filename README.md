@@ -31,7 +31,9 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit 2677435 on 2026-12-21 (8 cores, empty HOME, 2376 s). The preamp
+clone of this repository at commit 2677435 on 2026-12-21 (8 cores, empty HOME, 2376 s). A second
+run at 10ff991, whose changes since are to the datasheet's sweep reader and the docs, gave the same
+values for every row, ended in `SIGNOFF PASS` for both configurations and took 2530 s. The preamp
 and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
 (Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
 their schematics, with junction areas and estimated wire loads, and the reset cell `por` from its
@@ -309,7 +311,8 @@ merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figure
 
 The whole of `.ci/run` took 2376 s of wall time on this machine's 8 cores at commit 2677435, from
 a clean clone with an empty HOME, past the 30 minutes that CI aims at (1910 s at 2ba65a9, before
-the open-input row and its fault). `signoff run signoff/pintail.toml` took 2190 s: about 1095 s for
+the open-input row and its fault; 2530 s at 10ff991). `signoff run signoff/pintail.toml` took 2190 s
+at 2677435: about 1095 s for
 its spec check (it runs the benches in parallel) and 1095 s for its five planted faults, which run
 side by side. The ENC fault reruns the `model` bench at all five corners, two at a time beside the
 other faults, and took 18 minutes of that alone. `signoff run signoff/core.toml` took under a
