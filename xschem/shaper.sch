@@ -229,15 +229,3 @@ C {lab_pin.sym} 1260 2080 0 0 {name=l143 lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2340 0 0 {name=C1_27 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 2310 0 1 {name=l200 lab=mid}
 C {lab_pin.sym} 0 2370 0 1 {name=l201 lab=pre}
-C {capa.sym} -400 600 0 0 {name=Cw_sum m=1 value=8f}
-C {lab_pin.sym} -400 570 0 0 {name=lw0a lab=sum}
-C {lab_pin.sym} -400 630 0 0 {name=lw0b lab=vss}
-T {wire estimate, summing node} -380 590 0 0 0.2 0.2 {}
-C {capa.sym} -400 720 0 0 {name=Cw_mid m=1 value=10f}
-C {lab_pin.sym} -400 690 0 0 {name=lw1a lab=mid}
-C {lab_pin.sym} -400 750 0 0 {name=lw1b lab=vss}
-T {wire estimate, between C1 and R1} -380 710 0 0 0.2 0.2 {}
-C {capa.sym} -400 840 0 0 {name=Cw_sh m=1 value=20f}
-C {lab_pin.sym} -400 810 0 0 {name=lw2a lab=sh}
-C {lab_pin.sym} -400 870 0 0 {name=lw2b lab=vss}
-T {wire estimate, output to buffer} -380 830 0 0 0.2 0.2 {}
