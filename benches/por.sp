@@ -1,11 +1,6 @@
 * pintail-front power-on reset: slow supply ramp, bias step on a settled supply, supply dip
 
-* bias diodes as the feedback bias cell has them, one set per cell
-.subckt bias_diodes ibias vbp vdd vss
-Xdiode ibias ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-Xmirror vbp ibias vss vss sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-Xpdiode vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 mult=1 m=1
-.ends
+.include $ROOT/benches/bias_diodes.inc
 
 * loop_rst load: wire and the switch gate across Mf; por_n load: a logic input
 .subckt reset_load loop_rst por_n vss
