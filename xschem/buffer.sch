@@ -35,7 +35,3 @@ C {lab_pin.sym} 940 0 0 0 {name=l14 lab=sinkgate}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=vss}
 T {9x diode, 90 uA, 27 fingers of 10 um (bins stop at 100 um)} 1000 40 0 0 0.2 0.2 {}
-C {capa.sym} -400 600 0 0 {name=Cw_out m=1 value=30f}
-C {lab_pin.sym} -400 570 0 0 {name=lw0a lab=out}
-C {lab_pin.sym} -400 630 0 0 {name=lw0b lab=vss}
-T {wire estimate, output to sampling switch} -380 590 0 0 0.2 0.2 {}
