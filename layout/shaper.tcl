@@ -10,9 +10,9 @@ array set size {
     mr1_w 4     mr1_l 1     mr1_fingers 2
     mr2_w 1     mr2_l 0.6   mr2_fingers 4
     mr3_w 1.4   mr3_l 1     mr3_fingers 1
-    r_l 33
+    r_l 30
     rf_l 200    rf_seg 5
-    c1 3.9      c2 3.9      cf 22
+    c1 3.9      c2 3.6      cf 22
     c_rows 4    c_columns 7 c2_row 1  c2_column 5
 }
 

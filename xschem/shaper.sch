@@ -172,57 +172,57 @@ C {lab_pin.sym} 640 1590 0 1 {name=l103 lab=pre}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 960 1560 0 0 {name=C1_26 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 960 1530 0 1 {name=l104 lab=mid}
 C {lab_pin.sym} 960 1590 0 1 {name=l105 lab=pre}
-C {sky130_fd_pr/res_high_po.sym} 1280 1560 0 0 {name=R1_1 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 1560 0 0 {name=R1_1 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1530 0 1 {name=l106 lab=mid}
 C {lab_pin.sym} 1280 1590 0 1 {name=l107 lab=sum}
 C {lab_pin.sym} 1260 1560 0 0 {name=l108 lab=vss}
-T {R1, four 33 um units, tau1 kept} 1320 1600 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1600 1560 0 0 {name=R1_2 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+T {R1, four 30 um units, tau1 with the drawn C1 and its wiring} 1320 1600 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1600 1560 0 0 {name=R1_2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1530 0 1 {name=l109 lab=mid}
 C {lab_pin.sym} 1600 1590 0 1 {name=l110 lab=sum}
 C {lab_pin.sym} 1580 1560 0 0 {name=l111 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R1_3 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1820 0 0 {name=R1_3 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1790 0 1 {name=l112 lab=mid}
 C {lab_pin.sym} 0 1850 0 1 {name=l113 lab=sum}
 C {lab_pin.sym} -20 1820 0 0 {name=l114 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 1820 0 0 {name=R1_4 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 1820 0 0 {name=R1_4 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 1790 0 1 {name=l115 lab=mid}
 C {lab_pin.sym} 320 1850 0 1 {name=l116 lab=sum}
 C {lab_pin.sym} 300 1820 0 0 {name=l117 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=C2 model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 1820 0 0 {name=C2 model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 640 1790 0 1 {name=l118 lab=sum}
 C {lab_pin.sym} 640 1850 0 1 {name=l119 lab=fb}
-T {C2, 3.9 um, sets the gain with C1} 680 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 960 1820 0 0 {name=R2_1 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+T {C2, 3.6 um, sets the gain with C1 and shortens tau2} 680 1860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 960 1820 0 0 {name=R2_1 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 1790 0 1 {name=l120 lab=sum}
 C {lab_pin.sym} 960 1850 0 1 {name=l121 lab=fb1}
 C {lab_pin.sym} 940 1820 0 0 {name=l122 lab=vss}
 T {R2, eight units in series} 1000 1860 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1280 1820 0 0 {name=R2_2 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 1820 0 0 {name=R2_2 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 1790 0 1 {name=l123 lab=fb1}
 C {lab_pin.sym} 1280 1850 0 1 {name=l124 lab=fb2}
 C {lab_pin.sym} 1260 1820 0 0 {name=l125 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1600 1820 0 0 {name=R2_3 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1600 1820 0 0 {name=R2_3 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1600 1790 0 1 {name=l126 lab=fb2}
 C {lab_pin.sym} 1600 1850 0 1 {name=l127 lab=fb3}
 C {lab_pin.sym} 1580 1820 0 0 {name=l128 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R2_4 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 2080 0 0 {name=R2_4 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 2050 0 1 {name=l129 lab=fb3}
 C {lab_pin.sym} 0 2110 0 1 {name=l130 lab=fb4}
 C {lab_pin.sym} -20 2080 0 0 {name=l131 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 320 2080 0 0 {name=R2_5 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 320 2080 0 0 {name=R2_5 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 320 2050 0 1 {name=l132 lab=fb4}
 C {lab_pin.sym} 320 2110 0 1 {name=l133 lab=fb5}
 C {lab_pin.sym} 300 2080 0 0 {name=l134 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 640 2080 0 0 {name=R2_6 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 640 2080 0 0 {name=R2_6 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 640 2050 0 1 {name=l135 lab=fb5}
 C {lab_pin.sym} 640 2110 0 1 {name=l136 lab=fb6}
 C {lab_pin.sym} 620 2080 0 0 {name=l137 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 960 2080 0 0 {name=R2_7 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 960 2080 0 0 {name=R2_7 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 960 2050 0 1 {name=l138 lab=fb6}
 C {lab_pin.sym} 960 2110 0 1 {name=l139 lab=fb7}
 C {lab_pin.sym} 940 2080 0 0 {name=l140 lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1280 2080 0 0 {name=R2_8 W=0.35 L=33 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1280 2080 0 0 {name=R2_8 W=0.35 L=30 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1280 2050 0 1 {name=l141 lab=fb7}
 C {lab_pin.sym} 1280 2110 0 1 {name=l142 lab=fb}
 C {lab_pin.sym} 1260 2080 0 0 {name=l143 lab=vss}
