@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/netlist/%.spice,$(SCHEMATICS))
 
-DRAWN := preamp fbbias shaper
+DRAWN := preamp fbbias shaper injector
 GDS := $(patsubst %,build/gds/%.gds,$(DRAWN))
 PEX := $(patsubst %,build/pex/%.spice,$(DRAWN))
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
