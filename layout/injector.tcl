@@ -126,30 +126,18 @@ proc small_mim {side cx cy} {
     rect via3 [expr {$cx + $h + 1.24}] [expr {$cy - $h - 0.06}] [expr {$cx + $h + 1.56}] [expr {$cy + $h + 0.06}]
 }
 
-# Band of m4 tracks between the switch columns (below) and the array (above).
-# Per-bit nets of one kind share a track, because each bit's columns sit
-# together. The array has its own tracks on top, so that no array line runs
-# beside a switch trunk; jumpers at the left end join the two.
+# Two bands of m4 tracks. Band B carries the shared column, bit 1 and bit 0,
+# which hang below it; band A carries bit 2, which hangs below it between the
+# bands, and the array lines from above. Per-bit nets of one kind share a track,
+# because each bit's columns sit together in one row.
 # vbn and vbp are the channel's bias nets, and a strobe edge coupled into them
 # shows at the output (fire_b beside vbn cost 10% of code 7). They sit with the
 # local references between supply tracks, and so do the plates.
 set per_bit {plate hold ramp clamp holdlim sink up down pre fire_b}
-set tracks {hold ramp clamp holdlim sink up down pre fire_b inj_en_b vdd:1 vbn vbp vsink vdown vstart vss
-    vkeep vinj plate0 vdd plate1 vss:2 plate2 a:vdd a:plate2 a:vss a:plate1 a:vkeep a:plate0}
-set k 0
-foreach name $tracks {
-    set track_y($name) [expr {($k + 0.5) * $size(track)}]
-    incr k
-}
-set band_top [expr {$k * $size(track)}]
-
-proc track_of {net} {
-    global track_y
-    if {[info exists track_y($net)]} { return $net }
-    set kind [string trimright $net 012]
-    if {$kind ne "plate" && [info exists track_y($kind)]} { return $kind }
-    return ""
-}
+set switching {hold ramp clamp holdlim sink up down pre fire_b inj_en_b}
+set bands(B) [concat $switching {vdd:1 vbn vbp vsink vdown vstart vss vkeep vinj plate0 vdd plate1 vss:2}]
+set bands(A) [concat $switching {vdd:1 vbn vbp vsink vdown vstart vss vinj vdd plate2 vss:2
+    a:vdd a:plate2 a:vss a:plate1 a:vkeep a:plate0}]
 
 # trunk order across a column, quiet nets between vdd and vss
 set order {hold ramp clamp holdlim sink up down pre fire_b inj_fire inj_en_b inj_en refresh
@@ -166,11 +154,42 @@ proc bit_net {net bit} {
     return [expr {[lsearch $per_bit $net] >= 0 ? "$net$bit" : $net}]
 }
 
-# One column of devices hanging below the band, trunks left and right, caps
-# at the bottom. Devices: {name type w l gate left right}; caps: {name side top}
-# with the bottom plate on vss.
+proc band_at {name y0} {
+    global bands track_y size band_top
+    set k 0
+    foreach net $bands($name) {
+        set track_y($name/$net) [expr {$y0 + ($k + 0.5) * $size(track)}]
+        incr k
+    }
+    set band_top($name) [expr {$y0 + $k * $size(track)}]
+}
+
+# track of a net in a band, as band/name
+proc track_of {band net} {
+    global track_y
+    if {[info exists track_y($band/$net)]} { return $band/$net }
+    set kind [string trimright $net 012]
+    if {$kind ne "plate" && [info exists track_y($band/$kind)]} { return $band/$kind }
+    return ""
+}
+
+# Long devices sit at the column's left edge under the left trunks, which
+# only cross them in m3, so a column is as wide as its longest device.
+proc is_long {l} { return [expr {$l >= 4}] }
+
+# height a column takes below its band
+proc depth {devices caps} {
+    set y 1.5
+    foreach device $devices { set y [expr {$y + [lindex $device 2] + 4.0}] }
+    foreach cap $caps { set y [expr {$y + [lindex $cap 1] + 3.0}] }
+    return $y
+}
+
+# One column of devices hanging below the current band, trunks left and right,
+# caps at the bottom. Devices: {name type w l gate left right}; caps: {name
+# side top} with the bottom plate on vss.
 proc column {x0 devices caps} {
-    global trunk taps size track_y track_x spot
+    global trunk taps size track_y track_x spot band band_y
     array unset trunk
     array unset taps
 
@@ -178,18 +197,25 @@ proc column {x0 devices caps} {
     set left {}
     set right {}
     set wide 0
+    set long 0
     foreach device $devices {
         lassign $device name type w l gate a b
         foreach net [list $gate $a [expr {$type eq "n" ? "vss" : "vdd"}]] {
             if {[lsearch $left $net] < 0} { lappend left $net }
         }
         if {[lsearch $right $b] < 0} { lappend right $b }
-        set wide [expr {max($wide, 2 * [half_width $l] + 0.75)}]
+        set span [expr {2 * [half_width $l] + 0.75}]
+        if {[is_long $l]} {
+            set long [expr {max($long, $span)}]
+        } else {
+            set wide [expr {max($wide, $span)}]
+        }
     }
     foreach cap $caps {
         lassign $cap name side top
         if {[lsearch $left $top] < 0} { lappend left $top }
         if {[lsearch $right vss] < 0} { lappend right vss }
+        set wide [expr {max($wide, $side + 2.6)}]
     }
     set left [lsort -command by_rank $left]
     set right [lsort -command by_rank $right]
@@ -200,7 +226,8 @@ proc column {x0 devices caps} {
         set x [expr {$x + $size(trunk)}]
     }
     set dev_x [expr {$x + 1.2}]
-    set x [expr {$dev_x + $wide + 1.3}]
+    set long_x [expr {$x0 + 0.2}]
+    set x [expr {max($dev_x + $wide, $long_x + $long) + 1.3}]
     foreach net $right {
         set trunk(R,$net) $x
         set taps(R,$net) {}
@@ -209,13 +236,14 @@ proc column {x0 devices caps} {
     set x1 [expr {$x - $size(trunk) + 0.2}]
 
     # devices, top down
-    set y -1.5
+    set y [expr {$band_y($band) - 1.5}]
     foreach device $devices {
         lassign $device name type w l gate a b
         set half [half_height $w]
         set cy [expr {$y - $half}]
         set body [expr {$type eq "n" ? "vss" : "vdd"}]
-        mos $name $type $w $l [expr {$dev_x + [half_width $l]}] $cy \
+        set left_edge [expr {[is_long $l] ? $long_x : $dev_x}]
+        mos $name $type $w $l [expr {$left_edge + [half_width $l]}] $cy \
             [list $gate L] [list $a L] [list $b R] [list $body L]
         set y [expr {$cy - $half - 2.0}]
     }
@@ -240,11 +268,11 @@ proc column {x0 devices caps} {
         lassign [split $key ,] side net
         set ys $taps($key)
         set t $trunk($key)
-        set name [track_of $net]
+        set name [track_of $band $net]
         if {$name ne ""} {
             lappend ys $track_y($name)
             via via3 $t $track_y($name) 0.4 0.4
-            lappend track_x($net) $t
+            lappend track_x($band/$net) $t
         }
         set ys [lsort -real $ys]
         rect metal3 [expr {$t - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$t + 0.2}] [expr {[lindex $ys end] + 0.3}]
@@ -273,13 +301,18 @@ set copy_devices {
     ramp     n 1.2  1.2  ramp     vss    vss
 }
 
-proc switch_copy {x0 bit unit} {
-    global copy_devices size
+proc copy_list {bit unit} {
+    global copy_devices
     set devices {}
     foreach {name type w l gate a b} $copy_devices {
         lappend devices [list xm$name$bit$unit $type $w $l [bit_net $gate $bit] [bit_net $a $bit] [bit_net $b $bit]]
     }
-    return [column $x0 $devices [list [list xchold$bit$unit $size(hold) hold$bit]]]
+    return $devices
+}
+
+proc switch_copy {x0 bit unit} {
+    global size
+    return [column $x0 [copy_list $bit $unit] [list [list xchold$bit$unit $size(hold) hold$bit]]]
 }
 
 # fire inverter and the hold pull-down, once per bit
@@ -307,20 +340,52 @@ set shared {
     xmkeepoff   p 0.42 0.15 refresh   vkeep     keepsrc
     xmkeeplim   p 0.42 4    vbp       vdd       keepsrc
 }
+
+# Band B at the bottom, bit 2 hanging below band A just above it. Jumpers
+# beside bit 2 join the two bands, and the row below starts under them.
+set jumpers {inj_en_b vdd vbn vbp vsink vdown vstart vss vkeep vinj plate0 vdd plate1 vss plate2}
+set row_left 0
+set band_y(B) 0
+band_at B 0
+set band_y(A) [expr {$band_top(B) + [depth [copy_list 2 a] {{- 1.5 -}}] + 0.5}]
+band_at A $band_y(A)
+
+# row B: shared column, then bit 1 and bit 0, each bit's head first
+set band B
 set devices {}
 foreach {name type w l gate a b} $shared { lappend devices [list $name $type $w $l $gate $a $b] }
-set x [column 0 $devices [list \
+set x [column $row_left $devices [list \
     [list xcsink $size(sink) vsink] [list xcdown $size(down) vdown] [list xcstart $size(start) vstart]]]
 set inputs(inj_en) $spot(inj_en)
 set inputs(refresh) $spot(refresh)
 
-# switch columns by bit, each bit's head first
-foreach {bit units} {0 a 1 {a b} 2 {a b c d}} {
+# The shared column's left trunks run on up as the jumpers of their nets,
+# so a jumper takes the trunk's place where there is one.
+set jumper_x {}
+set x_next $row_left
+foreach net $jumpers {
+    if {[info exists trunk(L,$net)] && ![info exists taken($net)]} {
+        set x_next $trunk(L,$net)
+        set taken($net) 1
+    }
+    lappend jumper_x $x_next
+    set x_next [expr {$x_next + $size(trunk)}]
+}
+set row_a_left [expr {$x_next - 0.2}]
+foreach {bit units} {1 {a b} 0 a} {
     set x [bit_head [expr {$x + 1.2}] $bit]
     set inputs(inj_fire$bit) $spot(inj_fire$bit)
     foreach unit $units {
         set x [switch_copy [expr {$x + 1.2}] $bit $unit]
     }
+}
+
+# row A: bit 2
+set band A
+set x [bit_head $row_a_left 2]
+set inputs(inj_fire2) $spot(inj_fire2)
+foreach unit {a b c d} {
+    set x [switch_copy [expr {$x + 1.2}] 2 $unit]
 }
 
 # Unit array: 5 x 5 MIMs at one pitch, the seven units in the 3 x 3 core with
@@ -332,8 +397,8 @@ set core {
     {1 3} -   {2 3} 2d  {3 3} 1b
 }
 set lines {vkeep plate0 vdd plate1 vss plate2}
-set array_x0 [expr {10.0 + 2.26}]
-set array_y0 [expr {$band_top + 4.5}]
+set array_x0 [expr {$row_a_left + 12.26}]
+set array_y0 [expr {$band_top(A) + 4.5}]
 proc cell_x {i} { global array_x0 size; return [expr {$array_x0 + $i * $size(cell_x)}] }
 proc cell_y {j} { global array_y0 size; return [expr {$array_y0 + $j * $size(cell_y)}] }
 foreach i {1 2 3} {
@@ -432,44 +497,52 @@ foreach i {1 2 3} {
         set x $line($i,$net)
         set ys [lsort -real $line_taps($i,$net)]
         if {$ys eq ""} continue
-        rect metal3 [expr {$x - 0.2}] [expr {$track_y(a:$net) - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
-        via via3 $x $track_y(a:$net) 0.4 0.4
-        lappend track_x(a:$net) $x
+        set y $track_y(A/a:$net)
+        rect metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
+        via via3 $x $y 0.4 0.4
+        lappend track_x(A/a:$net) $x
     }
 }
 
 # dummies to vss through the lower left one's bottom plate
 set x [cell_x 0]
-rect metal3 [expr {$x - 0.2}] [expr {$track_y(a:vss) - 0.3}] [expr {$x + 0.2}] [expr {[cell_y 0] - 2.0}]
-via via3 $x $track_y(a:vss) 0.4 0.4
-lappend track_x(a:vss) $x
+set y $track_y(A/a:vss)
+rect metal3 [expr {$x - 0.2}] [expr {$y - 0.3}] [expr {$x + 0.2}] [expr {[cell_y 0] - 2.0}]
+via via3 $x $y 0.4 0.4
+lappend track_x(A/a:vss) $x
 
-# jumpers left of everything join each net's tracks; shields run the full width
-set band_right 0
-foreach net [array names track_x] {
-    set band_right [tcl::mathfunc::max $band_right {*}$track_x($net)]
+# Jumpers left of row A join each net's tracks in both bands, in the same
+# order as the tracks, so that the bias lines run between vdd and vss here too.
+foreach band {A B} {
+    set band_right($band) 0
+    foreach key [array names track_x $band/*] {
+        set band_right($band) [tcl::mathfunc::max $band_right($band) {*}$track_x($key)]
+    }
 }
-set x -1.0
-foreach group {{vkeep a:vkeep} {vdd vdd:1 a:vdd} {vss vss:2 a:vss} {plate0 a:plate0} {plate1 a:plate1} {plate2 a:plate2}} {
+foreach net $jumpers x $jumper_x {
     set ys {}
-    foreach name $group {
-        lappend ys $track_y($name)
-        via via3 $x $track_y($name) 0.4 0.4
-        lappend track_x($name) $x
+    foreach key [array names track_y] {
+        lassign [split $key /] band name
+        if {[regsub {:[0-9]+$} [regsub {^a:} $name {}] {}] ne $net} continue
+        lappend ys $track_y($key)
+        via via3 $x $track_y($key) 0.4 0.4
+        lappend track_x($key) $x
     }
     set ys [lsort -real $ys]
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
-    set x [expr {$x - $size(trunk)}]
 }
-foreach name {vdd:1 vss:2} { lappend track_x($name) $band_right }
+foreach band {A B} {
+    foreach name {vdd:1 vss:2} { lappend track_x($band/$name) $band_right($band) }
+}
 
 # tracks
-foreach net [array names track_x] {
-    set name [track_of $net]
-    set xs [lsort -real $track_x($net)]
+foreach key [array names track_x] {
+    lassign [split $key /] band net
+    set name [track_of $band $net]
+    set xs [lsort -real $track_x($key)]
     set y $track_y($name)
     rect metal4 [expr {[lindex $xs 0] - 0.3}] [expr {$y - 0.25}] [expr {[lindex $xs end] + 0.3}] [expr {$y + 0.25}]
-    set track_left($net) [list [lindex $xs 0] $y]
+    if {$band eq "B" || ![info exists track_left($net)]} { set track_left($net) [list [lindex $xs 0] $y] }
 }
 
 # port and net labels
