@@ -126,10 +126,10 @@ proc small_mim {side cx cy} {
     rect via3 [expr {$cx + $h + 1.24}] [expr {$cy - $h - 0.06}] [expr {$cx + $h + 1.56}] [expr {$cy + $h + 0.06}]
 }
 
-# Two bands of m4 tracks. Band B carries the shared column, bit 1 and bit 0,
-# which hang below it; band A carries bit 2, which hangs below it between the
-# bands, and the array lines from above. Per-bit nets of one kind share a track,
-# because each bit's columns sit together in one row.
+# Two bands of m4 tracks. The shared column, bit 1 and bit 0 hang below band B.
+# Bit 2 hangs below band A, between the bands, and the array lines come down
+# to band A from above. Per-bit nets of one kind share a track, because each
+# bit's columns sit together in one row.
 # vbn and vbp are the channel's bias nets, and a strobe edge coupled into them
 # shows at the output (fire_b beside vbn cost 10% of code 7). They sit with the
 # local references between supply tracks, and so do the plates.
@@ -174,7 +174,7 @@ proc track_of {band net} {
 }
 
 # Long devices sit at the column's left edge under the left trunks, which
-# only cross them in m3, so a column is as wide as its longest device.
+# only cross them in m3, so a long device adds no width to the trunks.
 proc is_long {l} { return [expr {$l >= 4}] }
 
 # height a column takes below its band
@@ -341,20 +341,20 @@ set shared {
     xmkeeplim   p 0.42 4    vbp       vdd       keepsrc
 }
 
-# Band B at the bottom, bit 2 hanging below band A just above it. Jumpers
-# beside bit 2 join the two bands, and the row below starts under them.
+# Band B at the bottom and band A just above the bit 2 row. Jumpers beside
+# bit 2 join the two bands, and row B starts under them.
 set jumpers {inj_en_b vdd vbn vbp vsink vdown vstart vss vkeep vinj plate0 vdd plate1 vss plate2}
-set row_left 0
 set band_y(B) 0
 band_at B 0
-set band_y(A) [expr {$band_top(B) + [depth [copy_list 2 a] {{- 1.5 -}}] + 0.5}]
+set row_depth [depth [copy_list 2 a] [list [list - $size(hold) -]]]
+set band_y(A) [expr {$band_top(B) + $row_depth + 0.5}]
 band_at A $band_y(A)
 
 # row B: shared column, then bit 1 and bit 0, each bit's head first
 set band B
 set devices {}
 foreach {name type w l gate a b} $shared { lappend devices [list $name $type $w $l $gate $a $b] }
-set x [column $row_left $devices [list \
+set x [column 0 $devices [list \
     [list xcsink $size(sink) vsink] [list xcdown $size(down) vdown] [list xcstart $size(start) vstart]]]
 set inputs(inj_en) $spot(inj_en)
 set inputs(refresh) $spot(refresh)
@@ -362,7 +362,7 @@ set inputs(refresh) $spot(refresh)
 # The shared column's left trunks run on up as the jumpers of their nets,
 # so a jumper takes the trunk's place where there is one.
 set jumper_x {}
-set x_next $row_left
+set x_next 0
 foreach net $jumpers {
     if {[info exists trunk(L,$net)] && ![info exists taken($net)]} {
         set x_next $trunk(L,$net)
