@@ -132,12 +132,14 @@ proc small_mim {side cx cy} {
 # bit's columns sit together in one row.
 # vbn and vbp are the channel's bias nets, and a strobe edge coupled into them
 # shows at the output (fire_b beside vbn cost 10% of code 7). They sit with the
-# local references between supply tracks, and so do the plates.
+# local references between supply tracks. The plates keep vss or another
+# plate beside them, because a plate lifted by vdd or vkeep at power-up
+# settles through its nA sink long after the preamp's loop is released.
 set per_bit {plate hold ramp clamp holdlim sink up down pre fire_b}
 set switching {hold ramp clamp holdlim sink up down pre fire_b inj_en_b}
-set bands(B) [concat $switching {vdd:1 vbn vbp vsink vdown vstart vss vkeep vinj plate0 vdd plate1 vss:2}]
-set bands(A) [concat $switching {vdd:1 vbn vbp vsink vdown vstart vss vinj vdd plate2 vss:2
-    a:vdd a:plate2 a:vss a:plate1 a:vkeep a:plate0}]
+set bands(B) [concat $switching {vdd:1 vbn vbp vsink vdown vstart vss vkeep vdd vinj plate0 vss:3 plate1 vss:2}]
+set bands(A) [concat $switching {vdd:1 vbn vbp vsink vdown vstart vss vdd vinj plate2 vss:2
+    a:plate2 a:plate1 a:plate0 a:vss a:vkeep a:vdd}]
 
 # trunk order across a column, quiet nets between vdd and vss
 set order {hold ramp clamp holdlim sink up down pre fire_b inj_fire inj_en_b inj_en refresh
@@ -289,9 +291,9 @@ set copy_devices {
     clamp    n 0.42 0.15 ramp     clamp  ramp
     sink     n 0.42 16   vsink    sink   plate
     drain    n 0.42 0.15 inj_en_b sink   vss
-    holdlim  n 0.42 1    vbn      hold   holdlim
+    holdlim  n 0.42 0.3  vbn      hold   holdlim
     holdp    p 0.42 0.15 fire_b   hold   vdd
-    up       p 0.42 20   vbp      up     vdd
+    up       p 0.42 4    vbp      up     vdd
     upen     p 0.42 0.15 inj_en_b up     ramp
     steer    n 0.42 0.15 inj_en_b up     vss
     down     n 0.42 0.15 inj_en_b down   ramp
@@ -343,7 +345,7 @@ set shared {
 
 # Band B at the bottom and band A just above the bit 2 row. Jumpers beside
 # bit 2 join the two bands, and row B starts under them.
-set jumpers {inj_en_b vdd vbn vbp vsink vdown vstart vss vkeep vinj plate0 vdd plate1 vss plate2}
+set jumpers {inj_en_b vdd vbn vbp vsink vdown vstart vss vkeep vinj plate0 vss plate1 vss plate2 vss}
 set band_y(B) 0
 band_at B 0
 set row_depth [depth [copy_list 2 a] [list [list - $size(hold) -]]]
@@ -396,7 +398,7 @@ set core {
     {1 2} 2b  {2 2} 0a  {3 2} 2c
     {1 3} -   {2 3} 2d  {3 3} 1b
 }
-set lines {vkeep plate0 vdd plate1 vss plate2}
+set lines {vkeep vdd vss plate0 plate1 plate2}
 set array_x0 [expr {$row_a_left + 12.26}]
 set array_y0 [expr {$band_top(A) + 4.5}]
 proc cell_x {i} { global array_x0 size; return [expr {$array_x0 + $i * $size(cell_x)}] }
@@ -532,7 +534,9 @@ foreach net $jumpers x $jumper_x {
     rect metal3 [expr {$x - 0.2}] [expr {[lindex $ys 0] - 0.3}] [expr {$x + 0.2}] [expr {[lindex $ys end] + 0.3}]
 }
 foreach band {A B} {
-    foreach name {vdd:1 vss:2} { lappend track_x($band/$name) $band_right($band) }
+    foreach name {vdd:1 vss:2 vss:3} {
+        if {[info exists track_y($band/$name)]} { lappend track_x($band/$name) $band_right($band) }
+    }
 }
 
 # tracks

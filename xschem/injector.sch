@@ -150,12 +150,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1330 350 0 0 {name=Chold0 model=cap_mim_m3_1 W
 C {lab_pin.sym} 1330 320 0 1 {name=l85 lab=hold0}
 C {lab_pin.sym} 1330 380 0 1 {name=l86 lab=vss}
 T {stops hold overshoot} 1370 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1250 0 0 0 {name=Mholdlim0 L=1.0 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1250 0 0 0 {name=Mholdlim0 L=0.3 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 -30 0 1 {name=l87 lab=hold0}
 C {lab_pin.sym} 1230 0 0 0 {name=l88 lab=vbn}
 C {lab_pin.sym} 1270 30 0 1 {name=l89 lab=holdlim0}
 C {lab_pin.sym} 1270 0 0 1 {name=l90 lab=vss}
-T {sets hold release} 1310 -20 0 0 0.2 0.2 {}
+T {sets hold release, sized for the drawn hold net} 1310 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 150 0 0 {name=Mholdn0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1270 120 0 1 {name=l91 lab=holdlim0}
 C {lab_pin.sym} 1230 150 0 0 {name=l92 lab=fire_b0}
@@ -174,12 +174,12 @@ C {lab_pin.sym} 280 450 0 0 {name=l100 lab=inj_en_b}
 C {lab_pin.sym} 320 480 0 1 {name=l101 lab=vss}
 C {lab_pin.sym} 320 450 0 1 {name=l102 lab=vss}
 T {exit switch, away from plate} 360 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Mup0 L=20.0 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -300 0 0 {name=Mup0 L=4 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -330 0 1 {name=l103 lab=vdd}
 C {lab_pin.sym} 680 -300 0 0 {name=l104 lab=vbp}
 C {lab_pin.sym} 720 -270 0 1 {name=l105 lab=up0}
 C {lab_pin.sym} 720 -300 0 1 {name=l106 lab=vdd}
-T {ramp current, long} 760 -320 0 0 0.2 0.2 {}
+T {ramp current, sized for the drawn ramp net} 760 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -150 0 0 {name=Mupen0 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 720 -180 0 1 {name=l107 lab=up0}
 C {lab_pin.sym} 680 -150 0 0 {name=l108 lab=inj_en_b}
@@ -268,12 +268,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2630 350 0 0 {name=Chold1 model=cap_mim_m3_1 W
 C {lab_pin.sym} 2630 320 0 1 {name=l163 lab=hold1}
 C {lab_pin.sym} 2630 380 0 1 {name=l164 lab=vss}
 T {stops hold overshoot} 2670 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2550 0 0 0 {name=Mholdlim1 L=1.0 W=0.42 nf=1 mult=2 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2550 0 0 0 {name=Mholdlim1 L=0.3 W=0.42 nf=1 mult=2 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 -30 0 1 {name=l165 lab=hold1}
 C {lab_pin.sym} 2530 0 0 0 {name=l166 lab=vbn}
 C {lab_pin.sym} 2570 30 0 1 {name=l167 lab=holdlim1}
 C {lab_pin.sym} 2570 0 0 1 {name=l168 lab=vss}
-T {sets hold release} 2610 -20 0 0 0.2 0.2 {}
+T {sets hold release, sized for the drawn hold net} 2610 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2550 150 0 0 {name=Mholdn1 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2570 120 0 1 {name=l169 lab=holdlim1}
 C {lab_pin.sym} 2530 150 0 0 {name=l170 lab=fire_b1}
@@ -292,12 +292,12 @@ C {lab_pin.sym} 1580 450 0 0 {name=l178 lab=inj_en_b}
 C {lab_pin.sym} 1620 480 0 1 {name=l179 lab=vss}
 C {lab_pin.sym} 1620 450 0 1 {name=l180 lab=vss}
 T {exit switch, away from plate} 1660 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=Mup1 L=20.0 W=0.42 nf=1 mult=2 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=Mup1 L=4 W=0.42 nf=1 mult=2 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l181 lab=vdd}
 C {lab_pin.sym} 1980 -300 0 0 {name=l182 lab=vbp}
 C {lab_pin.sym} 2020 -270 0 1 {name=l183 lab=up1}
 C {lab_pin.sym} 2020 -300 0 1 {name=l184 lab=vdd}
-T {ramp current, long} 2060 -320 0 0 0.2 0.2 {}
+T {ramp current, sized for the drawn ramp net} 2060 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -150 0 0 {name=Mupen1 L=0.15 W=0.42 nf=1 mult=2 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 -180 0 1 {name=l185 lab=up1}
 C {lab_pin.sym} 1980 -150 0 0 {name=l186 lab=inj_en_b}
@@ -386,12 +386,12 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 3930 350 0 0 {name=Chold2 model=cap_mim_m3_1 W
 C {lab_pin.sym} 3930 320 0 1 {name=l241 lab=hold2}
 C {lab_pin.sym} 3930 380 0 1 {name=l242 lab=vss}
 T {stops hold overshoot} 3970 330 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 3850 0 0 0 {name=Mholdlim2 L=1.0 W=0.42 nf=1 mult=4 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3850 0 0 0 {name=Mholdlim2 L=0.3 W=0.42 nf=1 mult=4 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3870 -30 0 1 {name=l243 lab=hold2}
 C {lab_pin.sym} 3830 0 0 0 {name=l244 lab=vbn}
 C {lab_pin.sym} 3870 30 0 1 {name=l245 lab=holdlim2}
 C {lab_pin.sym} 3870 0 0 1 {name=l246 lab=vss}
-T {sets hold release} 3910 -20 0 0 0.2 0.2 {}
+T {sets hold release, sized for the drawn hold net} 3910 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3850 150 0 0 {name=Mholdn2 L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3870 120 0 1 {name=l247 lab=holdlim2}
 C {lab_pin.sym} 3830 150 0 0 {name=l248 lab=fire_b2}
@@ -410,12 +410,12 @@ C {lab_pin.sym} 2880 450 0 0 {name=l256 lab=inj_en_b}
 C {lab_pin.sym} 2920 480 0 1 {name=l257 lab=vss}
 C {lab_pin.sym} 2920 450 0 1 {name=l258 lab=vss}
 T {exit switch, away from plate} 2960 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=Mup2 L=20.0 W=0.42 nf=1 mult=4 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 -300 0 0 {name=Mup2 L=4 W=0.42 nf=1 mult=4 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 -330 0 1 {name=l259 lab=vdd}
 C {lab_pin.sym} 3280 -300 0 0 {name=l260 lab=vbp}
 C {lab_pin.sym} 3320 -270 0 1 {name=l261 lab=up2}
 C {lab_pin.sym} 3320 -300 0 1 {name=l262 lab=vdd}
-T {ramp current, long} 3360 -320 0 0 0.2 0.2 {}
+T {ramp current, sized for the drawn ramp net} 3360 -320 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 -150 0 0 {name=Mupen2 L=0.15 W=0.42 nf=1 mult=4 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 -180 0 1 {name=l263 lab=up2}
 C {lab_pin.sym} 3280 -150 0 0 {name=l264 lab=inj_en_b}
