@@ -8,11 +8,11 @@ review, and rows R1 to R3 from the second, whose cases were found by reading alo
 where a circuit or the logic existed. Rows C1 to C5 come from runs of the first channel at five
 corners, and rows P1 to P5 from the review of the plan for the drawn core, the model and the tester.
 Rows S1 to S5 come from the review of the plan for start-up, supply rejection and the whole channel
-drawn (S4 concerns the shaper's layout, which is not drawn yet), and rows D1 to D8 from runs of the
+drawn, and rows D1 to D8 from runs of the
 drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
 Rows PO1 to PO5 come from runs of the drawn core from slower supply ramps and from the review of the
 plan for the power-on reset. Row OI1 comes from the review's run of ``stability`` below 5 pF on the
-extracted preamp.
+extracted preamp. Rows W1 to W5 come from runs of the channel as its last four cells were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +227,16 @@ extracted preamp.
      - serious
      - The series-gate units stay. The power-up row is met, so no fallback arose.
      - ``injection`` and ``inj_powerup`` at every corner
+   * - S4
+     - Drawing C1 and C2 from one unit and R1 and R2 from one unit would undo the shaper's gain
+       trim (about -7%, 10 MIP at ss_hot near 0.41 V and below 0.4 V at the R-low, C-high
+       crossing). C2 is only about 31 fF, so each fF from ``sh`` to ``sum`` costs 1.6% of gain.
+     - serious
+     - R1 and R2 at one width in one array with dummy ends, each unit as long as the schematic has
+       it; C2 at its own size inside the C1 array; ``sum`` couples 0.27 fF of wiring to ``fb`` and
+       none to ``sh``. Gain and peaking were checked on the first extraction, which led to W1.
+     - ``linearity`` (``peak_10mip``) and ``pulse`` (``peaking_20pf``) at ss_hot, the crossings,
+       cell row ``shaper_gain``
    * - S5
      - A vss-referenced fold was rejected as integrating M2's ripple current on Cf, but that
        current enters inside the loop and is returned by it. The NMOS-cascode option leaves the
@@ -355,3 +365,37 @@ extracted preamp.
      - ``stability`` at 0 and 1 pF (project row ``pm_preamp_open``, 45 degrees or more, every
        corner) and at 5 and 20 pF (``pm_preamp``); planted fault ``fold_bypass_small``; the
        datasheet's sweep from 0 to 20 pF
+   * - W1
+     - With the shaper extracted, peaking at 20 pF and ss_hot read 25.04 ns, and 25.35 ns with the
+       buffer drawn too. The kit extraction's capacitance between each MIM unit's plates adds 5%
+       to C1 and C2, and the wiring on ``sum``, ``sh`` and ``fb`` slows the OTA.
+     - serious
+     - R1 and R2 units at 30 um instead of 33, and C2 at 3.6 um instead of 3.9, which shortens both
+       time constants and keeps the gain (design note "Shaper peaking at its first extraction").
+     - ``pulse`` at ss_hot, ``linearity`` at ss_hot and ff_hot, the crossings
+   * - W2
+     - The buffer's output coupled 20.9 fF to its sink's gate, which cost 1.1% of the peak.
+     - minor
+     - The gate strap runs over the top gate bars only (19.2 fF, most of it the generator's own
+       gate edges).
+     - ``pulse``, cell row ``buffer_gain``
+   * - W3
+     - The first drawn injector ran its strobe tracks beside ``vbn`` and ``vbp``, and code 7 read
+       10.2% low.
+     - serious
+     - Bias and reference tracks between a vdd and a vss track, with supply shields.
+     - ``injection`` (``inj_fullscale``, ``inj_steps``), cell row ``injector_q7``
+   * - W4
+     - The injector's ramp and hold nets carry three to twelve times their devices' capacitance in
+       wiring. A plate fired in one period had not returned by the next, and ``testmode`` counted 5
+       good strobes of 8.
+     - serious
+     - Ramp source Mup at 0.42/4 and hold limiter Mholdlim at 0.42/0.3, sized for the drawn nets.
+     - ``testmode`` (``strobes_ok``, ``stray_pulse``)
+   * - W5
+     - The injector's plates coupled 13 to 25 fF to vdd and 8 to 9 fF to ``vkeep``. They were
+       lifted at power-up and settled after the loop's release (219 us of start-up at ss_hot with
+       the bias late), and passed supply ripple to ``in`` (141 e/mV at ff_hot).
+     - serious
+     - Plates beside vss or another plate in every track run, ``vkeep`` beside the supplies only.
+     - ``startup``, ``supply``, ``inj_powerup``

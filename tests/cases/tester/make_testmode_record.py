@@ -82,7 +82,7 @@ def write_record(times, codes, samples, delay, peak):
         f"# vinj = {VINJ}",
         f"# period = {PERIOD}",
         f"# test_capacitance = {TEST_CAPACITANCE:g}",
-        f"# source = testmode_record bench at tt, extracted preamp and fbbias, signoff sim at commit {commit}",
+        f"# source = testmode_record bench at tt, every cell extracted, signoff sim at commit {commit}",
         f"# phase = held {1e9 * delay:.1f} ns after the strobe edge, code 7 peaks at {1e9 * peak:.1f} ns",
         "# time code sample",
     ]
