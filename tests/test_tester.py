@@ -530,10 +530,10 @@ def test_transistor_record_reads():
 
 def test_transistor_record_gain_offset_and_steps():
     result = transistor_result()
-    assert result["gain_mv_per_fc"] == pytest.approx(12.95, abs=0.02)
-    assert result["offset_v"] == pytest.approx(0.6316, abs=0.0005)
-    assert result["steps_mv"] == pytest.approx([71.03, 71.97, 72.42, 70.55, 72.46, 69.10, 66.45], abs=0.05)
-    assert result["step_nonlinearity_pct"] == pytest.approx(0.73, abs=0.02)
+    assert result["gain_mv_per_fc"] == pytest.approx(12.94, abs=0.02)
+    assert result["offset_v"] == pytest.approx(0.6566, abs=0.0005)
+    assert result["steps_mv"] == pytest.approx([71.13, 70.88, 71.20, 74.23, 70.40, 68.80, 66.33], abs=0.05)
+    assert result["step_nonlinearity_pct"] == pytest.approx(0.78, abs=0.02)
     assert result["worst_code"] == 7
     assert result["good"]
 
@@ -548,9 +548,6 @@ def test_transistor_record_repeats_outside_code_zero():
         assert np.ptp(samples) < 0.15e-3
 
 
-@pytest.mark.xfail(strict=True, reason="the code-0 sample of the second pass reads 1.8 mV below the first, "
-                   "because the opposite-polarity pulse of the code-7 plates' return ramp has not settled "
-                   "400 ns later at period 32, and the tester counts it as about 220 e of spread")
 def test_transistor_record_enc_near_zero():
     assert transistor_result()["enc_e"] < 50
 

@@ -115,28 +115,41 @@ at all of them (rising trip 1.19 to 1.40 V, hysteresis 74 to 87 mV). Two crossin
 the gain were run again by hand on the cascoded channel: 10 MIP reads 0.406 V at tt with R low and
 C high at 1.62 V and 70 C, and linearity 1.65% at tt with R high and C low at 1.98 V and 70 C.
 
-## Drawn core
+## Drawn cells
 
-The preamp and the feedback bias are drawn by one Magic Tcl script each (`layout/preamp.tcl`,
-`layout/fbbias.tcl`) from the kit's device generators. Both pass Magic's and KLayout's DRC with no
-error and match their schematics in LVS (`signoff run signoff/core.toml`, in the CI run above).
-Magic extracts 1786 fF of wiring capacitance in the preamp and 691 fF in the feedback bias.
+Every cell of the channel is drawn by a Magic Tcl script of its own (`layout/CELL.tcl`) from the
+kit's device generators, with every wire drawn by the script. All six pass Magic's and KLayout's
+DRC with no error and match their schematics in LVS (`signoff run signoff/core.toml`), and every
+analog row is simulated from their extracted netlists. The areas are the bounding boxes of the GDS
+that `make layout` writes at commit 8962deb.
 
-| Cell | Area | Matching |
-|---|---|---|
-| `preamp` | 36,984 um2 | input device in eight rows of 42 fingers with dummy fingers at the row ends, each row followed by 14 fingers of its cascode on the same drain strap; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise; the fold bypass Cbyp above Cf and Ccomp |
-| `fbbias` | 12,740 um2 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies; the loop reset switch at the end of Mf's row, outside the ring |
+| Cell | Width x height (um) | Area (um2) | Matching and placement |
+|---|---|---|---|
+| `preamp` | 148.9 x 248.3 | 36,984 | input device in eight rows of 42 fingers with dummy fingers at the row ends, each row followed by 14 fingers of its cascode on the same drain strap; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise; the fold bypass Cbyp above Cf and Ccomp |
+| `fbbias` | 98.5 x 129.4 | 12,740 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies; the loop reset switch at the end of Mf's row, outside the ring |
+| `shaper` | 99.9 x 66.9 | 6,690 | input pair as dummy, M1, M2, M2, M1, dummy in one row; R1 and R2 as one array of 0.35 x 30 um units with a dummy at each end; C2 (3.6 um) inside the 4 x 7 array of C1 units, with `fb` dropping straight to R2's end; 0.27 fF of wiring from `sum` to `fb` and none to `sh` |
+| `buffer` | 64.8 x 25.1 | 1,625 | sink and its mirror in one row of 10 um fingers (dummy, MS, MB2, MS, dummy), one orientation; the follower in seven 1 um fingers beside the `out` trunk |
+| `injector` | 126.3 x 257.5 | 32,525 | the seven units in the 3 x 3 core of a 5 x 5 MIM array, bit 0 in the centre, bit 1 on a diagonal and bit 2 on the cross, inside a ring of dummies; each unit's series gate and keeper beside it, all alike; one switch copy per unit, drawn alike, in two rows under two track bands; `in` on an identical m5 cross over every unit, above a vss shield |
+| `por` | 133.7 x 69.5 | 9,289 | MPS and MPM side by side; the nfets on `ibias` in one row; the two timer pairs side by side; outputs on the top edge, `ibias` and `vbp` on the bottom edge with the timer capacitors |
+
+The channel's cells add up to 99,853 um2. The widest is the preamp at 148.9 um, which sets the
+channel's pitch if the cells are stacked.
 
 ![preamp layout](doc/img/preamp.png)
 ![fbbias layout](doc/img/fbbias.png)
+![shaper layout](doc/img/shaper.png)
+![buffer layout](doc/img/buffer.png)
+![injector layout](doc/img/injector.png)
+![por layout](doc/img/por.png)
 
 The cells are simulated from `build/pex/CELL.spice`. `make pex` takes Magic's extraction from
 `signoff extract` and `pintail.pex` rewrites it. The fingers of each device are merged into one
 instance with the width summed and `nf` set to the finger count. Every fixed-width high-po
 resistor, which the extraction names `res_high_po_0p35`, is written in the schematic's form
 (`res_high_po` with its w and l). That is a normalisation only: under signoff's model set the two
-names are the same resistor, with the same resistance and the same noise. The planted layout fault `mf_well_vdd` (Mf's well on vdd)
-is caught by LVS.
+names are the same resistor, with the same resistance and the same noise. Two planted layout faults
+are caught by LVS: `mf_well_vdd` (Mf's well on vdd) and `shaper_r2_open` (a mistyped joint in the
+shaper's resistor list, which leaves R2 open).
 
 ## Power-up and supply ripple
 
@@ -293,12 +306,10 @@ extracted core, it is 22.9 dB or more at 0 pF at every corner (ss_cold the lowes
 corner in CI, and its rows are met. The datasheet's plots other than the margin against the strip
 and the power split still come from the datasheet run at 31700bf.
 
-One of the project's own test cases fails and stays in as a listed miss (an expected failure in
-pytest, which does not fail CI):
-
-| Test | What it expects | What it gets |
-|---|---|---|
-| `tests/test_tester.py::test_transistor_record_enc_near_zero` | ENC near zero from the noiseless transistor record | 223 e, because the code-0 sample after code 7 still carries 1.8 mV of the plates' return tail at a period of 32 clocks |
+None of the project's own test cases is a listed miss now. The one that was, a near-zero ENC from
+the noiseless transistor record, passes with the record taken again from the drawn channel (28 e,
+against 223 e from the record of 58cdd24, whose code-0 sample after code 7 still carried 1.8 mV of
+the plates' return tail).
 
 ## Run time
 
