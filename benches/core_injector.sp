@@ -2,7 +2,7 @@
 .include $ROOT/benches/supply.inc
 .include $ROOT/benches/bias_diodes.inc
 Xbias ibias vbp vdd vss bias_diodes
-Xinjector in vinj inj_en fire fire fire vss ibias vbp vdd vss injector
+Xinjector in vinj inj_en fire fire fire vss vdd ibias vbp vdd vss injector
 Vin in 0 0.8
 Vinj vinj_source 0 0.5
 Rinj vinj_source vinj 100

@@ -142,7 +142,7 @@ set bands(A) [concat $switching {vdd:1 vbn vbp vsink vdown vstart vss vdd vinj p
     a:plate2 a:plate1 a:plate0 a:vss a:vkeep a:vdd}]
 
 # trunk order across a column, quiet nets between vdd and vss
-set order {hold ramp clamp holdlim sink up down pre fire_b inj_fire inj_en_b inj_en refresh
+set order {hold ramp clamp holdlim sink up down pre fire_b inj_fire inj_en_b inj_en refresh por_n
     keepsink keepsrc vstartlow vdd vbn vbp vsink vdown vstart vss vkeep vinj plate}
 proc rank {net} {
     global order
@@ -341,6 +341,7 @@ set shared {
     xmkeepsink  n 0.42 1    vbn       vss       keepsink
     xmkeepoff   p 0.42 0.15 refresh   vkeep     keepsrc
     xmkeeplim   p 0.42 4    vbp       vdd       keepsrc
+    xmkeepup    p 0.42 0.15 por_n     vkeep     vdd
 }
 
 # Band B at the bottom and band A just above the bit 2 row. Jumpers beside
@@ -360,6 +361,7 @@ set x [column 0 $devices [list \
     [list xcsink $size(sink) vsink] [list xcdown $size(down) vdown] [list xcstart $size(start) vstart]]]
 set inputs(inj_en) $spot(inj_en)
 set inputs(refresh) $spot(refresh)
+set inputs(por_n) $spot(por_n)
 
 # The shared column's left trunks run on up as the jumpers of their nets,
 # so a jumper takes the trunk's place where there is one.
@@ -557,7 +559,7 @@ proc tag {net layer x y {index ""}} {
 }
 tag in metal5 [cell_x 2] [cell_y 2] 1
 set index 2
-foreach net {vinj inj_en inj_fire0 inj_fire1 inj_fire2 refresh vbn vbp vdd vss} {
+foreach net {vinj inj_en inj_fire0 inj_fire1 inj_fire2 refresh por_n vbn vbp vdd vss} {
     if {[info exists inputs($net)]} {
         tag $net metal3 {*}$inputs($net) $index
     } else {

@@ -12,6 +12,7 @@ C {ipin.sym} -400 -480 0 0 {name=p4 lab=inj_fire0}
 C {ipin.sym} -400 -440 0 0 {name=p5 lab=inj_fire1}
 C {ipin.sym} -400 -400 0 0 {name=p6 lab=inj_fire2}
 C {ipin.sym} -400 -380 0 0 {name=p11 lab=refresh}
+C {ipin.sym} -400 -370 0 0 {name=p12 lab=por_n}
 C {ipin.sym} -400 -360 0 0 {name=p7 lab=vbn}
 C {ipin.sym} -400 -320 0 0 {name=p8 lab=vbp}
 C {iopin.sym} -400 -280 0 0 {name=p9 lab=vdd}
@@ -556,3 +557,9 @@ C {lab_pin.sym} -220 2250 0 0 {name=l357 lab=vbp}
 C {lab_pin.sym} -180 2280 0 1 {name=l358 lab=keepsrc}
 C {lab_pin.sym} -180 2250 0 1 {name=l359 lab=vdd}
 T {about 0.1 uA off vbp: the seven gates rise over about 150 ns, so the keepers let go gently} -140 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -200 2400 0 0 {name=Mkeepup L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 pd=1.42 as=0.1218 ps=1.42 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -180 2370 0 1 {name=l900 lab=vkeep}
+C {lab_pin.sym} -220 2400 0 0 {name=l901 lab=por_n}
+C {lab_pin.sym} -180 2430 0 1 {name=l902 lab=vdd}
+C {lab_pin.sym} -180 2400 0 1 {name=l903 lab=vdd}
+T {keepers off until ready, so that no series gate sits at vdd when in comes up} -140 2380 0 0 0.2 0.2 {}

@@ -8,7 +8,7 @@ Xpreamp in in pre vdd_preamp vss ibias vbp vcp vcn preamp
 Xfbbias in pre ibias vbp vdd_fbbias vss vcp vcn loop_rst fbbias
 Xshaper pre sh sh ibias vbp vdd_shaper vss shaper
 Xbuffer sh out ibias vbp vdd_buffer vss buffer
-Xinjector in vinj inj_en inj_fire0 inj_fire1 inj_fire2 refresh ibias vbp vdd_injector vss injector
+Xinjector in vinj inj_en inj_fire0 inj_fire1 inj_fire2 refresh por_n ibias vbp vdd_injector vss injector
 Xpor hold loop_rst por_n ibias vbp vdd_por vss por
 Vpreamp vdd vdd_preamp 0
 Vfbbias vdd vdd_fbbias 0
