@@ -698,7 +698,8 @@ and the restart after a 10 us dip to 1.0 V.
 The injector's series-gate nodes have no DC path but the leakage of a keeper pfet, so they keep
 whatever level the supply's history has left. The controller therefore refreshes them at every
 test-mode entry (see Test mode), and code 7 after any supply history matches code 7 from the
-operating point. The ``startup`` bench takes the slowest settling of ``smp``, ``pre`` against ``in``
+operating point. Until the reset releases the controller, a small pfet on ``por_n`` holds
+the keepers' gate at vdd, so that the keepers stay off through power-up. The ``startup`` bench takes the slowest settling of ``smp``, ``pre`` against ``in``
 and ``vfb`` over five cases, and ``inj_powerup`` fires code 7 after the reset's release in those five and in two more.
 Figures from the CI run at 2677435, extracted core, with start-up counted from the ramp's end or the
 bias's arrival:

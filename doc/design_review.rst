@@ -12,7 +12,7 @@ drawn, and rows D1 to D8 from runs of the
 drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
 Rows PO1 to PO5 come from runs of the drawn core from slower supply ramps and from the review of the
 plan for the power-on reset. Row OI1 comes from the review's run of ``stability`` below 5 pF on the
-extracted preamp. Rows W1 to W5 come from runs of the channel as its last four cells were drawn.
+extracted preamp. Rows W1 to W6 come from runs of the channel as its last four cells were drawn.
 
 .. list-table::
    :header-rows: 1
@@ -399,3 +399,12 @@ extracted preamp. Rows W1 to W5 come from runs of the channel as its last four c
      - serious
      - Plates beside vss or another plate in every track run, ``vkeep`` beside the supplies only.
      - ``startup``, ``supply``, ``inj_powerup``
+   * - W6
+     - Before the bias arrived, the floating keeper gate let the keepers set the series-gate nodes
+       at vdd. ``in`` rising to its level then lifted them 0.34 V above vdd, and their leak back
+       held ``pre`` off ``in``: start-up with the bias late read up to 261 us at the 70 C
+       crossings.
+     - serious
+     - A pfet on ``por_n`` holds the keepers' gate at vdd until the reset releases the
+       controller.
+     - ``startup`` at the corners and the crossings, ``inj_powerup``

@@ -165,7 +165,11 @@ released the cell draws 0.2 to 0.35 uA.
 The injector's series-gate nodes have no DC path but a keeper's leakage, so they keep whatever level
 the supply's history left them at. The controller refreshes them at every test-mode entry: the
 keepers pull them to `vdd` for 16 clocks while the loop switch holds the preamp, then let go while
-the loop is still held, and the loop is released one lead period before the first strobe.
+the loop is still held, and the loop is released one lead period before the first strobe. Until the
+reset releases the controller (`por_n`), a small pfet holds the keepers' gate at `vdd`, so the
+keepers stay off through power-up. Otherwise they would set the nodes at `vdd` before the bias
+arrives, `in` rising to its level would lift them above `vdd`, and their slow leak back through the
+keepers would hold `pre` off `in` for a few hundred microseconds after the loop's release.
 
 The `startup` bench runs supply ramps of 1 us, 200 us, 1 ms and 10 ms with the bias ramped along,
 and the bias arriving 100 us after a settled supply, and takes the slowest settling. The
