@@ -12,60 +12,58 @@ CI:
 
 each at 1.62 and 1.98 V and at 0 and 70 C. The configuration is ``crossings/crossings.toml``,
 written by ``crossings/corners.py``; it includes ``signoff/pintail.toml``, so the rows and their
-limits are the same. The tables below come from ``make crossings`` at commit 5ba5759 on
-2026-12-20 (30 minutes of wall time on 8 cores), with the preamp and the feedback bias extracted
-and the rest from the schematics. They are ``crossings/report.py``'s rendering of the table that
-each ``signoff sim`` run left; a value that signoff did not judge met carries its status.
+limits are the same. Every cell is simulated from its extracted layout. ``make crossings`` ran at
+commit 8962deb on 2026-12-21 (33 minutes of wall time on 8 cores, eight runs at a time). It found
+``startup`` missing its row at 12 crossings, which led to the injector's keeper pull-up (commit
+3495f00), and ``startup`` was then run again at all 36 crossings at commit cabc2ae. The other four
+benches start from the operating point, where the new pfet is off, and their tables are those of
+8962deb. The tables below are ``crossings/report.py``'s rendering of the table that each
+``signoff sim`` run left; a value that signoff did not judge met carries its status.
 
 Result
 ------
 
-Every row of the four benches is met at all 36 crossings. The closest figures are:
+Every row of the five benches is met at all 36 crossings. The closest figures are:
 
 ==========================  ================  ==================================
 Row                         Worst             Where
 ==========================  ================  ==================================
-Peaking at 20 pF            24.31 ns          ff, R and C high, 1.62 V, 70 C
-Leakage, 50 nA              6.87%             ff, R and C high, 1.62 V, 0 C
-Full-scale injection        5.71%             ss, R and C low, 1.62 V, 70 C
-Injection steps             1.47% FS          sf, 1.98 V, 70 C
-Start-up                    144 us            ss, 1.62 V, 0 C
-Feedback gate ``vfb``       0.154 V           sf, 1.98 V, 0 C
+Peaking at 20 pF            23.51 ns          ff, R and C high, 1.62 V, 70 C
+Leakage, 50 nA              2.94%             tt, R high and C low, 1.62 V, 0 C
+Full-scale injection        8.07%             ss, R and C low, 1.62 V, 70 C
+Injection steps             1.18% FS          sf, 1.98 V, 70 C
+Start-up                    124 us            ss, 1.98 V, 70 C
+Feedback gate ``vfb``       0.169 V           sf, 1.62 V, 0 C
+Reset trip, rising          1.197 to 1.406 V  fs, 1.62 V, 70 C and sf, 1.98 V, 0 C
+Reset trip, falling         1.105 V           fs, 1.98 V, 70 C
+Reset hysteresis            87 mV             fs, 1.62 V, 0 C
+Reset delays                39.5 to 84.5 us   tt, R high C low, 1.98 V, 0 C and ss, 1.98 V, 70 C
+Reset current               0.45 uA           ff, R and C high, 1.98 V, 70 C
 ==========================  ================  ==================================
 
 The 1 MIP row (``hit_1mip_typ``) belongs to the typical corner alone; it is printed here because
-``signoff sim`` takes a row at the corner it is given, and it is not a limit at the crossings.
-The 10 MIP window and the linearity are not part of the four short benches. We ran the
-``linearity`` bench by hand at the crossings of lowest and highest gain, at the same commit:
+``signoff sim`` takes a row at the corner it is given, and it is not a limit at the crossings. It
+spans 41.1 mV (tt, R low and C high, 1.62 V, 70 C) to 58.3 mV (tt, R high and C low, 1.98 V, 0 C).
+The 10 MIP window and the linearity are not part of the five short benches. We ran the
+``linearity`` bench by hand at the crossings of lowest and highest gain, at commit cabc2ae:
 
 ==============================  ================  ==============
 Crossing                        10 MIP peak (V)   INL (% FS)
 ==============================  ================  ==============
-tt, R low C high, 1.62 V, 70 C  0.409             0.49
-tt, R low C high, 1.62 V, 0 C   0.429             0.39
-tt, R high C low, 1.98 V, 0 C   0.565             1.43
-tt, R high C low, 1.98 V, 70 C  0.533             1.86
-tt, R high C low, 1.62 V, 70 C  0.503             1.70
-ff, 1.98 V, 0 C                 0.512             0.87
-fs, 1.98 V, 0 C                 0.515             0.55
+tt, R low C high, 1.62 V, 70 C  0.409             0.40
+tt, R high C low, 1.98 V, 70 C  0.538             1.45
 ==============================  ================  ==============
-
-Reset cell
-----------
-
-The reset cell ``por`` came after that run. Its own bench was run at the 36 crossings on its own, at
-commit 2b35e3e (``signoff sim crossings/crossings.toml por`` at each crossing, schematic), and every
-row is met at all of them. The rising trip spans 1.189 V (fs, 1.62 V, 70 C) to 1.397 V (sf,
-1.62 V, 0 C), the falling trip 1.112 to 1.316 V, and the hysteresis 74 to 87 mV. The first delay
-spans 35.9 to 68.5 us, the second 41.3 to 77.8 us, and the idle current 0.19 to 0.42 uA (ff, R and
-C high, 1.98 V, 70 C). Its table is the last below. The other benches have not been run at the
-crossings since the reset cell, the refresh and the input cascode went in.
 
 Failures found at the crossings
 -------------------------------
 
-Earlier runs of the same configuration found four failures inside the operating range, each now
-fixed and described in ``doc/design_notes.rst``:
+The run at 8962deb found ``startup`` at 212 to 261 us, against 200, at 12 crossings, all at 70 C on
+the tt, ff and fs corners, in the case with the bias 100 us late. The injector's keepers had set
+their series-gate nodes at vdd before the bias arrived, ``in`` rising to its level lifted them above
+vdd, and their slow leak back held ``pre`` off ``in`` after the loop's release (design note "Series
+gates lifted above vdd"). With the keepers held off until the reset releases the controller, the
+worst crossing reads 124 us. Earlier runs of the same configuration found four failures inside the
+operating range, each fixed and described in ``doc/design_notes.rst``:
 
 * the leakage row at 1.62 V with the pfets slow against the nfets (12.1% at 0 C and 10.2% at
   70 C), then at ff with typical R (11.9%), from the cascode bias not tracking the cascode;
@@ -86,149 +84,149 @@ pulse
      - Residue 50 ns after the peak, 5 and 20 pF strip (at most 40)
      - 1 MIP peak at the sampling capacitor, 10 pF strip (at least 40, at most 60)
    * - x_ff_1v62_0c
-     - 19.432 ns
-     - 15.092 %
-     - 49.259 mV
+     - 19.018 ns
+     - 12.218 %
+     - 49.688 mV
    * - x_ff_1v62_70c
-     - 20.989 ns
-     - 17.504 %
-     - 47.16 mV
+     - 20.512 ns
+     - 14.407 %
+     - 47.688 mV
    * - x_ff_1v98_0c
-     - 18.941 ns
-     - 14.046 %
-     - 52.347 mV
+     - 18.521 ns
+     - 11.029 %
+     - 52.085 mV
    * - x_ff_1v98_70c
-     - 20.57 ns
-     - 16.535 %
-     - 49.969 mV
+     - 20.057 ns
+     - 13.179 %
+     - 49.901 mV
    * - x_ff_rhch_1v62_0c
-     - 22.555 ns
-     - 24.039 %
-     - 46.381 mV
+     - 21.829 ns
+     - 20.204 %
+     - 46.659 mV
    * - x_ff_rhch_1v62_70c
-     - 24.313 ns
-     - 26.729 %
-     - 44.563 mV
+     - 23.513 ns
+     - 22.762 %
+     - 44.898 mV
    * - x_ff_rhch_1v98_0c
-     - 21.992 ns
-     - 22.782 %
-     - 49.297 mV
+     - 21.282 ns
+     - 18.764 %
+     - 48.851 mV
    * - x_ff_rhch_1v98_70c
-     - 23.868 ns
-     - 25.645 %
-     - 47.248 mV
+     - 23.03 ns
+     - 21.343 %
+     - 46.915 mV
    * - x_fs_1v62_0c
-     - 19.501 ns
-     - 14.601 %
-     - 48.499 mV
+     - 19.104 ns
+     - 12.236 %
+     - 48.299 mV
    * - x_fs_1v62_70c
-     - 21.092 ns
-     - 17.089 %
-     - 46.282 mV
+     - 20.625 ns
+     - 14.568 %
+     - 46.168 mV
    * - x_fs_1v98_0c
-     - 19.012 ns
-     - 12.994 %
-     - 52.17 mV
+     - 18.58 ns
+     - 10.15 %
+     - 51.762 mV
    * - x_fs_1v98_70c
-     - 20.652 ns
-     - 15.429 %
-     - 49.827 mV
+     - 20.127 ns
+     - 12.255 %
+     - 49.581 mV
    * - x_sf_1v62_0c
-     - 19.235 ns
-     - 14.79 %
-     - 48.827 mV
+     - 18.88 ns
+     - 11.87 %
+     - 48.839 mV
    * - x_sf_1v62_70c
-     - 20.732 ns
-     - 17.013 %
-     - 46.901 mV
+     - 20.335 ns
+     - 13.886 %
+     - 46.981 mV
    * - x_sf_1v98_0c
-     - 18.645 ns
-     - 13.564 %
-     - 51.823 mV
+     - 18.326 ns
+     - 10.694 %
+     - 51.106 mV
    * - x_sf_1v98_70c
-     - 20.255 ns
-     - 15.969 %
-     - 49.539 mV
+     - 19.849 ns
+     - 12.751 %
+     - 49.004 mV
    * - x_ss_1v62_0c
-     - 19.277 ns
-     - 13.98 %
-     - 48.391 mV
+     - 18.962 ns
+     - 11.481 %
+     - 47.925 mV
    * - x_ss_1v62_70c
-     - 20.851 ns
-     - 16.253 %
-     - 46.361 mV
+     - 20.473 ns
+     - 13.568 %
+     - 45.97 mV
    * - x_ss_1v98_0c
-     - 18.726 ns
-     - 12.578 %
-     - 51.611 mV
+     - 18.407 ns
+     - 9.8595 %
+     - 50.764 mV
    * - x_ss_1v98_70c
-     - 20.37 ns
-     - 14.903 %
-     - 49.359 mV
+     - 19.958 ns
+     - 11.86 %
+     - 48.676 mV
    * - x_ss_rlcl_1v62_0c
-     - 16.689 ns
-     - 7.423 %
-     - 49.963 mV
+     - 16.604 ns
+     - 5.859 %
+     - 49.986 mV
    * - x_ss_rlcl_1v62_70c
-     - 18.078 ns
-     - 9.2318 %
-     - 47.486 mV
+     - 17.948 ns
+     - 7.4764 %
+     - 47.685 mV
    * - x_ss_rlcl_1v98_0c
-     - 16.185 ns
-     - 6.4195 %
-     - 53.559 mV
+     - 16.075 ns
+     - 4.7457 %
+     - 53.135 mV
    * - x_ss_rlcl_1v98_70c
-     - 17.61 ns
-     - 8.2128 %
-     - 50.878 mV
+     - 17.436 ns
+     - 6.2175 %
+     - 50.719 mV
    * - x_tt_1v62_0c
-     - 19.328 ns
-     - 14.445 %
-     - 48.956 mV
+     - 18.966 ns
+     - 11.76 %
+     - 48.904 mV
    * - x_tt_1v62_70c
-     - 20.892 ns
-     - 16.774 %
-     - 46.906 mV
+     - 20.468 ns
+     - 13.882 %
+     - 46.944 mV
    * - x_tt_1v98_0c
-     - 18.816 ns
-     - 13.26 %
-     - 52.035 mV
+     - 18.453 ns
+     - 10.405 %
+     - 51.442 mV
    * - x_tt_1v98_70c
-     - 20.448 ns
-     - 15.655 %
-     - 49.737 mV
+     - 19.993 ns
+     - 12.468 %
+     - 49.331 mV
    * - x_tt_rhcl_1v62_0c
-     - 18.815 ns
-     - 13.128 %
-     - 54.778 mV
+     - 18.589 ns
+     - 10.956 %
+     - 55.396 mV
    * - x_tt_rhcl_1v62_70c
-     - 20.339 ns
-     - 15.253 %
-     - 52.5 mV
+     - 20.065 ns
+     - 12.935 %
+     - 53.126 mV
    * - x_tt_rhcl_1v98_0c
-     - 18.285 ns
-     - 11.971 %
-     - 58.534 mV
+     - 18.064 ns
+     - 9.6218 %
+     - 58.302 mV
    * - x_tt_rhcl_1v98_70c
-     - 19.924 ns
-     - 14.211 %
-     - 55.93 mV
+     - 19.601 ns
+     - 11.562 %
+     - 55.787 mV
    * - x_tt_rlch_1v62_0c
-     - 19.609 ns
-     - 14.975 %
-     - 43.275 mV
+     - 19.14 ns
+     - 11.879 %
+     - 42.854 mV
    * - x_tt_rlch_1v62_70c
-     - 21.215 ns
-     - 17.467 %
-     - 41.363 mV
+     - 20.673 ns
+     - 14.116 %
+     - 41.085 mV
    * - x_tt_rlch_1v98_0c
-     - 19.092 ns
-     - 13.747 %
-     - 45.906 mV
+     - 18.62 ns
+     - 10.516 %
+     - 45.115 mV
    * - x_tt_rlch_1v98_70c
-     - 20.734 ns
-     - 16.272 %
-     - 43.813 mV
+     - 20.173 ns
+     - 12.666 %
+     - 43.244 mV
 
 leakage
 ~~~~~~~
@@ -239,77 +237,77 @@ leakage
    * - Corner
      - Fall of the 1 MIP peak with 50 nA of leakage in the hit's polarity (at most 10)
    * - x_ff_1v62_0c
-     - 4.8814 %
+     - 2.4557 %
    * - x_ff_1v62_70c
-     - 4.6733 %
+     - 2.1423 %
    * - x_ff_1v98_0c
-     - 2.6884 %
+     - 1.9525 %
    * - x_ff_1v98_70c
-     - 2.3493 %
+     - 1.5083 %
    * - x_ff_rhch_1v62_0c
-     - 6.8662 %
+     - 2.8717 %
    * - x_ff_rhch_1v62_70c
-     - 6.7174 %
+     - 2.5149 %
    * - x_ff_rhch_1v98_0c
-     - 2.886 %
+     - 2.1287 %
    * - x_ff_rhch_1v98_70c
-     - 2.5154 %
+     - 1.5693 %
    * - x_fs_1v62_0c
-     - 5.7113 %
+     - 2.7246 %
    * - x_fs_1v62_70c
-     - 5.6768 %
+     - 2.5143 %
    * - x_fs_1v98_0c
-     - 2.6622 %
+     - 1.9687 %
    * - x_fs_1v98_70c
-     - 2.3738 %
+     - 1.5764 %
    * - x_sf_1v62_0c
-     - 3.8236 %
+     - 2.2978 %
    * - x_sf_1v62_70c
-     - 3.5731 %
+     - 1.9534 %
    * - x_sf_1v98_0c
-     - 2.6621 %
+     - 1.9736 %
    * - x_sf_1v98_70c
-     - 2.344 %
+     - 1.0378 %
    * - x_ss_1v62_0c
-     - 4.2273 %
+     - 2.4765 %
    * - x_ss_1v62_70c
-     - 4.1103 %
+     - 2.2095 %
    * - x_ss_1v98_0c
-     - 2.6503 %
+     - 1.9931 %
    * - x_ss_1v98_70c
-     - 2.3777 %
+     - 1.5701 %
    * - x_ss_rlcl_1v62_0c
-     - 4.0243 %
+     - 2.5212 %
    * - x_ss_rlcl_1v62_70c
-     - 3.8822 %
+     - 2.3252 %
    * - x_ss_rlcl_1v98_0c
-     - 2.6576 %
+     - 1.9215 %
    * - x_ss_rlcl_1v98_70c
-     - 2.426 %
+     - 1.5913 %
    * - x_tt_1v62_0c
-     - 4.4412 %
+     - 2.4347 %
    * - x_tt_1v62_70c
-     - 4.2692 %
+     - 2.1483 %
    * - x_tt_1v98_0c
-     - 2.6569 %
+     - 1.9699 %
    * - x_tt_1v98_70c
-     - 2.3554 %
+     - 1.5492 %
    * - x_tt_rhcl_1v62_0c
-     - 6.5927 %
+     - 2.9415 %
    * - x_tt_rhcl_1v62_70c
-     - 6.4622 %
+     - 2.4851 %
    * - x_tt_rhcl_1v98_0c
-     - 2.9388 %
+     - 2.1123 %
    * - x_tt_rhcl_1v98_70c
-     - 2.4961 %
+     - 1.3958 %
    * - x_tt_rlch_1v62_0c
-     - 3.4813 %
+     - 2.1931 %
    * - x_tt_rlch_1v62_70c
-     - 3.3285 %
+     - 2.0154 %
    * - x_tt_rlch_1v98_0c
-     - 2.4361 %
+     - 1.8265 %
    * - x_tt_rlch_1v98_70c
-     - 2.2317 %
+     - 1.5754 %
 
 startup
 ~~~~~~~
@@ -321,113 +319,113 @@ startup
      - Replica bias and baseline settled after the supply ramp (at most 200)
      - Gate of the feedback transistor at idle, above vss with margin (at least 0.1)
    * - x_ff_1v62_0c
-     - 91.259 us
-     - 0.28468 V
+     - 92.394 us
+     - 0.29639 V
    * - x_ff_1v62_70c
-     - 77.093 us
-     - 0.43432 V
+     - 75.229 us
+     - 0.44526 V
    * - x_ff_1v98_0c
-     - 86.534 us
-     - 0.28147 V
+     - 79.929 us
+     - 0.29707 V
    * - x_ff_1v98_70c
-     - 74.14 us
-     - 0.43128 V
+     - 79.971 us
+     - 0.44614 V
    * - x_ff_rhch_1v62_0c
-     - 104.15 us
-     - 0.28562 V
+     - 82.083 us
+     - 0.29609 V
    * - x_ff_rhch_1v62_70c
-     - 87.775 us
-     - 0.43534 V
+     - 84.214 us
+     - 0.44498 V
    * - x_ff_rhch_1v98_0c
-     - 97.477 us
-     - 0.28244 V
+     - 84.194 us
+     - 0.29675 V
    * - x_ff_rhch_1v98_70c
-     - 83.612 us
-     - 0.43231 V
+     - 88.633 us
+     - 0.44583 V
    * - x_fs_1v62_0c
-     - 107.11 us
-     - 0.3657 V
+     - 85.814 us
+     - 0.3767 V
    * - x_fs_1v62_70c
-     - 91.864 us
-     - 0.51121 V
+     - 91.263 us
+     - 0.52137 V
    * - x_fs_1v98_0c
-     - 101.69 us
-     - 0.3623 V
+     - 89.461 us
+     - 0.37711 V
    * - x_fs_1v98_70c
-     - 88.215 us
-     - 0.50797 V
+     - 96.956 us
+     - 0.52197 V
    * - x_sf_1v62_0c
-     - 126.8 us
-     - 0.15658 V
+     - 101.06 us
+     - 0.16928 V
    * - x_sf_1v62_70c
-     - 104.77 us
-     - 0.30188 V
+     - 100.61 us
+     - 0.31385 V
    * - x_sf_1v98_0c
-     - 117.6 us
-     - 0.15379 V
+     - 96.767 us
+     - 0.17022 V
    * - x_sf_1v98_70c
-     - 99.656 us
-     - 0.29916 V
+     - 95.416 us
+     - 0.31493 V
    * - x_ss_1v62_0c
-     - 144.18 us
-     - 0.2405 V
+     - 118.31 us
+     - 0.25247 V
    * - x_ss_1v62_70c
-     - 124.11 us
-     - 0.38316 V
+     - 110.04 us
+     - 0.39432 V
    * - x_ss_1v98_0c
-     - 135.84 us
-     - 0.23743 V
+     - 118.05 us
+     - 0.2531 V
    * - x_ss_1v98_70c
-     - 118.6 us
-     - 0.38019 V
+     - 123.83 us
+     - 0.39507 V
    * - x_ss_rlcl_1v62_0c
-     - 127.42 us
-     - 0.23954 V
+     - 99.342 us
+     - 0.25265 V
    * - x_ss_rlcl_1v62_70c
-     - 109.59 us
-     - 0.3821 V
+     - 100.43 us
+     - 0.39445 V
    * - x_ss_rlcl_1v98_0c
-     - 121 us
-     - 0.23646 V
+     - 106.64 us
+     - 0.2533 V
    * - x_ss_rlcl_1v98_70c
-     - 105.21 us
-     - 0.37913 V
+     - 105.5 us
+     - 0.39524 V
    * - x_tt_1v62_0c
-     - 115.11 us
-     - 0.26128 V
+     - 108.05 us
+     - 0.27316 V
    * - x_tt_1v62_70c
-     - 97.971 us
-     - 0.40687 V
+     - 99.187 us
+     - 0.41797 V
    * - x_tt_1v98_0c
-     - 108.54 us
-     - 0.25813 V
+     - 91.027 us
+     - 0.27381 V
    * - x_tt_1v98_70c
-     - 93.854 us
-     - 0.40386 V
+     - 103.69 us
+     - 0.41878 V
    * - x_tt_rhcl_1v62_0c
-     - 107.07 us
-     - 0.26217 V
+     - 79.881 us
+     - 0.27291 V
    * - x_tt_rhcl_1v62_70c
-     - 90.748 us
-     - 0.40784 V
+     - 83.769 us
+     - 0.41774 V
    * - x_tt_rhcl_1v98_0c
-     - 99.066 us
-     - 0.25905 V
+     - 83.013 us
+     - 0.27353 V
    * - x_tt_rhcl_1v98_70c
-     - 85.913 us
-     - 0.40484 V
+     - 88.654 us
+     - 0.41852 V
    * - x_tt_rlch_1v62_0c
-     - 123.75 us
-     - 0.26028 V
+     - 94.148 us
+     - 0.2734 V
    * - x_tt_rlch_1v62_70c
-     - 105.68 us
-     - 0.40577 V
+     - 104.53 us
+     - 0.41817 V
    * - x_tt_rlch_1v98_0c
-     - 118.38 us
-     - 0.25712 V
+     - 97.907 us
+     - 0.27408 V
    * - x_tt_rlch_1v98_70c
-     - 102.18 us
-     - 0.40276 V
+     - 104.17 us
+     - 0.41902 V
 
 injection
 ~~~~~~~~~
@@ -439,113 +437,113 @@ injection
      - Full-scale injection peak against the strip model at the same nominal charge, before trim (at most 10)
      - Linearity of the eight injection codes (at most 2)
    * - x_ff_1v62_0c
-     - 0.56987 %
-     - 0.73311 % FS
+     - 0.96808 %
+     - 0.77333 % FS
    * - x_ff_1v62_70c
-     - 0.67144 %
-     - 1.0742 % FS
+     - 1.3793 %
+     - 1.0117 % FS
    * - x_ff_1v98_0c
-     - 0.56528 %
-     - 0.86459 % FS
+     - 0.33318 %
+     - 0.8531 % FS
    * - x_ff_1v98_70c
-     - 0.58666 %
-     - 1.244 % FS
+     - 0.038576 %
+     - 1.1014 % FS
    * - x_ff_rhch_1v62_0c
-     - 3.2803 %
-     - 0.61843 % FS
+     - 3.4304 %
+     - 0.63972 % FS
    * - x_ff_rhch_1v62_70c
-     - 3.0479 %
-     - 0.95627 % FS
+     - 2.9521 %
+     - 0.8948 % FS
    * - x_ff_rhch_1v98_0c
-     - 4.5013 %
-     - 0.71532 % FS
+     - 4.7943 %
+     - 0.70112 % FS
    * - x_ff_rhch_1v98_70c
-     - 4.3563 %
-     - 1.0936 % FS
+     - 4.4457 %
+     - 0.96445 % FS
    * - x_fs_1v62_0c
-     - 0.97712 %
-     - 0.37698 % FS
+     - 1.7271 %
+     - 0.48721 % FS
    * - x_fs_1v62_70c
-     - 1.3215 %
-     - 0.51893 % FS
+     - 2.4396 %
+     - 0.50689 % FS
    * - x_fs_1v98_0c
-     - 0.31449 %
-     - 0.48907 % FS
+     - 0.096806 %
+     - 0.57843 % FS
    * - x_fs_1v98_70c
-     - 0.1492 %
-     - 0.64539 % FS
+     - 0.60636 %
+     - 0.62914 % FS
    * - x_sf_1v62_0c
-     - 0.49013 %
-     - 0.82358 % FS
+     - 1.1273 %
+     - 0.81161 % FS
    * - x_sf_1v62_70c
-     - 0.4211 %
-     - 1.2342 % FS
+     - 1.5031 %
+     - 1.0804 % FS
    * - x_sf_1v98_0c
-     - 0.66239 %
-     - 0.99424 % FS
+     - 0.19711 %
+     - 0.88613 % FS
    * - x_sf_1v98_70c
-     - 0.83555 %
-     - 1.4689 % FS
+     - 0.079979 %
+     - 1.1765 % FS
    * - x_ss_1v62_0c
-     - 0.88366 %
-     - 0.44499 % FS
+     - 1.9684 %
+     - 0.52758 % FS
    * - x_ss_1v62_70c
-     - 1.2003 %
-     - 0.61007 % FS
+     - 2.8326 %
+     - 0.55611 % FS
    * - x_ss_1v98_0c
-     - 0.40084 %
-     - 0.53589 % FS
+     - 0.27992 %
+     - 0.57924 % FS
    * - x_ss_1v98_70c
-     - 0.26044 %
-     - 0.71035 % FS
+     - 0.92115 %
+     - 0.641 % FS
    * - x_ss_rlcl_1v62_0c
-     - 5.2176 %
-     - 0.49506 % FS
+     - 6.8588 %
+     - 0.59341 % FS
    * - x_ss_rlcl_1v62_70c
-     - 5.7107 %
-     - 0.59651 % FS
+     - 8.0692 %
+     - 0.59179 % FS
    * - x_ss_rlcl_1v98_0c
-     - 3.9101 %
-     - 0.60386 % FS
+     - 5.0801 %
+     - 0.6932 % FS
    * - x_ss_rlcl_1v98_70c
-     - 4.2667 %
-     - 0.70481 % FS
+     - 6.0913 %
+     - 0.67692 % FS
    * - x_tt_1v62_0c
-     - 0.74345 %
-     - 0.56725 % FS
+     - 1.3988 %
+     - 0.60881 % FS
    * - x_tt_1v62_70c
-     - 0.97553 %
-     - 0.80194 % FS
+     - 2.0059 %
+     - 0.73014 % FS
    * - x_tt_1v98_0c
-     - 0.46091 %
-     - 0.66034 % FS
+     - 0.061951 %
+     - 0.68169 % FS
    * - x_tt_1v98_70c
-     - 0.37508 %
-     - 0.90596 % FS
+     - 0.38323 %
+     - 0.80693 % FS
    * - x_tt_rhcl_1v62_0c
-     - 4.9896 %
-     - 0.83757 % FS
+     - 5.873 %
+     - 0.80358 % FS
    * - x_tt_rhcl_1v62_70c
-     - 4.8994 %
-     - 1.1678 % FS
+     - 6.2121 %
+     - 1.0034 % FS
    * - x_tt_rhcl_1v98_0c
-     - 3.7362 %
-     - 1.0101 % FS
+     - 4.4896 %
+     - 0.90298 % FS
    * - x_tt_rhcl_1v98_70c
-     - 3.5297 %
-     - 1.3572 % FS
+     - 4.7253 %
+     - 1.0999 % FS
    * - x_tt_rlch_1v62_0c
-     - 3.4957 %
-     - 0.37164 % FS
+     - 3.1374 %
+     - 0.52134 % FS
    * - x_tt_rlch_1v62_70c
-     - 3.1205 %
-     - 0.51912 % FS
+     - 2.4424 %
+     - 0.55831 % FS
    * - x_tt_rlch_1v98_0c
-     - 4.7702 %
-     - 0.42875 % FS
+     - 4.6849 %
+     - 0.54792 % FS
    * - x_tt_rlch_1v98_70c
-     - 4.5972 %
-     - 0.58523 % FS
+     - 4.1967 %
+     - 0.61328 % FS
 
 por
 ~~~
@@ -562,291 +560,290 @@ por
      - Supply current of the reset cell after the release, its bias mirrors included, averaged over a transient (at most 1)
      - A 10 us dip of the supply to 1.0 V asserts both outputs and restarts both delays (at least 1)
    * - x_ff_1v62_0c
-     - 1.3268 V
-     - 1.2507 V
-     - 0.076039 V
-     - 40.358 us
-     - 46.744 us
-     - 0.26045 uA
+     - 1.3345 V
+     - 1.2436 V
+     - 0.090862 V
+     - 43.419 us
+     - 50.212 us
+     - 0.26169 uA
      - 1 
    * - x_ff_1v62_70c
-     - 1.2609 V
-     - 1.1788 V
-     - 0.082047 V
-     - 44.339 us
-     - 51.228 us
-     - 0.28349 uA
+     - 1.2686 V
+     - 1.1732 V
+     - 0.095327 V
+     - 47.52 us
+     - 56.232 us
+     - 0.29082 uA
      - 1 
    * - x_ff_1v98_0c
-     - 1.3267 V
-     - 1.2505 V
-     - 0.076204 V
-     - 40.878 us
-     - 46.805 us
-     - 0.28836 uA
+     - 1.3353 V
+     - 1.2427 V
+     - 0.092609 V
+     - 43.413 us
+     - 50.947 us
+     - 0.29753 uA
      - 1 
    * - x_ff_1v98_70c
-     - 1.2615 V
-     - 1.1789 V
-     - 0.082625 V
-     - 44.862 us
-     - 51.685 us
-     - 0.37788 uA
+     - 1.2698 V
+     - 1.1713 V
+     - 0.098489 V
+     - 48.168 us
+     - 56.842 us
+     - 0.40774 uA
      - 1 
    * - x_ff_rhch_1v62_0c
-     - 1.3264 V
-     - 1.251 V
-     - 0.0754 V
-     - 45.261 us
-     - 52.355 us
-     - 0.2622 uA
+     - 1.3341 V
+     - 1.2435 V
+     - 0.090604 V
+     - 48.337 us
+     - 56.474 us
+     - 0.26375 uA
      - 1 
    * - x_ff_rhch_1v62_70c
-     - 1.2605 V
-     - 1.1788 V
-     - 0.08166 V
-     - 50.259 us
-     - 57.984 us
-     - 0.29257 uA
+     - 1.2685 V
+     - 1.1732 V
+     - 0.095216 V
+     - 53.474 us
+     - 62.495 us
+     - 0.30104 uA
      - 1 
    * - x_ff_rhch_1v98_0c
-     - 1.3266 V
-     - 1.2505 V
-     - 0.076076 V
-     - 45.207 us
-     - 52.744 us
-     - 0.29975 uA
+     - 1.3354 V
+     - 1.2427 V
+     - 0.092747 V
+     - 48.334 us
+     - 57.473 us
+     - 0.31055 uA
      - 1 
    * - x_ff_rhch_1v98_70c
-     - 1.2614 V
-     - 1.1794 V
-     - 0.081959 V
-     - 50.466 us
-     - 58.497 us
-     - 0.41549 uA
+     - 1.2697 V
+     - 1.1713 V
+     - 0.09838 V
+     - 53.792 us
+     - 73.964 us
+     - 0.44966 uA
      - 1 
    * - x_fs_1v62_0c
-     - 1.2447 V
-     - 1.1709 V
-     - 0.073783 V
-     - 44.676 us
-     - 49.224 us
-     - 0.19662 uA
+     - 1.253 V
+     - 1.1655 V
+     - 0.087429 V
+     - 49.289 us
+     - 53.839 us
+     - 0.19718 uA
      - 1 
    * - x_fs_1v62_70c
-     - 1.1885 V
-     - 1.1119 V
-     - 0.076677 V
-     - 52.993 us
-     - 59.685 us
-     - 0.23762 uA
+     - 1.1967 V
+     - 1.1061 V
+     - 0.090633 V
+     - 58.146 us
+     - 69.571 us
+     - 0.24219 uA
      - 1 
    * - x_fs_1v98_0c
-     - 1.2452 V
-     - 1.1715 V
-     - 0.073714 V
-     - 44.326 us
-     - 49.982 us
-     - 0.20864 uA
+     - 1.2544 V
+     - 1.1645 V
+     - 0.089892 V
+     - 49.098 us
+     - 54.163 us
+     - 0.21322 uA
      - 1 
    * - x_fs_1v98_70c
-     - 1.1889 V
-     - 1.1121 V
-     - 0.076836 V
-     - 52.462 us
-     - 70.454 us
-     - 0.30134 uA
+     - 1.1982 V
+     - 1.1052 V
+     - 0.092945 V
+     - 67.418 us
+     - 76.508 us
+     - 0.323 uA
      - 1 
    * - x_sf_1v62_0c
-     - 1.3967 V
-     - 1.3155 V
-     - 0.081228 V
-     - 39.435 us
-     - 45.443 us
-     - 0.24427 uA
+     - 1.4048 V
+     - 1.3082 V
+     - 0.096655 V
+     - 41.887 us
+     - 49.495 us
+     - 0.24463 uA
      - 1 
    * - x_sf_1v62_70c
-     - 1.3411 V
-     - 1.2555 V
-     - 0.085589 V
-     - 47.144 us
-     - 55.238 us
-     - 0.23948 uA
+     - 1.3495 V
+     - 1.2482 V
+     - 0.10137 V
+     - 50.838 us
+     - 60.524 us
+     - 0.24102 uA
      - 1 
    * - x_sf_1v98_0c
-     - 1.3962 V
-     - 1.3153 V
-     - 0.08084 V
-     - 38.856 us
-     - 46.245 us
-     - 0.26055 uA
+     - 1.406 V
+     - 1.3071 V
+     - 0.09896 V
+     - 41.989 us
+     - 49.776 us
+     - 0.26208 uA
      - 1 
    * - x_sf_1v98_70c
-     - 1.3419 V
-     - 1.2552 V
-     - 0.086687 V
-     - 47.664 us
-     - 55.775 us
-     - 0.28034 uA
+     - 1.3506 V
+     - 1.247 V
+     - 0.10359 V
+     - 50.721 us
+     - 71.391 us
+     - 0.29187 uA
      - 1 
    * - x_ss_1v62_0c
-     - 1.3146 V
-     - 1.2338 V
-     - 0.080858 V
-     - 43.229 us
-     - 48.754 us
-     - 0.18979 uA
+     - 1.3235 V
+     - 1.2248 V
+     - 0.098723 V
+     - 47.713 us
+     - 54.474 us
+     - 0.19008 uA
      - 1 
    * - x_ss_1v62_70c
-     - 1.2698 V
-     - 1.1863 V
-     - 0.083559 V
-     - 56.307 us
-     - 69.864 us
-     - 0.18637 uA
+     - 1.2794 V
+     - 1.1782 V
+     - 0.10127 V
+     - 67.108 us
+     - 75.99 us
+     - 0.18717 uA
      - 1 
    * - x_ss_1v98_0c
-     - 1.315 V
-     - 1.2334 V
-     - 0.081589 V
-     - 42.886 us
-     - 48.842 us
-     - 0.19425 uA
+     - 1.3253 V
+     - 1.2242 V
+     - 0.10114 V
+     - 47.055 us
+     - 54.268 us
+     - 0.19497 uA
      - 1 
    * - x_ss_1v98_70c
-     - 1.2708 V
-     - 1.1861 V
-     - 0.084706 V
-     - 68.469 us
-     - 77.84 us
-     - 0.20255 uA
+     - 1.2812 V
+     - 1.1779 V
+     - 0.10332 V
+     - 74.325 us
+     - 84.517 us
+     - 0.20873 uA
      - 1 
    * - x_ss_rlcl_1v62_0c
-     - 1.3143 V
-     - 1.2339 V
-     - 0.080393 V
-     - 38.113 us
-     - 43.196 us
-     - 0.18929 uA
+     - 1.3235 V
+     - 1.2252 V
+     - 0.098353 V
+     - 42.377 us
+     - 48.611 us
+     - 0.18954 uA
      - 1 
    * - x_ss_rlcl_1v62_70c
-     - 1.2704 V
-     - 1.1863 V
-     - 0.084114 V
-     - 50.257 us
-     - 57.495 us
-     - 0.18543 uA
+     - 1.2796 V
+     - 1.1784 V
+     - 0.10124 V
+     - 54.41 us
+     - 67.904 us
+     - 0.18609 uA
      - 1 
    * - x_ss_rlcl_1v98_0c
-     - 1.3147 V
-     - 1.2334 V
-     - 0.08127 V
-     - 38.303 us
-     - 43.601 us
-     - 0.19336 uA
+     - 1.3252 V
+     - 1.2242 V
+     - 0.10099 V
+     - 42.423 us
+     - 48.457 us
+     - 0.19396 uA
      - 1 
    * - x_ss_rlcl_1v98_70c
-     - 1.2704 V
-     - 1.1861 V
-     - 0.084336 V
-     - 50.323 us
-     - 58.094 us
-     - 0.19714 uA
+     - 1.2811 V
+     - 1.1767 V
+     - 0.10433 V
+     - 66.49 us
+     - 75.481 us
+     - 0.20208 uA
      - 1 
    * - x_tt_1v62_0c
-     - 1.3208 V
-     - 1.2436 V
-     - 0.077214 V
-     - 41.443 us
-     - 47.107 us
-     - 0.22258 uA
+     - 1.3294 V
+     - 1.2352 V
+     - 0.094211 V
+     - 44.685 us
+     - 51.656 us
+     - 0.22298 uA
      - 1 
    * - x_tt_1v62_70c
-     - 1.2648 V
-     - 1.1831 V
-     - 0.081654 V
-     - 50.312 us
-     - 57.855 us
-     - 0.22317 uA
+     - 1.2736 V
+     - 1.1754 V
+     - 0.098185 V
+     - 53.657 us
+     - 62.696 us
+     - 0.22585 uA
      - 1 
    * - x_tt_1v98_0c
-     - 1.321 V
-     - 1.2426 V
-     - 0.078361 V
-     - 41.267 us
-     - 47.748 us
-     - 0.2315 uA
+     - 1.3303 V
+     - 1.2347 V
+     - 0.095575 V
+     - 44.241 us
+     - 52.256 us
+     - 0.23421 uA
      - 1 
    * - x_tt_1v98_70c
-     - 1.2647 V
-     - 1.1819 V
-     - 0.082823 V
-     - 50.562 us
-     - 57.984 us
-     - 0.27062 uA
+     - 1.2751 V
+     - 1.1741 V
+     - 0.10104 V
+     - 53.665 us
+     - 74.162 us
+     - 0.28685 uA
      - 1 
    * - x_tt_rhcl_1v62_0c
-     - 1.3207 V
-     - 1.2426 V
-     - 0.078031 V
-     - 36.183 us
-     - 41.268 us
-     - 0.22199 uA
+     - 1.3293 V
+     - 1.2355 V
+     - 0.09381 V
+     - 39.567 us
+     - 46.388 us
+     - 0.22233 uA
      - 1 
    * - x_tt_rhcl_1v62_70c
-     - 1.2653 V
-     - 1.1829 V
-     - 0.08238 V
-     - 44.463 us
-     - 51.236 us
-     - 0.22062 uA
+     - 1.2737 V
+     - 1.1754 V
+     - 0.098224 V
+     - 47.81 us
+     - 56.008 us
+     - 0.2228 uA
      - 1 
    * - x_tt_rhcl_1v98_0c
-     - 1.3211 V
-     - 1.2426 V
-     - 0.078474 V
-     - 35.912 us
-     - 42.028 us
-     - 0.22895 uA
+     - 1.3307 V
+     - 1.2347 V
+     - 0.095939 V
+     - 39.513 us
+     - 46.63 us
+     - 0.23109 uA
      - 1 
    * - x_tt_rhcl_1v98_70c
-     - 1.2656 V
-     - 1.1821 V
-     - 0.08356 V
-     - 44.244 us
-     - 51.222 us
-     - 0.25528 uA
+     - 1.2751 V
+     - 1.1739 V
+     - 0.1012 V
+     - 48.364 us
+     - 56.407 us
+     - 0.26905 uA
      - 1 
    * - x_tt_rlch_1v62_0c
-     - 1.3207 V
-     - 1.2436 V
-     - 0.077101 V
-     - 46.136 us
-     - 53.208 us
-     - 0.22329 uA
+     - 1.3293 V
+     - 1.2351 V
+     - 0.094255 V
+     - 49.502 us
+     - 57.236 us
+     - 0.22376 uA
      - 1 
    * - x_tt_rlch_1v62_70c
-     - 1.2651 V
-     - 1.1831 V
-     - 0.082002 V
-     - 56.408 us
-     - 68.931 us
-     - 0.22649 uA
+     - 1.2732 V
+     - 1.1754 V
+     - 0.097731 V
+     - 65.416 us
+     - 74.263 us
+     - 0.22972 uA
      - 1 
    * - x_tt_rlch_1v98_0c
-     - 1.3207 V
-     - 1.2428 V
-     - 0.077878 V
-     - 46.939 us
-     - 53.59 us
-     - 0.2349 uA
+     - 1.3306 V
+     - 1.2347 V
+     - 0.095841 V
+     - 49.462 us
+     - 58.4 us
+     - 0.23827 uA
      - 1 
    * - x_tt_rlch_1v98_70c
-     - 1.2656 V
-     - 1.1819 V
-     - 0.083674 V
-     - 67.298 us
-     - 76.597 us
-     - 0.29014 uA
+     - 1.2752 V
+     - 1.1741 V
+     - 0.10108 V
+     - 72.419 us
+     - 82.482 us
+     - 0.30957 uA
      - 1 
-

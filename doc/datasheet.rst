@@ -10,16 +10,18 @@ in weak inversion by a replica bias, so its conductance is set by the bias refer
 the strip's leakage. A 3-bit charge injector, stepped by a small test controller on the bunch
 clock, lets a production tester calibrate the channel.
 
-Every figure below names its source and the run that made it. "Extracted core" means that the preamp
-and the feedback bias are simulated from their extracted layouts (Magic, capacitance only, rewritten
-by ``make pex``) and the shaper, buffer and injector from their schematics, with junction areas and
-estimated wire loads. "Model" means the behavioural model of ``pintail/model.py`` with parameters
-fitted by the ``model`` bench from block runs at the same corner. The plots and the figures in the
-text come from one ``make datasheet`` run started on 2026-12-21, with the circuits of commit 31700bf
-and the extracted core, called the datasheet run below. Three parts were run again on the present
-preamp, each with the runs of the datasheet's own benches at the commit it names: the margin
-against the strip (dac9e71, whose circuits are those of 2677435), the power split and the bias
-range (2677435).
+Every figure below names its source and the run that made it. "Extracted channel" means that all
+six cells are simulated from their extracted layouts (Magic, capacitance only, rewritten by ``make
+pex``), and "extracted core" that the preamp and the feedback bias were extracted and the shaper,
+buffer and injector simulated from their schematics with estimated wire loads, as they were before
+the last four cells were drawn. "Model" means the behavioural model of ``pintail/model.py`` with
+parameters fitted by the ``model`` bench from block runs at the same corner. The main table and the
+power-up and reset figures come from the CI run at cabc2ae, with the extracted channel. The plots and
+the other figures in the text come from one ``make datasheet`` run started on 2026-12-21, with the
+circuits of commit 31700bf and the extracted core, called the datasheet run below. Three parts were
+run again on the preamp of 2677435, each with the runs of the datasheet's own benches at the commit
+it names: the margin against the strip (dac9e71, whose circuits are those of 2677435), the power
+split and the bias range (2677435). None of them was run again with the last four cells drawn.
 
 Block diagram
 -------------
@@ -139,10 +141,11 @@ Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit 2677435 on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
-``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``). The plots
-come from the datasheet run, made at commit 31700bf before the reset cell, the entry refresh and
-the fold bypass, except where a plot says otherwise. "Worst" is the value nearest to or furthest past the limit over
+commit cabc2ae on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``), with every
+cell extracted. The plots come from the datasheet run, made at commit 31700bf before the reset
+cell, the entry refresh, the fold bypass and the last four cells' layouts, except where a plot says
+otherwise. "Worst" is the value nearest to or furthest past the limit over
 the five corners, or over the ten mismatch samples at tt for the rows marked (mm). The
 rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
 
@@ -160,339 +163,367 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
    * - ``enc_10pf``
      - ENC at 10 pF, ``.noise``, injector off
      - ≤ 1500 e
-     - 1182
-     - 1377 (ff_hot_low)
-     - extracted core
-     - CI, 2677435
+     - 1199
+     - 1386 (ff_hot_low)
+     - extracted channel
+     - CI, cabc2ae
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
      - 19.2
-     - 23.5 (ss_hot, 20 pF)
-     - extracted core
-     - CI, 2677435
+     - 23.3 (ss_hot, 20 pF)
+     - extracted channel
+     - CI, cabc2ae
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
-     - 8.94, 12.6
-     - 22.8 (ss_hot, 20 pF)
-     - extracted core
-     - CI, 2677435
+     - 7.60, 11.6
+     - 21.5 (ss_hot, 20 pF)
+     - extracted channel
+     - CI, cabc2ae
    * - ``linearity``
      - deviation from a line, 0.25 to 10 MIP
      - ≤ 2 % FS
-     - 0.654
-     - 1.68 (ff_hot_low)
-     - extracted core
-     - CI, 2677435
+     - 0.646
+     - 1.53 (ff_hot)
+     - extracted channel
+     - CI, cabc2ae
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
-     - 1.99
-     - 2.75 (ss_cold)
-     - extracted core
-     - CI, 2677435
+     - 1.95
+     - 2.68 (ss_cold)
+     - extracted channel
+     - CI, cabc2ae
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
-     - 0.388
-     - 4.88 (ff_hot_low)
-     - extracted core
-     - CI, 2677435
+     - 0.731
+     - 5.86 (ff_hot_low)
+     - extracted channel
+     - CI, cabc2ae
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
-     - 0.625
-     - 1.14 (ff_hot)
-     - extracted core
-     - CI, 2677435
+     - 0.708
+     - 1.15 (ff_hot)
+     - extracted channel
+     - CI, cabc2ae
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
-     - 1.755
-     - 1.755 (tt)
-     - extracted core
-     - CI, 2677435
+     - 1.748
+     - 1.748 (tt)
+     - extracted channel
+     - CI, cabc2ae
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
-     - 49.0
-     - 49.0 (tt, 10 pF)
-     - extracted core
-     - CI, 2677435
+     - 49.7
+     - 49.7 (tt, 10 pF)
+     - extracted channel
+     - CI, cabc2ae
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
-     - 0.482
-     - 0.431 (ss_hot)
-     - extracted core
-     - CI, 2677435
+     - 0.489
+     - 0.437 (ss_hot)
+     - extracted channel
+     - CI, cabc2ae
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
-     - extracted core
-     - CI, 2677435
+     - extracted channel
+     - CI, cabc2ae
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
-     - 70.2, 100.0
-     - 68.9 (ss_cold, 5 pF)
-     - extracted core
-     - CI, 2677435
+     - 70.2, 101
+     - 69.2 (ss_cold, 5 pF)
+     - extracted channel
+     - CI, cabc2ae
    * - ``pm_preamp_open``
      - phase margin of the preamp loop, 0 and 1 pF (no strip, tester)
      - ≥ 45 deg
-     - 50.5, 54.8
-     - 50.2 (ss_cold, 0 pF)
-     - extracted core
-     - CI, 2677435
+     - 51.4, 55.3
+     - 51.1 (ss_cold, 0 pF)
+     - extracted channel
+     - CI, cabc2ae
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
-     - 91.0
-     - 85.4 (ss_cold)
-     - extracted core
-     - CI, 2677435
+     - 102
+     - 98.5 (ss_cold)
+     - extracted channel
+     - CI, cabc2ae
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
-     - 86.0
-     - 133 (ss_cold)
-     - extracted core
-     - CI, 2677435
+     - 89.8
+     - 132 (ss_cold)
+     - extracted channel
+     - CI, cabc2ae
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.828 (sample 8)
-     - extracted core
-     - CI, 2677435
+     - 0.767 (sample 5)
+     - extracted channel
+     - CI, cabc2ae
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
-     - 0.478 (sample 10)
-     - extracted core
-     - CI, 2677435
+     - 0.485 (sample 5)
+     - extracted channel
+     - CI, cabc2ae
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
-     - 2.08 (sample 9)
-     - extracted core
-     - CI, 2677435
+     - 2.02 (sample 9)
+     - extracted channel
+     - CI, cabc2ae
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
-     - 0.584 (sample 2)
-     - extracted core
-     - CI, 2677435
+     - 0.908 (sample 5)
+     - extracted channel
+     - CI, cabc2ae
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.828 (sample 8)
-     - extracted core
-     - CI, 2677435
+     - 0.844 (sample 5)
+     - extracted channel
+     - CI, cabc2ae
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
-     - 0.726
-     - 0.838 (ff_hot_low)
+     - 0.873
+     - 0.969 (ff_hot_low)
      - model and extracted core
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
-     - 1178
-     - 1371 (ff_hot_low)
+     - 1191
+     - 1375 (ff_hot_low)
      - model
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
      - 4.38
      - one run
      - routed layout, OpenROAD
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
      - 0.413
      - one run
      - routed layout, OpenROAD
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
      - 4.81
      - one run
      - routed layout, OpenROAD
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
      - 0.157
      - one run
      - routed layout, OpenROAD
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
-     - extracted core
-     - CI, 2677435
+     - extracted channel
+     - CI, cabc2ae
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
-     - 0.0610
-     - 0.133 (ss_cold)
-     - extracted core
-     - CI, 2677435
+     - 0.0984
+     - 0.187 (ff_hot)
+     - extracted channel
+     - CI, cabc2ae
    * - ``inj_powerup``
      - code 7 after the reset's release, seven supply histories, against the operating point
      - ≤ 1 %
-     - 0.0068
-     - 0.0092 (ff_hot)
-     - extracted core
-     - CI, 2677435
+     - 0.00124
+     - 0.00915 (ss_cold)
+     - extracted channel
+     - CI, cabc2ae
    * - ``supply_rejection``
      - input charge of 1 mV of supply ripple, worst from 10 kHz to 100 MHz
      - ≤ 250 e/mV
-     - 53.8
-     - 63.3 (ff_hot)
-     - extracted core
-     - CI, 2677435
+     - 114
+     - 136 (ss_cold)
+     - extracted channel
+     - CI, cabc2ae
    * - ``pm_replica``
      - phase margin of the replica amplifier's loop
      - ≥ 60 deg
      - 85.1
      - 85.1 (ss_cold)
-     - extracted core
-     - CI, 2677435
+     - extracted channel
+     - CI, cabc2ae
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
-     - 5.81
-     - 5.25 (ss_cold)
-     - extracted core
-     - CI, 2677435
+     - 5.78
+     - 5.22 (ss_cold)
+     - extracted channel
+     - CI, cabc2ae
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
      - 2.31
      - 2.05 (ss_hot)
      - extracted cell
-     - CI, 2677435
+     - CI, cabc2ae
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted cell
-     - CI, 2677435
+     - CI, cabc2ae
+   * - ``shaper_gain``
+     - peak at ``sh`` for a 9.6 mV step at ``pre``, shaper alone
+     - 7.8 to 8.9 V/V
+     - 8.46
+     - 8.13 (ff_hot_low)
+     - extracted cell
+     - CI, cabc2ae
+   * - ``buffer_gain``
+     - small-signal gain at ``sh`` = 0.9 V, buffer alone
+     - 0.75 to 1 V/V
+     - 0.799
+     - 0.789 (ff_hot_low)
+     - extracted cell
+     - CI, cabc2ae
+   * - ``injector_q7``
+     - code-7 charge into a virtual ground, injector alone
+     - 34.6 to 42.2 fC
+     - 38.0
+     - 35.8 (ff_hot_low)
+     - extracted cell
+     - CI, cabc2ae
+   * - ``por_cell_trip_rise``
+     - rising trip on a 1.5 ms ramp, reset cell alone
+     - 1.0 to 1.5 V
+     - 1.309
+     - 1.324 (ss_cold)
+     - extracted cell
+     - CI, cabc2ae
    * - ``por_trip_rise``
      - supply at which the reset's comparator trips, rising
      - 1.0 to 1.5 V
-     - 1.300
-     - 1.315 (ss_cold)
-     - schematic (``por``)
-     - CI, 2677435
+     - 1.309
+     - 1.324 (ss_cold)
+     - extracted channel
+     - CI, cabc2ae
    * - ``por_trip_fall``
      - supply at which it drops again, falling
      - ≥ 1.05 V
-     - 1.220
-     - 1.179 (ff_hot_low)
-     - schematic (``por``)
-     - CI, 2677435
+     - 1.212
+     - 1.171 (ff_hot)
+     - extracted channel
+     - CI, cabc2ae
    * - ``por_hysteresis``
      - rising trip less falling trip
      - ≥ 0.05 V
-     - 0.080
-     - 0.080 (tt)
-     - schematic (``por``)
-     - CI, 2677435
+     - 0.096
+     - 0.095 (ff_hot_low)
+     - extracted channel
+     - CI, cabc2ae
    * - ``por_delay``
      - supply and bias present to the loop's release
      - 20 to 100 us
-     - 45.4
-     - 69.0 (ss_hot)
-     - schematic (``por``)
-     - CI, 2677435
+     - 48.2
+     - 42.6 (ff_hot_low)
+     - extracted channel
+     - CI, cabc2ae
    * - ``por_ready_delay``
      - loop's release to the rise of ``por_n``
      - 30 to 100 us
-     - 51.9
-     - 78.4 (ss_hot)
-     - schematic (``por``)
-     - CI, 2677435
+     - 56.3
+     - 84.5 (ss_hot)
+     - extracted channel
+     - CI, cabc2ae
    * - ``por_current``
      - reset cell's supply current after the release
      - ≤ 1 uA
-     - 0.227
-     - 0.347 (ff_hot)
-     - schematic (``por``)
-     - CI, 2677435
+     - 0.229
+     - 0.374 (ff_hot)
+     - extracted channel
+     - CI, cabc2ae
    * - ``por_dip_restart``
      - a 10 us dip to 1.0 V restarts the reset
      - ≥ 1
      - 1
      - 1 (every corner)
-     - schematic (``por``)
-     - CI, 2677435
+     - extracted channel
+     - CI, cabc2ae
    * - ``por_trip_rise_mm``
      - rising trip under mismatch (mm)
      - 1.0 to 1.5 V
      -
-     - 1.308 (sample 5)
-     - schematic (``por``)
-     - CI, 2677435
+     - 1.310 (sample 7)
+     - extracted channel
+     - CI, cabc2ae
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
-     - 71.7
-     - 84.9 (ff_hot_low), missed
-     - extracted core
-     - CI, 2677435
+     - 72.0
+     - 85.0 (ff_hot_low), missed
+     - extracted channel
+     - CI, cabc2ae
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
-     - 3.18
-     - 4.18 (ss_hot)
+     - 3.08
+     - 4.03 (ss_hot)
      - model
-     - CI, 2677435
+     - CI, cabc2ae
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -681,17 +712,17 @@ starts test mode only then. A dip below the falling trip starts both delays agai
 ==============================  ============  ======================  ==============
 Figure                          tt            Over the five corners   Limit
 ==============================  ============  ======================  ==============
-Trip, rising                    1.300 V       1.261 to 1.315 V        1.0 to 1.5 V
-Trip, falling                   1.220 V       1.179 to 1.234 V        1.05 V or more
-Hysteresis                      80 mV         80 to 84 mV             50 mV or more
-Delay to the loop's release     45.4 us       39.2 to 69.0 us         20 to 100 us
-Then to ``por_n``               51.9 us       45.0 to 78.4 us         30 to 100 us
-``loop_rst`` fall, 10 to 90%    331 ns        224 to 407 ns
-Current after the release       0.23 uA       0.19 to 0.35 uA         1 uA or less
+Trip, rising                    1.309 V       1.269 to 1.324 V        1.0 to 1.5 V
+Trip, falling                   1.212 V       1.171 to 1.225 V        1.05 V or more
+Hysteresis                      96 mV         95 to 102 mV            50 mV or more
+Delay to the loop's release     48.2 us       42.6 to 74.6 us         20 to 100 us
+Then to ``por_n``               56.3 us       49.3 to 84.5 us         30 to 100 us
+``loop_rst`` fall, 10 to 90%    415 ns        289 to 494 ns
+Current after the release       0.23 uA       0.19 to 0.37 uA         1 uA or less
 ==============================  ============  ======================  ==============
 
-The figures come from the ``por`` bench in the CI run at 2677435 (schematic). Ten mismatch samples
-at tt put the rising trip at 1.288 to 1.308 V. The bench reads the trip on a slow supply ramp up and
+The figures come from the ``por`` bench in the CI run at cabc2ae (extracted channel). Ten mismatch
+samples at tt put the rising trip at 1.300 to 1.310 V. The bench reads the trip on a slow supply ramp up and
 down with the bias on, the delays after a ramp and after the bias is stepped on a settled supply,
 and the restart after a 10 us dip to 1.0 V.
 
@@ -701,19 +732,19 @@ test-mode entry (see Test mode), and code 7 after any supply history matches cod
 operating point. Until the reset releases the controller, a small pfet on ``por_n`` holds
 the keepers' gate at vdd, so that the keepers stay off through power-up. The ``startup`` bench takes the slowest settling of ``smp``, ``pre`` against ``in``
 and ``vfb`` over five cases, and ``inj_powerup`` fires code 7 after the reset's release in those five and in two more.
-Figures from the CI run at 2677435, extracted core, with start-up counted from the ramp's end or the
-bias's arrival:
+Figures from the CI run at cabc2ae, extracted channel, with start-up counted from the ramp's end or
+the bias's arrival:
 
 ===================================  ==========  ================  ==========  ====================
 Case                                 Start-up    Worst             Code 7      Worst
 ===================================  ==========  ================  ==========  ====================
-Ramp of 1 us, bias along             86 us       114 us (ss_hot)   0.0018%     0.0081% (ff_hot)
-Ramp of 200 us, bias along           86 us       86 us (tt)        0.0012%     0.0071% (ff_hot)
-Ramp of 1 ms, bias along             73 us       133 us (ss_cold)  0.0068%     0.0092% (ff_hot)
-Ramp of 10 ms, bias along            29 us       72 us (ss_cold)   0.0058%     0.0088% (ff_hot)
-Bias 100 us after the supply         84 us       108 us (ss_hot)   0.0035%     0.0079% (ff_hot)
-Dip to 1.0 V for 10 us                                             0.0061%     0.0072% (ff_hot)
-Supply moved from 1.62 to 1.98 V                                   0.0052%     0.0075% (ss_hot)
+Ramp of 1 us, bias along             89 us       120 us (ss_hot)   0.0010%     0.0089% (ss_cold)
+Ramp of 200 us, bias along           65 us       79 us (ss_hot)    0.0012%     0.0088% (ss_cold)
+Ramp of 1 ms, bias along             73 us       132 us (ss_cold)  0.0001%     0.0092% (ss_cold)
+Ramp of 10 ms, bias along            29 us       72 us (ss_cold)   0.0006%     0.0088% (ss_cold)
+Bias 100 us after a settled supply   90 us       120 us (ss_hot)   0.0009%     0.0089% (ss_cold)
+10 us dip to 1.0 V after power-up                                  0.0012%     0.0088% (ss_cold)
+Supply moved from 1.62 to 1.98 V                                   0.0000%     0.0020% (ss_cold)
 ===================================  ==========  ================  ==========  ====================
 
 The start-up row allows 200 us and the power-up row 1%. Without the reset cell, a 200 us ramp
@@ -769,12 +800,12 @@ Cell          Width x height (um)  Area (um2)
 ``fbbias``    98.5 x 129.4         12,740
 ``shaper``    99.9 x 66.9          6,690
 ``buffer``    64.8 x 25.1          1,625
-``injector``  126.3 x 257.5        32,525
+``injector``  127.1 x 261.9        33,293
 ``por``       133.7 x 69.5         9,289
-Total                              99,853
+Total                              100,621
 ============  ===================  ==========
 
-The areas are bounding boxes of the GDS that ``make layout`` writes at commit 8962deb. The widest
+The areas are bounding boxes of the GDS that ``make layout`` writes at commit 3495f00. The widest
 cell, the preamp, sets the channel's pitch at 148.9 um if the cells are stacked.
 
 .. figure:: img/preamp.png

@@ -31,47 +31,43 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit 2677435 on 2026-12-21 (8 cores, empty HOME, 2376 s). A second
-run at 10ff991, whose changes since are to the datasheet's sweep reader and the docs, gave the same
-values for every row, ended in `SIGNOFF PASS` for both configurations and took 2530 s. The preamp
-and the feedback bias are drawn, and every analog row is simulated with their extracted netlists
-(Magic, capacitance only, written by `make pex`); the shaper, buffer and injector are simulated from
-their schematics, with junction areas and estimated wire loads, and the reset cell `por` from its
-schematic. signoff's own table reads "on the schematic" for these rows and notes which cells come
-from SPICE; the source column here says "extracted core". The rows `model_agreement`,
-`model_enc_10pf` and `pileup` come from the model, fitted by the `model` bench from block runs of
-the extracted core at the same corner. The tt column gives the value at the typical corner (two
-values where the row is taken at two detector capacitances: 5 and 20 pF, or 0 and 1 pF for
-`pm_preamp_open`). "Worst" is the value
+clone of this repository at commit cabc2ae on 2026-12-21 (8 cores, empty HOME, 2875 s). Every
+cell of the channel is drawn, and every analog row is simulated with the extracted netlists of all
+six (Magic, capacitance only, written by `make pex`). signoff notes only the kit's buffer cells in
+`testmode` as simulated from SPICE. The rows `model_agreement`, `model_enc_10pf` and `pileup` come
+from the model, fitted by the `model` bench from block runs of the extracted channel at the same
+corner. The tt column gives the value at the typical corner (two values where the row is taken at
+two detector capacitances: 5 and 20 pF, or 0 and 1 pF for `pm_preamp_open`). "Worst" is the value
 nearest to or furthest past its limit over the five corners (tt, ss_cold, ss_hot, ff_hot and
 ff_hot_low) or over the ten mismatch samples at tt. `vfb_min`, `stray_pulse`,
 `preamp_resistor_noise`, `model_enc_10pf`, `ctl_reset_idle`, `inj_powerup`, `supply_rejection`,
-`pm_replica`, `pm_preamp_open` and the `por_` rows are the project's own rows, and `preamp_charge_gain` and
-`fbbias_vfb` are the rows on each drawn cell alone (`signoff/core.toml`); the rest are the
-specification's. Both runs end in `SIGNOFF PASS`, and all six planted faults are caught.
+`pm_replica`, `pm_preamp_open` and the `por_` rows are the project's own rows, and the last six are
+the rows on each drawn cell alone (`signoff/core.toml`); the rest are the specification's. Both
+configurations end in `SIGNOFF PASS`, and all seven planted faults are caught (five in
+`signoff/pintail.toml`, two layout faults in `signoff/core.toml`).
 
 | Row | Limit | tt | Worst (where) | Status | Source |
 |---|---|---|---|---|---|
-| `enc_10pf` | ≤ 1500 e | 1182 | 1377 (ff_hot_low) | met | extracted core |
-| `peaking_20pf` | ≤ 25 ns | 19.2 | 23.5 (ss_hot cdet=20p) | met | extracted core |
-| `residue_50ns` | ≤ 40 % | 8.94, 12.6 | 22.8 (ss_hot cdet=20p) | met | extracted core |
-| `linearity` | ≤ 2 % FS | 0.654 | 1.68 (ff_hot_low) | met | extracted core |
-| `leakage_50na` | ≤ 10 % | 1.99 | 2.75 (ss_cold) | met | extracted core |
-| `inj_fullscale` | ≤ 10 % | 0.388 | 4.88 (ff_hot_low) | met | extracted core |
-| `inj_steps` | ≤ 2 % FS | 0.625 | 1.14 (ff_hot) | met | extracted core |
-| `power` | ≤ 1.8 mW | 1.755 | 1.755 (tt) | met | extracted core |
-| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.0 | 49.0 (tt cdet=10p) | met | extracted core |
-| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.482 | 0.431 (ss_hot) | met | extracted core |
-| `testmode` | ≥ 8 strobes | 8 | 8 (every corner) | met | extracted core |
-| `pm_preamp` | ≥ 60 deg | 70.2, 100.0 | 68.9 (ss_cold cdet=5p) | met | extracted core |
-| `pm_shaper` | ≥ 60 deg | 91.0 | 85.4 (ss_cold) | met | extracted core |
-| `startup` | ≤ 200 us | 86.0 | 133 (ss_cold) | met | extracted core |
-| `linearity_mm` | ≤ 2 % FS |  | 0.828 (tt sample 8) | met | extracted core |
-| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.478 (tt sample 10) | met | extracted core |
-| `leakage_50na_mm` | ≤ 10 % |  | 2.08 (tt sample 9) | met | extracted core |
-| `inj_fullscale_mm` | ≤ 10 % |  | 0.584 (tt sample 2) | met | extracted core |
-| `inj_steps_mm` | ≤ 2 % FS |  | 0.828 (tt sample 8) | met | extracted core |
-| `model_agreement` | ≤ 5 % | 0.726 | 0.838 (ff_hot_low) | met | model against extracted core |
+| `enc_10pf` | ≤ 1500 e | 1199 | 1386 (ff_hot_low) | met | extracted channel |
+| `peaking_20pf` | ≤ 25 ns | 19.2 | 23.3 (ss_hot cdet=20p) | met | extracted channel |
+| `residue_50ns` | ≤ 40 % | 7.60, 11.6 | 21.5 (ss_hot cdet=20p) | met | extracted channel |
+| `linearity` | ≤ 2 % FS | 0.646 | 1.53 (ff_hot) | met | extracted channel |
+| `leakage_50na` | ≤ 10 % | 1.95 | 2.68 (ss_cold) | met | extracted channel |
+| `inj_fullscale` | ≤ 10 % | 0.731 | 5.86 (ff_hot_low) | met | extracted channel |
+| `inj_steps` | ≤ 2 % FS | 0.708 | 1.15 (ff_hot) | met | extracted channel |
+| `power` | ≤ 1.8 mW | 1.748 | 1.748 (tt) | met | extracted channel |
+| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.7 | 49.7 (tt cdet=10p) | met | extracted channel |
+| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.489 | 0.437 (ss_hot) | met | extracted channel |
+| `testmode` | ≥ 8 strobes | 8 | 8 (every corner) | met | extracted channel |
+| `pm_preamp` | ≥ 60 deg | 70.2, 101 | 69.2 (ss_cold cdet=5p) | met | extracted channel |
+| `pm_shaper` | ≥ 60 deg | 102 | 98.5 (ss_cold) | met | extracted channel |
+| `startup` | ≤ 200 us | 89.8 | 132 (ss_cold) | met | extracted channel |
+| `linearity_mm` | ≤ 2 % FS |  | 0.767 (tt sample 5) | met | extracted channel |
+| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.485 (tt sample 5) | met | extracted channel |
+| `leakage_50na_mm` | ≤ 10 % |  | 2.02 (tt sample 9) | met | extracted channel |
+| `inj_fullscale_mm` | ≤ 10 % |  | 0.908 (tt sample 5) | met | extracted channel |
+| `inj_steps_mm` | ≤ 2 % FS |  | 0.844 (tt sample 5) | met | extracted channel |
+| `model_agreement` | ≤ 5 % | 0.873 | 0.969 (ff_hot_low) | met | model against extracted channel |
 | `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
 | `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
 | `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
@@ -79,27 +75,31 @@ specification's. Both runs end in `SIGNOFF PASS`, and all six planted faults are
 | `ctl_hold_slow` | ≥ 0 ns | 0.413 | one run | met | OpenROAD flow |
 | `ctl_setup_fast` | ≥ 0 ns | 4.81 | one run | met | OpenROAD flow |
 | `ctl_hold_fast` | ≥ 0 ns | 0.157 | one run | met | OpenROAD flow |
-| `enc_slope` | ≤ 60 e/pF | 71.7 | 84.9 (ff_hot_low) | stretch, missed at 5 of 5 | extracted core |
-| `pileup` | ≤ 5 % | 3.18 | 4.18 (ss_hot) | stretch, met | model |
-| `vfb_min` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted core |
-| `stray_pulse` | ≤ 0.25 MIP | 0.0610 | 0.133 (ss_cold) | met | extracted core |
-| `preamp_resistor_noise` | ≥ 1 % | 5.81 | 5.25 (ss_cold) | met | extracted core |
-| `model_enc_10pf` | ≤ 1500 e | 1178 | 1371 (ff_hot_low) | met | model |
+| `enc_slope` | ≤ 60 e/pF | 72.0 | 85.0 (ff_hot_low) | stretch, missed at 5 of 5 | extracted channel |
+| `pileup` | ≤ 5 % | 3.08 | 4.03 (ss_hot) | stretch, met | model |
+| `vfb_min` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted channel |
+| `stray_pulse` | ≤ 0.25 MIP | 0.0984 | 0.187 (ff_hot) | met | extracted channel |
+| `preamp_resistor_noise` | ≥ 1 % | 5.78 | 5.22 (ss_cold) | met | extracted channel |
+| `model_enc_10pf` | ≤ 1500 e | 1191 | 1375 (ff_hot_low) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
-| `inj_powerup` | ≤ 1 % | 0.0068 | 0.0092 (ff_hot) | met | extracted core |
-| `supply_rejection` | ≤ 250 e/mV | 53.8 | 63.3 (ff_hot) | met | extracted core |
-| `pm_replica` | ≥ 60 deg | 85.1 | 85.1 (ss_cold) | met | extracted core |
-| `pm_preamp_open` | ≥ 45 deg | 50.5, 54.8 | 50.2 (ss_cold cdet=0) | met | extracted core |
-| `por_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.300 | 1.315 (ss_cold) | met | schematic (`por`) |
-| `por_trip_fall` | ≥ 1.05 V | 1.220 | 1.179 (ff_hot_low) | met | schematic (`por`) |
-| `por_hysteresis` | ≥ 0.05 V | 0.080 | 0.080 (tt) | met | schematic (`por`) |
-| `por_delay` | ≥ 20 and ≤ 100 us | 45.4 | 69.0 (ss_hot) | met | schematic (`por`) |
-| `por_ready_delay` | ≥ 30 and ≤ 100 us | 51.9 | 78.4 (ss_hot) | met | schematic (`por`) |
-| `por_current` | ≤ 1 uA | 0.227 | 0.347 (ff_hot) | met | schematic (`por`) |
-| `por_dip_restart` | ≥ 1 | 1 | 1 (every corner) | met | schematic (`por`) |
-| `por_trip_rise_mm` | ≥ 1.0 and ≤ 1.5 V |  | 1.308 (tt sample 5) | met | schematic (`por`) |
+| `inj_powerup` | ≤ 1 % | 0.00124 | 0.00915 (ss_cold) | met | extracted channel |
+| `supply_rejection` | ≤ 250 e/mV | 114 | 136 (ss_cold) | met | extracted channel |
+| `pm_replica` | ≥ 60 deg | 85.1 | 85.1 (ss_cold) | met | extracted channel |
+| `pm_preamp_open` | ≥ 45 deg | 51.4, 55.3 | 51.1 (ss_cold cdet=0) | met | extracted channel |
+| `por_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.309 | 1.324 (ss_cold) | met | extracted channel |
+| `por_trip_fall` | ≥ 1.05 V | 1.212 | 1.171 (ff_hot) | met | extracted channel |
+| `por_hysteresis` | ≥ 0.05 V | 0.096 | 0.095 (ff_hot_low) | met | extracted channel |
+| `por_delay` | ≥ 20 and ≤ 100 us | 48.2 | 42.6 (ff_hot_low) | met | extracted channel |
+| `por_ready_delay` | ≥ 30 and ≤ 100 us | 56.3 | 84.5 (ss_hot) | met | extracted channel |
+| `por_current` | ≤ 1 uA | 0.229 | 0.374 (ff_hot) | met | extracted channel |
+| `por_dip_restart` | ≥ 1 | 1 | 1 (every corner) | met | extracted channel |
+| `por_trip_rise_mm` | ≥ 1.0 and ≤ 1.5 V |  | 1.310 (tt sample 7) | met | extracted channel |
 | `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.31 | 2.05 (ss_hot) | met | extracted cell |
 | `fbbias_vfb` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted cell |
+| `shaper_gain` | ≥ 7.8 and ≤ 8.9 V/V | 8.46 | 8.13 (ff_hot_low) | met | extracted cell |
+| `buffer_gain` | ≥ 0.75 and ≤ 1 V/V | 0.799 | 0.789 (ff_hot_low) | met | extracted cell |
+| `injector_q7` | ≥ 34.6 and ≤ 42.2 fC | 38.0 | 35.8 (ff_hot_low) | met | extracted cell |
+| `por_cell_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.309 | 1.324 (ss_cold) | met | extracted cell |
 
 The ENC is a `.noise` estimate at the sampling capacitor with the injector off, divided by the
 simulated peak per electron. ngspice's devices are silent in transient, so no figure here includes
@@ -108,12 +108,11 @@ slacks are taken at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a
 cells and nets.
 
 The short benches were also run at 36 crossings of the operating range (`make crossings`, outside
-CI) at commit 5ba5759, and every row of those benches was met at all 36 (`doc/crossings.rst`). That
-run has not been repeated since the input cascode, the reset cell and the entry refresh went in. The
-reset cell's own bench was run at the 36 crossings at commit 2b35e3e, and each of its rows is met
-at all of them (rising trip 1.19 to 1.40 V, hysteresis 74 to 87 mV). Two crossings of
-the gain were run again by hand on the cascoded channel: 10 MIP reads 0.406 V at tt with R low and
-C high at 1.62 V and 70 C, and linearity 1.65% at tt with R high and C low at 1.98 V and 70 C.
+CI) with every cell extracted, at commit 8962deb, and `startup` again at cabc2ae after the fix that
+run led to. Every row of the five benches is met at all 36 (`doc/crossings.rst`), with peaking at
+23.5 ns and start-up at 124 us at worst. The `linearity` bench, run by hand at the crossings of
+lowest and highest gain at cabc2ae, reads 0.409 V for 10 MIP at tt with R low and C high at 1.62 V
+and 70 C, and 1.45% at tt with R high and C low at 1.98 V and 70 C.
 
 ## Drawn cells
 
@@ -121,7 +120,7 @@ Every cell of the channel is drawn by a Magic Tcl script of its own (`layout/CEL
 kit's device generators, with every wire drawn by the script. All six pass Magic's and KLayout's
 DRC with no error and match their schematics in LVS (`signoff run signoff/core.toml`), and every
 analog row is simulated from their extracted netlists. The areas are the bounding boxes of the GDS
-that `make layout` writes at commit 8962deb.
+that `make layout` writes at commit 3495f00.
 
 | Cell | Width x height (um) | Area (um2) | Matching and placement |
 |---|---|---|---|
@@ -129,10 +128,11 @@ that `make layout` writes at commit 8962deb.
 | `fbbias` | 98.5 x 129.4 | 12,740 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies; the loop reset switch at the end of Mf's row, outside the ring |
 | `shaper` | 99.9 x 66.9 | 6,690 | input pair as dummy, M1, M2, M2, M1, dummy in one row; R1 and R2 as one array of 0.35 x 30 um units with a dummy at each end; C2 (3.6 um) inside the 4 x 7 array of C1 units, with `fb` dropping straight to R2's end; 0.27 fF of wiring from `sum` to `fb` and none to `sh` |
 | `buffer` | 64.8 x 25.1 | 1,625 | sink and its mirror in one row of 10 um fingers (dummy, MS, MB2, MS, dummy), one orientation; the follower in seven 1 um fingers beside the `out` trunk |
-| `injector` | 126.3 x 257.5 | 32,525 | the seven units in the 3 x 3 core of a 5 x 5 MIM array, bit 0 in the centre, bit 1 on a diagonal and bit 2 on the cross, inside a ring of dummies; each unit's series gate and keeper beside it, all alike; one switch copy per unit, drawn alike, in two rows under two track bands; `in` on an identical m5 cross over every unit, above a vss shield |
+| `injector` | 127.1 x 261.9 | 33,293 | the seven units in the 3 x 3 core of a 5 x 5 MIM array, bit 0 in the centre, bit 1 on a diagonal and bit 2 on the cross, inside a ring of dummies; each unit's series gate and keeper beside it, all alike; one switch copy per unit, drawn alike, in two rows under two track bands; `in` on an identical m5 cross over every unit, above a vss shield |
 | `por` | 133.7 x 69.5 | 9,289 | MPS and MPM side by side; the nfets on `ibias` in one row; the two timer pairs side by side; outputs on the top edge, `ibias` and `vbp` on the bottom edge with the timer capacitors |
 
-The channel's cells add up to 99,853 um2. The widest is the preamp at 148.9 um, which sets the
+Magic extracts 1786 fF of wiring capacitance in the preamp, 691 fF in the feedback bias, 345 fF in
+the shaper, 101 fF in the buffer, 2510 fF in the injector and 751 fF in the reset cell. The channel's cells add up to 100,621 um2. The widest is the preamp at 148.9 um, which sets the
 channel's pitch if the cells are stacked.
 
 ![preamp layout](doc/img/preamp.png)
@@ -175,18 +175,18 @@ The `startup` bench runs supply ramps of 1 us, 200 us, 1 ms and 10 ms with the b
 and the bias arriving 100 us after a settled supply, and takes the slowest settling. The
 `inj_powerup` bench fires code 7 after each of those five cases, after a 10 us dip to 1.0 V and after
 the supply is moved from 1.62 to 1.98 V, each time after the reset's release, and compares it with code 7
-from the operating point. The CI run above gives these figures (extracted core, reset cell from its
-schematic); start-up is counted from the ramp's end or the bias's arrival.
+from the operating point. The CI run above gives these figures (every cell extracted); start-up is
+counted from the ramp's end or the bias's arrival.
 
 | Case | Start-up at tt (us) | Worst (us) | Code 7 against `.op` at tt (%) | Worst (%) |
 |---|---|---|---|---|
-| Ramp of 1 us, bias along | 86 | 114 (ss_hot) | 0.0018 | 0.0081 (ff_hot) |
-| Ramp of 200 us, bias along | 86 | 86 (tt) | 0.0012 | 0.0071 (ff_hot) |
-| Ramp of 1 ms, bias along | 73 | 133 (ss_cold) | 0.0068 | 0.0092 (ff_hot) |
-| Ramp of 10 ms, bias along | 29 | 72 (ss_cold) | 0.0058 | 0.0088 (ff_hot) |
-| Bias 100 us after a settled supply | 84 | 108 (ss_hot) | 0.0035 | 0.0079 (ff_hot) |
-| 10 us dip to 1.0 V after power-up | | | 0.0061 | 0.0072 (ff_hot) |
-| Supply moved from 1.62 to 1.98 V | | | 0.0052 | 0.0075 (ss_hot) |
+| Ramp of 1 us, bias along | 89 | 120 (ss_hot) | 0.0010 | 0.0089 (ss_cold) |
+| Ramp of 200 us, bias along | 65 | 79 (ss_hot) | 0.0012 | 0.0088 (ss_cold) |
+| Ramp of 1 ms, bias along | 73 | 132 (ss_cold) | 0.0001 | 0.0092 (ss_cold) |
+| Ramp of 10 ms, bias along | 29 | 72 (ss_cold) | 0.0006 | 0.0088 (ss_cold) |
+| Bias 100 us after a settled supply | 90 | 120 (ss_hot) | 0.0009 | 0.0089 (ss_cold) |
+| 10 us dip to 1.0 V after power-up | | | 0.0012 | 0.0088 (ss_cold) |
+| Supply moved from 1.62 to 1.98 V | | | 0.0000 | 0.0020 (ss_cold) |
 
 Before the reset cell, a 200 us ramp left `in` high for 288 to 1062 us after the ramp, and code 7
 fired 200 us after it read 97% low. A supply moved from 1.62 to 1.98 V left code 7 0.9 to 1.1%
@@ -196,11 +196,13 @@ The `supply` bench turns ripple on the bench's supply source into the input char
 looks like at `smp`, from 10 kHz to 100 MHz. The input device's drain sits under an NMOS cascode
 whose gate is filtered to `vss`, so the fold's swing with the supply no longer reaches `in`
 through the input device's 840 um of gate-drain overlap. That took the worst figure from 2777 to
-about 57 e/mV when the cascode went in; the CI run above reads 63 e/mV at worst (ff_hot, at
-100 MHz), against the project's row of 250 and its goal of 100. The cascode cost the preamp's loop
-13 degrees, and with no strip the loop then kept only 25 degrees. A bypass across the output
-cascode and a smaller fold source now give 68.9 degrees at 5 pF and 50.2 at 0 pF at worst (CI run
-above; design note "An open input").
+about 57 e/mV when the cascode went in. With every cell drawn, the CI run above reads 94 to 136
+e/mV at worst, near 7 MHz in the shaper's band (63 e/mV at 100 MHz before the last four cells were
+drawn), which meets the project's row of 250 but not its goal of 100 at tt, ss_cold and ss_hot. The
+drawn injector's plates were the largest new path (design note "Plates lifted at power-up"); the
+rest was not traced. The cascode cost the preamp's loop 13 degrees, and with no strip the loop then
+kept only 25 degrees. A bypass across the output cascode and a smaller fold source now give 69.2
+degrees at 5 pF and 51.1 at 0 pF at worst (CI run above; design note "An open input").
 
 The preamp is also stable with no strip on `in`, as at wafer test (the tester's test capacitance is
 1 pF) or on an unbonded strip: the project row `pm_preamp_open` holds 45 degrees or more at 0 and
@@ -236,10 +238,10 @@ its use are in the datasheet.
 |---|---|---|
 | `preamp` | `xschem/preamp.sch`, `layout/preamp.tcl` | NMOS-input folded cascode, input 840/0.25 under a 140 um NMOS cascode with its gate filtered to vss, Cf 400 fF (cap_mim_m3_1), degenerated source and sink, filtered bias gates, 45 fF of supply compensation on `pre` |
 | `fbbias` | `xschem/fbbias.sch`, `layout/fbbias.tcl` | Mf and eight replica units (pfet_01v8 4/0.18), input-level replica with the input's cascode, nA mirror, every bias voltage, and the loop reset switch across Mf (nfet 4/0.15) |
-| `shaper` | `xschem/shaper.sch` | CR differentiator into an integrator on one current-mirror OTA, res_high_po and MIM |
-| `buffer` | `xschem/buffer.sch` | nfet_03v3_nvt source follower with a weak-inversion sink in 10 um fingers |
-| `injector` | `xschem/injector.sch` | seven units (1-2-4), each a 36.6 fF MIM in series with an nfet gate capacitor, with fast fire and slow ramps, and keepers that refresh the series-gate nodes at each test-mode entry |
-| `por` | `xschem/por.sch` | power-on reset: supply trip with hysteresis, bias detection, two timers, and the loop reset driver |
+| `shaper` | `xschem/shaper.sch`, `layout/shaper.tcl` | CR differentiator into an integrator on one current-mirror OTA, res_high_po and MIM |
+| `buffer` | `xschem/buffer.sch`, `layout/buffer.tcl` | nfet_03v3_nvt source follower with a weak-inversion sink in 10 um fingers |
+| `injector` | `xschem/injector.sch`, `layout/injector.tcl` | seven units (1-2-4), each a 36.6 fF MIM in series with an nfet gate capacitor, with fast fire and slow ramps, and keepers that refresh the series-gate nodes at each test-mode entry and stay off until `por_n` rises |
+| `por` | `xschem/por.sch`, `layout/por.tcl` | power-on reset: supply trip with hysteresis, bias detection, two timers, and the loop reset driver |
 | channel | `spice/channel.spice` | wiring of the six cells |
 | controller | `rtl/pintail_testctl.sv` | test-mode sequencer, clocked by the bunch clock |
 
@@ -251,7 +253,7 @@ its use are in the datasheet.
 | `vinj` | input | injection level, 0.5 V from the bench |
 | `inj_en`, `inj_fire0` to `inj_fire2` | input | test mode, and the bits that fire on this strobe |
 | `refresh`, `hold` | input | from the controller at test-mode entry: keepers on, and the preamp's loop held |
-| `por_n` | output | the reset cell's second release, to the controller's asynchronous reset |
+| `por_n` | output | the reset cell's second release, to the controller's asynchronous reset and the injector's keepers |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 A hit draws its charge out of `in`, so `pre` rises by Q/Cf, `sh` falls and the pulse at `out` is
@@ -270,7 +272,7 @@ Two commands on a fresh machine do all the set-up:
 
 Other targets: `make layout` writes the GDS of the drawn cells (never committed) and their
 pictures in `doc/img`, `make pex` the netlists that the benches simulate, and `make crossings` the
-short benches at the crossings of the operating range (30 minutes on 8 cores, outside CI).
+short benches at the crossings of the operating range (33 minutes on 8 cores, outside CI).
 `make datasheet` runs the benches behind the datasheet's plots at every corner and draws them (about
 28 minutes, outside CI), `make model-params` refits and stores the model's tt set, and
 `make model-plots` draws the model's plots from it.
@@ -289,26 +291,22 @@ is run at one corner with `signoff sim signoff/pintail.toml BENCH --corner tt`.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is
 not built yet, and CI prints it. Every part is built and every binding row is met. The one row in
-the list is the stretch row `enc_slope`, which is missed at every corner (85 e/pF at worst against
-60) and gates nothing, with its reason. The full-scale injection row's two attempts are in
+the list is the stretch row `enc_slope`, which is missed at every corner (85.0 e/pF at worst
+against 60) and gates nothing, with its reason. The full-scale injection row's two attempts are in
 `doc/attempts/inj_fullscale.rst`. Design failures met on the way, with their causes and fixes, are
 in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
-Some checks of the power-on work were not made. The reset cell is a schematic, with no wire
-estimates, until it is drawn with the shaper, buffer and injector. Its recovery when the bias
-reference disappears after the release was not simulated (a leaker then pulls the trip
-comparator's output low slowly). `startup` and `inj_powerup` have no mismatch rows, and
-`make crossings` has not been run as a whole since the input cascode, so only the reset cell's own
-bench has been run at the crossings. The tester's transistor record still comes from 58cdd24.
-
-Some checks of the open input were not made. The margin is the loop's phase margin from the
-`stability` bench; no probe or bond inductance was put on `in`, no pulse was run at 0 pF after the
-bypass went in, and no row takes the gain margin. Read by hand from the `stability` runs of the
-extracted core, it is 22.9 dB or more at 0 pF at every corner (ss_cold the lowest), against 7.6 to
-9.0 dB before. The model's stored tt set
+Some checks were not made. The reset cell's recovery when the bias reference disappears after the
+release was not simulated (a leaker then pulls the trip comparator's output low slowly), and
+`startup` and `inj_powerup` have no mismatch rows. No probe or bond inductance was put on `in`,
+no pulse was run at 0 pF, and no row takes the preamp loop's gain margin. The supply rejection
+with every cell drawn (94 to 136 e/mV) meets its row but not the goal of 100 e/mV, and its new
+paths beyond the injector's plates were not traced. The model's stored tt set
 (`pintail/data/model_tt.json`, from 7fbfd86) was not refitted; the `model` bench refits it at every
 corner in CI, and its rows are met. The datasheet's plots other than the margin against the strip
-and the power split still come from the datasheet run at 31700bf.
+and the power split still come from the datasheet run at 31700bf, before the last four cells were
+drawn, and `make datasheet` was not run again. The injector is the second largest cell, and its
+switch rows could be packed closer.
 
 None of the project's own test cases is a listed miss now. The one that was, a near-zero ENC from
 the noiseless transistor record, passes with the record taken again from the drawn channel (28 e,
@@ -324,30 +322,31 @@ minutes against 2.5 minutes. That projected the whole of CI well past 30 minutes
 merges the fingers: the same `pulse` run then took 9 s (19 s of CPU) with figures equal within
 0.01%, and `testmode` 2.6 minutes.
 
-The whole of `.ci/run` took 2376 s of wall time on this machine's 8 cores at commit 2677435, from
-a clean clone with an empty HOME, past the 30 minutes that CI aims at (1910 s at 2ba65a9, before
-the open-input row and its fault; 2530 s at 10ff991). `signoff run signoff/pintail.toml` took 2190 s
-at 2677435: about 1095 s for
-its spec check (it runs the benches in parallel) and 1095 s for its five planted faults, which run
-side by side. The ENC fault reruns the `model` bench at all five corners, two at a time beside the
-other faults, and took 18 minutes of that alone. `signoff run signoff/core.toml` took under a
-minute with DRC, LVS and the layout fault. The wall time of each run in that spec check, with every
-core busy, was (from the times of the run folders' files; `pm_replica` and `ctl_flow`, which
-keep no such files, from the CI run at 2ba65a9):
+When the shaper was first drawn and extracted (commit 0a30a37), one `pulse` run at tt took 26 s
+and one `testmode` run at tt 291 s, with four other simulations sharing the machine. With all four
+new cells extracted, `testmode` at tt took 496 s (commit bbc8160, three other simulations running).
+
+The whole of `.ci/run` took 2875 s of wall time on this machine's 8 cores at commit cabc2ae, from a
+clean clone with an empty HOME, past the 30 minutes that CI aims at (2376 s at 2677435, before the
+last four cells were drawn). `signoff run signoff/pintail.toml` spent 1432 s on its spec check (it
+runs the benches in parallel) and 1204 s on its five planted faults, which run side by side. The
+ENC fault reruns the `model` bench at all five corners. `signoff run signoff/core.toml` took under
+a minute with DRC, LVS, the six cell rows and the two layout faults. The wall time of each run in
+that spec check, with every core busy, was (from the times of the run folders' files):
 
 | Bench | Each corner (s) |
 |---|---|
-| `testmode` | 299 to 346 |
-| `inj_powerup` | 264 to 288 |
-| `model` | 208 to 263 |
-| `injection` | 69 to 87 |
-| `linearity` | 62 to 80 |
-| `por` | 44 to 62 |
-| `startup` | 49 to 54 |
-| `noise` | 24 to 31 |
-| `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 21 or less |
-| `ctl_flow` | 292 (one run, at 2ba65a9) |
+| `testmode` | 778 to 886 |
+| `inj_powerup` | 321 to 365 |
+| `model` | 210 to 384 |
+| `injection` | 85 to 131 |
+| `linearity` | 70 to 113 |
+| `por` | 57 to 97 |
+| `startup` | 55 to 81 |
+| `noise` | 33 to 48 |
+| `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 30 or less |
+| `ctl_flow` | 284 (one run) |
 
-`testmode` is the longest. A single `signoff sim` run of it at tt took 3.6 minutes while other
-simulations shared the machine, against 2.6 minutes alone before the entry got its refresh and
-hold stretches (800 ns more of the channel under the controller). A 2-core machine has not run the whole of CI yet.
+`testmode` is the longest: the extracted injector brings 2.5 pF of wiring in 571 capacitors into
+every step of the channel under the controller, and the run took 2.6 to 2.8 times as long as in
+the CI run at 2677435. A 2-core machine has not run the whole of CI yet.
