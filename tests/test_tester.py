@@ -537,8 +537,8 @@ def test_transistor_record_gain_offset_and_steps():
     assert result["worst_code"] == 7
     assert result["good"]
 
-    # the pulse bench at tt gives 49.9 mV for 1 MIP at 10 pF, which is 12.98 mV/fC
-    assert result["gain_mv_per_fc"] == pytest.approx(49.9 / 3.845, rel=0.02)
+    # the pulse bench at tt gives 49.7 mV for 1 MIP at 10 pF, which is 12.92 mV/fC
+    assert result["gain_mv_per_fc"] == pytest.approx(49.7 / 3.845, rel=0.02)
 
 
 def test_transistor_record_repeats_outside_code_zero():
