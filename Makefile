@@ -34,7 +34,7 @@ build/netlist/%.spice: xschem/%.sch
 # drawn core: GDS from the Magic scripts, with the pictures for the datasheet
 layout: $(GDS) pictures
 
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/paint.tcl
 	@mkdir -p build/gds build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no GDS for $*"; exit 1; }
