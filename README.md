@@ -117,7 +117,8 @@ and 70 C, and 1.45% at tt with R high and C low at 1.98 V and 70 C.
 ## Drawn cells
 
 Every cell of the channel is drawn by a Magic Tcl script of its own (`layout/CELL.tcl`) from the
-kit's device generators, with every wire drawn by the script. All six pass Magic's and KLayout's
+kit's device generators, with every wire drawn by the script. The preamp, shaper, buffer and
+injector scripts share four paint primitives (`rect`, `via`, `via4`, `put`) from `layout/paint.tcl`. All six pass Magic's and KLayout's
 DRC with no error and match their schematics in LVS (`signoff run signoff/core.toml`), and every
 analog row is simulated from their extracted netlists. The areas are the bounding boxes of the GDS
 that `make layout` writes at commit 3495f00.
@@ -131,7 +132,7 @@ that `make layout` writes at commit 3495f00.
 | `injector` | 127.1 x 261.9 | 33,293 | the seven units in the 3 x 3 core of a 5 x 5 MIM array, bit 0 in the centre, bit 1 on a diagonal and bit 2 on the cross, inside a ring of dummies; each unit's series gate and keeper beside it, all alike; one switch copy per unit, drawn alike, in two rows under two track bands; `in` on an identical m5 cross over every unit, above a vss shield |
 | `por` | 133.7 x 69.5 | 9,289 | MPS and MPM side by side; the nfets on `ibias` in one row; the two timer pairs side by side; outputs on the top edge, `ibias` and `vbp` on the bottom edge with the timer capacitors |
 
-Magic extracts 1786 fF of wiring capacitance in the preamp, 691 fF in the feedback bias, 345 fF in
+In the CI run at cabc2ae, Magic extracts 1786 fF of wiring capacitance in the preamp, 691 fF in the feedback bias, 345 fF in
 the shaper, 101 fF in the buffer, 2510 fF in the injector and 751 fF in the reset cell. The channel's cells add up to 100,621 um2. The widest is the preamp at 148.9 um, which sets the
 channel's pitch if the cells are stacked.
 
