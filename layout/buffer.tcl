@@ -2,7 +2,7 @@
 
 # device sizes (per finger)
 array set size {
-    mf_w 1      mf_l 0.6    mf_fingers 7
+    mf_w 1      mf_l 0.6    mf_fingers 10
     ms_w 10     ms_l 1      ms_left 13  ms_right 14
     mb2_w 10    mb2_l 1     mb2_fingers 3
     mb1_w 8     mb1_l 1     mb1_fingers 1

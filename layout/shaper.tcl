@@ -9,9 +9,9 @@ array set size {
     m7_w 8      m7_l 1      m7_fingers 8
     mr1_w 4     mr1_l 1     mr1_fingers 2
     mr2_w 1     mr2_l 0.6   mr2_fingers 4
-    mr3_w 1.4   mr3_l 1     mr3_fingers 1
+    mr3_w 1.4   mr3_l 1.75  mr3_fingers 1
     r_l 30
-    rf_l 200    rf_seg 5
+    rf_l 440    rf_seg 11
     c1 3.9      c2 3.6      cf 22
     c_rows 4    c_columns 7 c2_row 1  c2_column 5
 }
@@ -175,7 +175,10 @@ lappend rows $pair
 # m3 trunks left of the rows
 set channel {vref vrep sh vdd vbp nm n1 n2 tail vss vbn vlow}
 set pitch_trunk 1.2
-set cf_cx [expr {9.0 + $size(cf) / 2.0 + 0.93}]
+# RF's segments at the left edge, CF beside them
+set rf_half [expr {$size(rf_seg) * 0.83 / 2.0}]
+set rf_cx [expr {1.425 + $rf_half}]
+set cf_cx [expr {$rf_cx + $rf_half + 3.425 + $size(cf) / 2.0 + 0.93}]
 set channel_x [expr {$cf_cx + $size(cf) / 2.0 + 2.5}]
 set i 0
 foreach net $channel {
@@ -380,7 +383,7 @@ strap4 vss [expr {$strip - 0.24}] $over
 set nx $size(rf_seg)
 set l [expr {double($size(rf_l)) / $nx}]
 set rf_cy [expr {$l / 2.0 + 3.0}]
-set rxs [res_array xrf $l $nx 3.5 $rf_cy]
+set rxs [res_array xrf $l $nx $rf_cx $rf_cy]
 for {set k 0} {$k < $nx - 1} {incr k} {
     pad_bar [lindex $rxs $k] [lindex $rxs [expr {$k + 1}]] $rf_cy $l [expr {$k % 2 == 0 ? 1 : -1}]
 }

@@ -11,12 +11,12 @@ C {ipin.sym} -200 -20 0 0 {name=p3 lab=vbn}
 C {ipin.sym} -200 20 0 0 {name=p4 lab=vbp}
 C {iopin.sym} -200 60 0 0 {name=p5 lab=vdd}
 C {iopin.sym} -200 100 0 0 {name=p6 lab=vss}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MF L=0.6 W=1 nf=1 mult=7 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 0 0 0 {name=MF L=0.6 W=1 nf=1 mult=10 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_03v3_nvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=sh}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=out}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
-T {7 native units, Vgs lifts sh} 40 40 0 0 0.2 0.2 {}
+T {10 native units: gm for the 1 pF load, Vgs lifts sh} 40 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 320 0 0 0 {name=MB1 L=1 W=8 nf=1 mult=1 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 340 -30 0 1 {name=l5 lab=vdd}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=vbp}

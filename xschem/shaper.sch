@@ -77,18 +77,18 @@ C {lab_pin.sym} 1300 230 0 1 {name=l41 lab=vrep}
 C {lab_pin.sym} 1260 260 0 0 {name=l42 lab=vrep}
 C {lab_pin.sym} 1300 290 0 1 {name=l43 lab=vlow}
 C {lab_pin.sym} 1300 260 0 1 {name=l44 lab=vss}
-T {follower replica, quarter density} 1320 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 260 0 0 {name=MR3 L=1 W=1.4 nf=1 mult=1 ad=0.406 pd=3.38 as=0.406 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {follower replica, about a quarter of its density} 1320 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 260 0 0 {name=MR3 L=1.75 W=1.4 nf=1 mult=1 ad=0.406 pd=3.38 as=0.406 ps=3.38 nrd=0 nrs=0 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=vlow}
 C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=vlow}
 C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=vss}
-T {lvt diode, sh idle up for swing} 1640 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RF W=0.35 L=200 model=res_high_po spiceprefix=X mult=1}
+T {lvt diode, long: sh idles 0.94 V or more, room for 10 MIP on 5 pF} 1640 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RF W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 490 0 1 {name=l49 lab=vrep}
 C {lab_pin.sym} 0 550 0 1 {name=l50 lab=vref}
 C {lab_pin.sym} -20 520 0 0 {name=l51 lab=vss}
-T {reference filter, 200 kohm} 40 560 0 0 0.2 0.2 {}
+T {reference filter, 460 kohm: keeps supply ripple off vref, which the OTA multiplies by 1 + C1/C2} 40 560 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 320 520 0 0 {name=CF model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 320 490 0 1 {name=l52 lab=vref}
 C {lab_pin.sym} 320 550 0 1 {name=l53 lab=vss}
