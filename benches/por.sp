@@ -36,6 +36,7 @@ Xop_load loop_rst_op por_n_op vss reset_load
 
 .control
 set num_threads=1
+set numdgt=15
 op
 let released = (v(loop_rst_op) lt 0.1 * v(vdd_op)) * (v(por_n_op) gt 0.9 * v(vdd_op))
 echo "op_released = $&released"

@@ -55,6 +55,7 @@ xhold smp vss sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1 m=1
 
 .control
 set num_threads=1
+set numdgt=15
 set wr_singlescale
 set wr_vecnames
 save v(smp) v(strobe_flag) v(inj_en_a) v(sample)

@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -232,3 +234,40 @@ def test_main_prints_figures(tmp_path, capsys):
 
 def test_main_rejects_unknown_bench(tmp_path):
     assert measure.main(["nonesuch", str(tmp_path)]) == 2
+
+
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+
+
+def tran_stop(line):
+    """Stop time in seconds of an ngspice tran line."""
+    words = line.split()
+    number = re.fullmatch(r"([0-9.]+)([fpnum]?)", words[2].lower())
+    if number is None:
+        raise ValueError(f"unreadable stop time: {line}")
+    return float(number.group(1)) * SI[number.group(2)]
+
+
+def test_tran_stop_reads_its_units():
+    assert tran_stop("tran 0.1n 12.8u 0 1n") == pytest.approx(12.8e-6)
+    assert tran_stop("  tran 0.05n 150n") == pytest.approx(150e-9)
+    assert tran_stop("tran 1u 3.7m 0 1u uic") == pytest.approx(3.7e-3)
+    with pytest.raises(ValueError):
+        tran_stop("tran 1u {tstop}")
+
+
+def test_long_records_keep_every_time_step():
+    """A deck that writes a transient longer than 1 us asks for 15 digits.
+
+    wrdata prints 6 significant digits by default, so two steps closer than 10 ps at 10 us print the
+    same time, and the measure then refuses the record (the time column does not rise).
+    """
+    decks = sorted(Path(__file__).resolve().parent.parent.glob("benches/**/*.sp"))
+    assert decks
+    short = []
+    for deck in decks:
+        text = deck.read_text()
+        stops = [tran_stop(line) for line in text.splitlines() if re.match(r"\s*tran\s", line)]
+        if "wrdata" in text and stops and max(stops) > 1e-6 and not re.search(r"^set numdgt=15$", text, re.M):
+            short.append(deck.name)
+    assert short == []
