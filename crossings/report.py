@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-BENCHES = ("pulse", "leakage", "startup", "injection", "por")
+BENCHES = ("pulse", "linearity", "leakage", "startup", "injection", "por")
 
 
 def read_table(path):

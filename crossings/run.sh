@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# Short benches at every crossing corner, each run in a folder of its own
+# Short benches and linearity at every crossing corner, each run in a folder of its own
 set -uo pipefail
 cd "$(dirname "$0")/.."
 out=build/crossings
@@ -21,7 +21,7 @@ export out
 
 # longest benches first, eight runs at a time
 jobs=${CROSSINGS_JOBS:-8}
-for bench in startup por injection leakage pulse; do
+for bench in linearity startup por injection leakage pulse; do
     mkdir -p "$out/$bench"
     for corner in $corners; do echo "$bench $corner"; done
 done | xargs -P "$jobs" -n 2 bash -c 'run_corner "$0" "$1"'

@@ -3,8 +3,8 @@ Crossings
 
 The locked corners pair the passives with the transistors (ss with R and C high, ff with R and C
 low) and cover the supply and temperature ends only in part. ``make crossings`` runs the short
-benches (``pulse``, ``leakage``, ``startup``, ``injection`` and ``por``) at 36 more corners, outside
-CI:
+benches (``pulse``, ``leakage``, ``startup``, ``injection`` and ``por``) and ``linearity`` at 36 more
+corners, outside CI:
 
 * every process corner (tt, ss, ff, sf, fs) with typical R and C;
 * ss with R and C low and ff with R and C high, the passives against the transistors;
@@ -12,47 +12,41 @@ CI:
 
 each at 1.62 and 1.98 V and at 0 and 70 C. The configuration is ``crossings/crossings.toml``,
 written by ``crossings/corners.py``; it includes ``signoff/pintail.toml``, so the rows and their
-limits are the same. Every cell is simulated from its extracted layout. ``make crossings`` ran at
-commit 8962deb on 2026-12-21 (33 minutes of wall time on 8 cores, eight runs at a time). It found
-``startup`` missing its row at 12 crossings, which led to the injector's keeper pull-up (commit
-3495f00), and ``startup`` was then run again at all 36 crossings at commit cabc2ae. The other four
-benches start from the operating point, where the new pfet is off, and their tables are those of
-8962deb. The tables below are ``crossings/report.py``'s rendering of the table that each
-``signoff sim`` run left; a value that signoff did not judge met carries its status.
+limits are the same, and ``linearity`` runs on the 5, 10 and 20 pF strips that its rows take. Every
+cell is simulated from its extracted layout. ``make crossings`` ran on 2026-12-22 with the circuits
+of commit 3a7dedb (23.5 minutes of wall time on 8 cores, eight runs at a time). The tables below are
+``crossings/report.py``'s rendering of the table that each ``signoff sim`` run left; a value that
+signoff did not judge met carries its status.
 
 Result
 ------
 
-Every row of the five benches is met at all 36 crossings. The closest figures are:
+Every row of the six benches is met at all 36 crossings. The closest figures are:
 
-==========================  ================  ==================================
-Row                         Worst             Where
-==========================  ================  ==================================
-Peaking at 20 pF            23.51 ns          ff, R and C high, 1.62 V, 70 C
-Leakage, 50 nA              2.94%             tt, R high and C low, 1.62 V, 0 C
-Full-scale injection        8.07%             ss, R and C low, 1.62 V, 70 C
-Injection steps             1.18% FS          sf, 1.98 V, 70 C
-Start-up                    124 us            ss, 1.98 V, 70 C
-Feedback gate ``vfb``       0.169 V           sf, 1.62 V, 0 C
-Reset trip, rising          1.197 to 1.406 V  fs, 1.62 V, 70 C and sf, 1.98 V, 0 C
-Reset trip, falling         1.105 V           fs, 1.98 V, 70 C
-Reset hysteresis            87 mV             fs, 1.62 V, 0 C
-Reset delays                39.5 to 84.5 us   tt, R high C low, 1.98 V, 0 C and ss, 1.98 V, 70 C
-Reset current               0.45 uA           ff, R and C high, 1.98 V, 70 C
-==========================  ================  ==================================
+==============================  ================  ==========================================
+Row                             Worst             Where
+==============================  ================  ==========================================
+Peaking at 20 pF                23.02 ns          ff, R and C high, 1.62 V, 70 C
+Linearity, 10 pF                0.847% FS         ss, R and C low, 1.98 V, 0 C
+Linearity, 5 and 20 pF          1.49% FS          ss, R and C low, 1.98 V, 0 C, 5 pF
+10 MIP peak, 10 pF              0.421 to 0.589 V  tt, R low C high, 1.62 V, 70 C and tt, R high
+                                                  C low, 1.98 V, 0 C
+Leakage, 50 nA                  2.91%             tt, R high and C low, 1.62 V, 0 C
+Full-scale injection            8.09%             ss, R and C low, 1.62 V, 70 C
+Injection steps                 0.64% FS          fs, 1.62 V, 70 C
+Start-up                        118 us            ss, 1.98 V, 0 C
+Feedback gate ``vfb``           0.169 V           sf, 1.62 V, 0 C
+Reset trip, rising              1.197 to 1.406 V  fs, 1.62 V, 70 C and sf, 1.98 V, 0 C
+Reset trip, falling             1.105 V           fs, 1.98 V, 70 C
+Reset hysteresis                87 mV             fs, 1.62 V, 0 C
+Reset delays                    39.5 to 84.5 us   tt, R high C low, 1.98 V, 0 C and ss, 1.98 V,
+                                                  70 C
+Reset current                   0.45 uA           ff, R and C high, 1.98 V, 70 C
+==============================  ================  ==========================================
 
 The 1 MIP row (``hit_1mip_typ``) belongs to the typical corner alone; it is printed here because
 ``signoff sim`` takes a row at the corner it is given, and it is not a limit at the crossings. It
-spans 41.1 mV (tt, R low and C high, 1.62 V, 70 C) to 58.3 mV (tt, R high and C low, 1.98 V, 0 C).
-The 10 MIP window and the linearity are not part of the five short benches. We ran the
-``linearity`` bench by hand at the crossings of lowest and highest gain, at commit cabc2ae:
-
-==============================  ================  ==============
-Crossing                        10 MIP peak (V)   INL (% FS)
-==============================  ================  ==============
-tt, R low C high, 1.62 V, 70 C  0.409             0.40
-tt, R high C low, 1.98 V, 70 C  0.538             1.45
-==============================  ================  ==============
+spans 41.5 mV (tt, R low and C high, 1.62 V, 70 C) to 59.7 mV (tt, R high and C low, 1.98 V, 0 C).
 
 Failures found at the crossings
 -------------------------------
@@ -62,8 +56,8 @@ the tt, ff and fs corners, in the case with the bias 100 us late. The injector's
 their series-gate nodes at vdd before the bias arrived, ``in`` rising to its level lifted them above
 vdd, and their slow leak back held ``pre`` off ``in`` after the loop's release (design note "Series
 gates lifted above vdd"). With the keepers held off until the reset releases the controller, the
-worst crossing reads 124 us. Earlier runs of the same configuration found four failures inside the
-operating range, each fixed and described in ``doc/design_notes.rst``:
+worst crossing then read 124 us. Earlier runs of the same configuration found four failures inside
+the operating range, each fixed and described in ``doc/design_notes.rst``:
 
 * the leakage row at 1.62 V with the pfets slow against the nfets (12.1% at 0 C and 10.2% at
   70 C), then at ff with typical R (11.9%), from the cascode bias not tracking the cascode;
@@ -84,149 +78,304 @@ pulse
      - Residue 50 ns after the peak, 5 and 20 pF strip (at most 40)
      - 1 MIP peak at the sampling capacitor, 10 pF strip (at least 40, at most 60)
    * - x_ff_1v62_0c
-     - 19.018 ns
-     - 12.218 %
-     - 49.688 mV
+     - 18.647 ns
+     - 12.227 %
+     - 50.359 mV
    * - x_ff_1v62_70c
-     - 20.512 ns
-     - 14.407 %
-     - 47.688 mV
+     - 20.099 ns
+     - 14.45 %
+     - 48.308 mV
    * - x_ff_1v98_0c
-     - 18.521 ns
-     - 11.029 %
-     - 52.085 mV
+     - 18.102 ns
+     - 10.777 %
+     - 53.344 mV
    * - x_ff_1v98_70c
-     - 20.057 ns
-     - 13.179 %
-     - 49.901 mV
+     - 19.596 ns
+     - 12.849 %
+     - 51.167 mV
    * - x_ff_rhch_1v62_0c
-     - 21.829 ns
-     - 20.204 %
-     - 46.659 mV
+     - 21.387 ns
+     - 20.252 %
+     - 47.171 mV
    * - x_ff_rhch_1v62_70c
-     - 23.513 ns
-     - 22.762 %
-     - 44.898 mV
+     - 23.02 ns
+     - 22.848 %
+     - 45.363 mV
    * - x_ff_rhch_1v98_0c
-     - 21.282 ns
-     - 18.764 %
-     - 48.851 mV
+     - 20.791 ns
+     - 18.498 %
+     - 49.909 mV
    * - x_ff_rhch_1v98_70c
-     - 23.03 ns
-     - 21.343 %
-     - 46.915 mV
+     - 22.492 ns
+     - 21 %
+     - 47.987 mV
    * - x_fs_1v62_0c
-     - 19.104 ns
-     - 12.236 %
-     - 48.299 mV
+     - 18.829 ns
+     - 13.035 %
+     - 48.028 mV
    * - x_fs_1v62_70c
-     - 20.625 ns
-     - 14.568 %
-     - 46.168 mV
+     - 20.283 ns
+     - 15.683 %
+     - 45.612 mV
    * - x_fs_1v98_0c
-     - 18.58 ns
-     - 10.15 %
-     - 51.762 mV
+     - 18.136 ns
+     - 9.9524 %
+     - 52.954 mV
    * - x_fs_1v98_70c
-     - 20.127 ns
-     - 12.255 %
-     - 49.581 mV
+     - 19.641 ns
+     - 12.034 %
+     - 50.755 mV
    * - x_sf_1v62_0c
-     - 18.88 ns
-     - 11.87 %
-     - 48.839 mV
+     - 18.505 ns
+     - 11.782 %
+     - 49.615 mV
    * - x_sf_1v62_70c
-     - 20.335 ns
-     - 13.886 %
-     - 46.981 mV
+     - 19.916 ns
+     - 13.774 %
+     - 47.775 mV
    * - x_sf_1v98_0c
-     - 18.326 ns
-     - 10.694 %
-     - 51.106 mV
+     - 17.898 ns
+     - 10.428 %
+     - 52.369 mV
    * - x_sf_1v98_70c
-     - 19.849 ns
-     - 12.751 %
-     - 49.004 mV
+     - 19.38 ns
+     - 12.399 %
+     - 50.291 mV
    * - x_ss_1v62_0c
-     - 18.962 ns
-     - 11.481 %
-     - 47.925 mV
+     - 18.661 ns
+     - 11.847 %
+     - 48.167 mV
    * - x_ss_1v62_70c
-     - 20.473 ns
-     - 13.568 %
-     - 45.97 mV
+     - 20.107 ns
+     - 14.071 %
+     - 46.098 mV
    * - x_ss_1v98_0c
-     - 18.407 ns
-     - 9.8595 %
-     - 50.764 mV
+     - 17.954 ns
+     - 9.6326 %
+     - 51.989 mV
    * - x_ss_1v98_70c
-     - 19.958 ns
-     - 11.86 %
-     - 48.676 mV
+     - 19.462 ns
+     - 11.57 %
+     - 49.915 mV
    * - x_ss_rlcl_1v62_0c
-     - 16.604 ns
-     - 5.859 %
-     - 49.986 mV
+     - 16.369 ns
+     - 6.0626 %
+     - 50.405 mV
    * - x_ss_rlcl_1v62_70c
-     - 17.948 ns
-     - 7.4764 %
-     - 47.685 mV
+     - 17.664 ns
+     - 7.7837 %
+     - 47.994 mV
    * - x_ss_rlcl_1v98_0c
-     - 16.075 ns
-     - 4.7457 %
-     - 53.135 mV
+     - 15.696 ns
+     - 4.5592 %
+     - 54.595 mV
    * - x_ss_rlcl_1v98_70c
-     - 17.436 ns
-     - 6.2175 %
-     - 50.719 mV
+     - 17.02 ns
+     - 5.9721 %
+     - 52.185 mV
    * - x_tt_1v62_0c
-     - 18.966 ns
-     - 11.76 %
-     - 48.904 mV
+     - 18.608 ns
+     - 11.897 %
+     - 49.417 mV
    * - x_tt_1v62_70c
-     - 20.468 ns
-     - 13.882 %
-     - 46.944 mV
+     - 20.063 ns
+     - 14.098 %
+     - 47.381 mV
    * - x_tt_1v98_0c
-     - 18.453 ns
-     - 10.405 %
-     - 51.442 mV
+     - 18.017 ns
+     - 10.165 %
+     - 52.684 mV
    * - x_tt_1v98_70c
-     - 19.993 ns
-     - 12.468 %
-     - 49.331 mV
+     - 19.515 ns
+     - 12.157 %
+     - 50.583 mV
    * - x_tt_rhcl_1v62_0c
-     - 18.589 ns
-     - 10.956 %
-     - 55.396 mV
+     - 18.261 ns
+     - 11.09 %
+     - 55.96 mV
    * - x_tt_rhcl_1v62_70c
-     - 20.065 ns
-     - 12.935 %
-     - 53.126 mV
+     - 19.696 ns
+     - 13.152 %
+     - 53.601 mV
    * - x_tt_rhcl_1v98_0c
-     - 18.064 ns
-     - 9.6218 %
-     - 58.302 mV
+     - 17.667 ns
+     - 9.3926 %
+     - 59.68 mV
    * - x_tt_rhcl_1v98_70c
-     - 19.601 ns
-     - 11.562 %
-     - 55.787 mV
+     - 19.166 ns
+     - 11.266 %
+     - 57.17 mV
    * - x_tt_rlch_1v62_0c
-     - 19.14 ns
-     - 11.879 %
-     - 42.854 mV
+     - 18.757 ns
+     - 12.003 %
+     - 43.336 mV
    * - x_tt_rlch_1v62_70c
-     - 20.673 ns
-     - 14.116 %
-     - 41.085 mV
+     - 20.238 ns
+     - 14.315 %
+     - 41.503 mV
    * - x_tt_rlch_1v98_0c
-     - 18.62 ns
-     - 10.516 %
-     - 45.115 mV
+     - 18.146 ns
+     - 10.264 %
+     - 46.252 mV
    * - x_tt_rlch_1v98_70c
-     - 20.173 ns
-     - 12.666 %
-     - 43.244 mV
+     - 19.654 ns
+     - 12.344 %
+     - 44.391 mV
+
+linearity
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Peak deviation from a straight-line fit, 0.25 to 10 MIP (at most 2)
+     - 10 MIP peak at the sampling capacitor, 10 pF strip (at least 0.4, at most 0.6)
+     - Peak deviation from a straight-line fit, 0.25 to 10 MIP, on a 5 pF and a 20 pF strip (at most 2)
+   * - x_ff_1v62_0c
+     - 0.35071 % FS
+     - 0.50563 V
+     - 0.61243 % FS
+   * - x_ff_1v62_70c
+     - 0.34909 % FS
+     - 0.48528 V
+     - 0.57708 % FS
+   * - x_ff_1v98_0c
+     - 0.46101 % FS
+     - 0.5292 V
+     - 0.72577 % FS
+   * - x_ff_1v98_70c
+     - 0.44941 % FS
+     - 0.50717 V
+     - 0.68354 % FS
+   * - x_ff_rhch_1v62_0c
+     - 0.13232 % FS
+     - 0.4763 V
+     - 0.21157 % FS
+   * - x_ff_rhch_1v62_70c
+     - 0.16828 % FS
+     - 0.45803 V
+     - 0.26179 % FS
+   * - x_ff_rhch_1v98_0c
+     - 0.22835 % FS
+     - 0.49795 V
+     - 0.31362 % FS
+   * - x_ff_rhch_1v98_70c
+     - 0.26438 % FS
+     - 0.47809 V
+     - 0.36151 % FS
+   * - x_fs_1v62_0c
+     - 0.24258 % FS
+     - 0.49942 V
+     - 0.38875 % FS
+   * - x_fs_1v62_70c
+     - 0.29243 % FS
+     - 0.47884 V
+     - 0.3531 % FS
+   * - x_fs_1v98_0c
+     - 0.37404 % FS
+     - 0.52768 V
+     - 0.64253 % FS
+   * - x_fs_1v98_70c
+     - 0.27536 % FS
+     - 0.5068 V
+     - 0.45981 % FS
+   * - x_sf_1v62_0c
+     - 0.39598 % FS
+     - 0.49518 V
+     - 0.66061 % FS
+   * - x_sf_1v62_70c
+     - 0.42289 % FS
+     - 0.47649 V
+     - 0.66989 % FS
+   * - x_sf_1v98_0c
+     - 0.47454 % FS
+     - 0.51885 V
+     - 0.74123 % FS
+   * - x_sf_1v98_70c
+     - 0.48647 % FS
+     - 0.49751 V
+     - 0.73815 % FS
+   * - x_ss_1v62_0c
+     - 0.22287 % FS
+     - 0.49083 V
+     - 0.46843 % FS
+   * - x_ss_1v62_70c
+     - 0.1751 % FS
+     - 0.47254 V
+     - 0.29752 % FS
+   * - x_ss_1v98_0c
+     - 0.37918 % FS
+     - 0.51695 V
+     - 0.63854 % FS
+   * - x_ss_1v98_70c
+     - 0.29823 % FS
+     - 0.49708 V
+     - 0.48219 % FS
+   * - x_ss_rlcl_1v62_0c
+     - 0.63655 % FS
+     - 0.50738 V
+     - 1.2452 % FS
+   * - x_ss_rlcl_1v62_70c
+     - 0.36899 % FS
+     - 0.48772 V
+     - 0.78175 % FS
+   * - x_ss_rlcl_1v98_0c
+     - 0.84678 % FS
+     - 0.53607 V
+     - 1.4874 % FS
+   * - x_ss_rlcl_1v98_70c
+     - 0.557 % FS
+     - 0.51545 V
+     - 1.006 % FS
+   * - x_tt_1v62_0c
+     - 0.28209 % FS
+     - 0.49905 V
+     - 0.53462 % FS
+   * - x_tt_1v62_70c
+     - 0.22698 % FS
+     - 0.48001 V
+     - 0.41821 % FS
+   * - x_tt_1v98_0c
+     - 0.40552 % FS
+     - 0.52349 V
+     - 0.66431 % FS
+   * - x_tt_1v98_70c
+     - 0.35053 % FS
+     - 0.50279 V
+     - 0.54785 % FS
+   * - x_tt_rhcl_1v62_0c
+     - 0.55491 % FS
+     - 0.56186 V
+     - 0.98432 % FS
+   * - x_tt_rhcl_1v62_70c
+     - 0.48508 % FS
+     - 0.54041 V
+     - 0.85188 % FS
+   * - x_tt_rhcl_1v98_0c
+     - 0.69778 % FS
+     - 0.58908 V
+     - 1.1314 % FS
+   * - x_tt_rhcl_1v98_70c
+     - 0.60584 % FS
+     - 0.5656 V
+     - 0.98492 % FS
+   * - x_tt_rlch_1v62_0c
+     - 0.15771 % FS
+     - 0.43849 V
+     - 0.32897 % FS
+   * - x_tt_rlch_1v62_70c
+     - 0.12825 % FS
+     - 0.42106 V
+     - 0.23327 % FS
+   * - x_tt_rlch_1v98_0c
+     - 0.27227 % FS
+     - 0.46084 V
+     - 0.45059 % FS
+   * - x_tt_rlch_1v98_70c
+     - 0.23603 % FS
+     - 0.44211 V
+     - 0.36456 % FS
 
 leakage
 ~~~~~~~
@@ -237,77 +386,77 @@ leakage
    * - Corner
      - Fall of the 1 MIP peak with 50 nA of leakage in the hit's polarity (at most 10)
    * - x_ff_1v62_0c
-     - 2.4557 %
+     - 2.4211 %
    * - x_ff_1v62_70c
-     - 2.1423 %
+     - 2.1088 %
    * - x_ff_1v98_0c
-     - 1.9525 %
+     - 1.909 %
    * - x_ff_1v98_70c
-     - 1.5083 %
+     - 1.4652 %
    * - x_ff_rhch_1v62_0c
-     - 2.8717 %
+     - 2.8357 %
    * - x_ff_rhch_1v62_70c
-     - 2.5149 %
+     - 2.4783 %
    * - x_ff_rhch_1v98_0c
-     - 2.1287 %
+     - 2.083 %
    * - x_ff_rhch_1v98_70c
-     - 1.5693 %
+     - 1.5239 %
    * - x_fs_1v62_0c
-     - 2.7246 %
+     - 2.7108 %
    * - x_fs_1v62_70c
-     - 2.5143 %
+     - 2.4832 %
    * - x_fs_1v98_0c
-     - 1.9687 %
+     - 1.9193 %
    * - x_fs_1v98_70c
-     - 1.5764 %
+     - 1.53 %
    * - x_sf_1v62_0c
-     - 2.2978 %
+     - 2.2597 %
    * - x_sf_1v62_70c
-     - 1.9534 %
+     - 1.9126 %
    * - x_sf_1v98_0c
-     - 1.9736 %
+     - 1.9232 %
    * - x_sf_1v98_70c
-     - 1.0378 %
+     - 1.4615 %
    * - x_ss_1v62_0c
-     - 2.4765 %
+     - 2.4508 %
    * - x_ss_1v62_70c
-     - 2.2095 %
+     - 2.1814 %
    * - x_ss_1v98_0c
-     - 1.9931 %
+     - 1.9433 %
    * - x_ss_1v98_70c
-     - 1.5701 %
+     - 1.5169 %
    * - x_ss_rlcl_1v62_0c
-     - 2.5212 %
+     - 2.4987 %
    * - x_ss_rlcl_1v62_70c
-     - 2.3252 %
+     - 2.3039 %
    * - x_ss_rlcl_1v98_0c
-     - 1.9215 %
+     - 1.8716 %
    * - x_ss_rlcl_1v98_70c
-     - 1.5913 %
+     - 1.5451 %
    * - x_tt_1v62_0c
-     - 2.4347 %
+     - 2.4041 %
    * - x_tt_1v62_70c
-     - 2.1483 %
+     - 2.109 %
    * - x_tt_1v98_0c
-     - 1.9699 %
+     - 1.9231 %
    * - x_tt_1v98_70c
-     - 1.5492 %
+     - 1.5026 %
    * - x_tt_rhcl_1v62_0c
-     - 2.9415 %
+     - 2.9098 %
    * - x_tt_rhcl_1v62_70c
-     - 2.4851 %
+     - 2.4544 %
    * - x_tt_rhcl_1v98_0c
-     - 2.1123 %
+     - 2.0762 %
    * - x_tt_rhcl_1v98_70c
-     - 1.3958 %
+     - 1.3234 %
    * - x_tt_rlch_1v62_0c
-     - 2.1931 %
+     - 2.1508 %
    * - x_tt_rlch_1v62_70c
-     - 2.0154 %
+     - 1.985 %
    * - x_tt_rlch_1v98_0c
-     - 1.8265 %
+     - 1.7809 %
    * - x_tt_rlch_1v98_70c
-     - 1.5754 %
+     - 1.5389 %
 
 startup
 ~~~~~~~
@@ -319,112 +468,112 @@ startup
      - Replica bias and baseline settled after the supply ramp (at most 200)
      - Gate of the feedback transistor at idle, above vss with margin (at least 0.1)
    * - x_ff_1v62_0c
-     - 92.394 us
+     - 77.123 us
      - 0.29639 V
    * - x_ff_1v62_70c
-     - 75.229 us
+     - 75.434 us
      - 0.44526 V
    * - x_ff_1v98_0c
-     - 79.929 us
+     - 77.968 us
      - 0.29707 V
    * - x_ff_1v98_70c
-     - 79.971 us
+     - 81.276 us
      - 0.44614 V
    * - x_ff_rhch_1v62_0c
-     - 82.083 us
+     - 100.61 us
      - 0.29609 V
    * - x_ff_rhch_1v62_70c
-     - 84.214 us
+     - 90.171 us
      - 0.44498 V
    * - x_ff_rhch_1v98_0c
-     - 84.194 us
+     - 85.391 us
      - 0.29675 V
    * - x_ff_rhch_1v98_70c
-     - 88.633 us
+     - 90.469 us
      - 0.44583 V
    * - x_fs_1v62_0c
-     - 85.814 us
+     - 86.017 us
      - 0.3767 V
    * - x_fs_1v62_70c
-     - 91.263 us
+     - 91.579 us
      - 0.52137 V
    * - x_fs_1v98_0c
-     - 89.461 us
+     - 89.731 us
      - 0.37711 V
    * - x_fs_1v98_70c
-     - 96.956 us
+     - 96.711 us
      - 0.52197 V
    * - x_sf_1v62_0c
-     - 101.06 us
+     - 104.69 us
      - 0.16928 V
    * - x_sf_1v62_70c
-     - 100.61 us
+     - 89.086 us
      - 0.31385 V
    * - x_sf_1v98_0c
-     - 96.767 us
+     - 95.339 us
      - 0.17022 V
    * - x_sf_1v98_70c
-     - 95.416 us
+     - 92.549 us
      - 0.31493 V
    * - x_ss_1v62_0c
-     - 118.31 us
+     - 114.34 us
      - 0.25247 V
    * - x_ss_1v62_70c
-     - 110.04 us
+     - 110.09 us
      - 0.39432 V
    * - x_ss_1v98_0c
-     - 118.05 us
+     - 117.84 us
      - 0.2531 V
    * - x_ss_1v98_70c
-     - 123.83 us
+     - 117.47 us
      - 0.39507 V
    * - x_ss_rlcl_1v62_0c
      - 99.342 us
      - 0.25265 V
    * - x_ss_rlcl_1v62_70c
-     - 100.43 us
+     - 100.29 us
      - 0.39445 V
    * - x_ss_rlcl_1v98_0c
-     - 106.64 us
+     - 107.41 us
      - 0.2533 V
    * - x_ss_rlcl_1v98_70c
-     - 105.5 us
+     - 112.89 us
      - 0.39524 V
    * - x_tt_1v62_0c
-     - 108.05 us
+     - 87.399 us
      - 0.27316 V
    * - x_tt_1v62_70c
-     - 99.187 us
+     - 97.039 us
      - 0.41797 V
    * - x_tt_1v98_0c
-     - 91.027 us
+     - 91.02 us
      - 0.27381 V
    * - x_tt_1v98_70c
-     - 103.69 us
+     - 96.401 us
      - 0.41878 V
    * - x_tt_rhcl_1v62_0c
-     - 79.881 us
+     - 87.332 us
      - 0.27291 V
    * - x_tt_rhcl_1v62_70c
-     - 83.769 us
+     - 91.459 us
      - 0.41774 V
    * - x_tt_rhcl_1v98_0c
-     - 83.013 us
+     - 83.559 us
      - 0.27353 V
    * - x_tt_rhcl_1v98_70c
-     - 88.654 us
+     - 88.161 us
      - 0.41852 V
    * - x_tt_rlch_1v62_0c
-     - 94.148 us
+     - 92.929 us
      - 0.2734 V
    * - x_tt_rlch_1v62_70c
-     - 104.53 us
+     - 97.988 us
      - 0.41817 V
    * - x_tt_rlch_1v98_0c
-     - 97.907 us
+     - 98.067 us
      - 0.27408 V
    * - x_tt_rlch_1v98_70c
-     - 104.17 us
+     - 106.44 us
      - 0.41902 V
 
 injection
@@ -437,113 +586,113 @@ injection
      - Full-scale injection peak against the strip model at the same nominal charge, before trim (at most 10)
      - Linearity of the eight injection codes (at most 2)
    * - x_ff_1v62_0c
-     - 0.96808 %
-     - 0.77333 % FS
+     - 0.74792 %
+     - 0.44312 % FS
    * - x_ff_1v62_70c
-     - 1.3793 %
-     - 1.0117 % FS
+     - 1.2475 %
+     - 0.45873 % FS
    * - x_ff_1v98_0c
-     - 0.33318 %
-     - 0.8531 % FS
+     - 0.68999 %
+     - 0.53412 % FS
    * - x_ff_1v98_70c
-     - 0.038576 %
-     - 1.1014 % FS
+     - 0.35639 %
+     - 0.54908 % FS
    * - x_ff_rhch_1v62_0c
-     - 3.4304 %
-     - 0.63972 % FS
+     - 3.8263 %
+     - 0.3887 % FS
    * - x_ff_rhch_1v62_70c
-     - 2.9521 %
-     - 0.8948 % FS
+     - 3.4275 %
+     - 0.41845 % FS
    * - x_ff_rhch_1v98_0c
-     - 4.7943 %
-     - 0.70112 % FS
+     - 5.2936 %
+     - 0.46411 % FS
    * - x_ff_rhch_1v98_70c
-     - 4.4457 %
-     - 0.96445 % FS
+     - 5.0658 %
+     - 0.49297 % FS
    * - x_fs_1v62_0c
-     - 1.7271 %
-     - 0.48721 % FS
+     - 1.5209 %
+     - 0.54811 % FS
    * - x_fs_1v62_70c
-     - 2.4396 %
-     - 0.50689 % FS
+     - 2.2677 %
+     - 0.6405 % FS
    * - x_fs_1v98_0c
-     - 0.096806 %
-     - 0.57843 % FS
+     - 0.23903 %
+     - 0.46271 % FS
    * - x_fs_1v98_70c
-     - 0.60636 %
-     - 0.62914 % FS
+     - 0.26621 %
+     - 0.44333 % FS
    * - x_sf_1v62_0c
-     - 1.1273 %
-     - 0.81161 % FS
+     - 0.93333 %
+     - 0.46163 % FS
    * - x_sf_1v62_70c
-     - 1.5031 %
-     - 1.0804 % FS
+     - 1.4342 %
+     - 0.48472 % FS
    * - x_sf_1v98_0c
-     - 0.19711 %
-     - 0.88613 % FS
+     - 0.52307 %
+     - 0.53682 % FS
    * - x_sf_1v98_70c
-     - 0.079979 %
-     - 1.1765 % FS
+     - 0.17063 %
+     - 0.56983 % FS
    * - x_ss_1v62_0c
-     - 1.9684 %
-     - 0.52758 % FS
+     - 1.7746 %
+     - 0.40832 % FS
    * - x_ss_1v62_70c
-     - 2.8326 %
-     - 0.55611 % FS
+     - 2.6838 %
+     - 0.44056 % FS
    * - x_ss_1v98_0c
-     - 0.27992 %
-     - 0.57924 % FS
+     - 0.038218 %
+     - 0.45924 % FS
    * - x_ss_1v98_70c
-     - 0.92115 %
-     - 0.641 % FS
+     - 0.60769 %
+     - 0.44663 % FS
    * - x_ss_rlcl_1v62_0c
-     - 6.8588 %
-     - 0.59341 % FS
+     - 6.7306 %
+     - 0.43578 % FS
    * - x_ss_rlcl_1v62_70c
-     - 8.0692 %
-     - 0.59179 % FS
+     - 8.0944 %
+     - 0.39082 % FS
    * - x_ss_rlcl_1v98_0c
-     - 5.0801 %
-     - 0.6932 % FS
+     - 4.777 %
+     - 0.54432 % FS
    * - x_ss_rlcl_1v98_70c
-     - 6.0913 %
-     - 0.67692 % FS
+     - 5.9036 %
+     - 0.48916 % FS
    * - x_tt_1v62_0c
-     - 1.3988 %
-     - 0.60881 % FS
+     - 1.1853 %
+     - 0.398 % FS
    * - x_tt_1v62_70c
-     - 2.0059 %
-     - 0.73014 % FS
+     - 1.8407 %
+     - 0.38786 % FS
    * - x_tt_1v98_0c
-     - 0.061951 %
-     - 0.68169 % FS
+     - 0.40191 %
+     - 0.48266 % FS
    * - x_tt_1v98_70c
-     - 0.38323 %
-     - 0.80693 % FS
+     - 0.051452 %
+     - 0.47879 % FS
    * - x_tt_rhcl_1v62_0c
-     - 5.873 %
-     - 0.80358 % FS
+     - 6.0927 %
+     - 0.43335 % FS
    * - x_tt_rhcl_1v62_70c
-     - 6.2121 %
-     - 1.0034 % FS
+     - 6.766 %
+     - 0.42806 % FS
    * - x_tt_rhcl_1v98_0c
-     - 4.4896 %
-     - 0.90298 % FS
+     - 4.5303 %
+     - 0.53482 % FS
    * - x_tt_rhcl_1v98_70c
-     - 4.7253 %
-     - 1.0999 % FS
+     - 5.0439 %
+     - 0.51598 % FS
    * - x_tt_rlch_1v62_0c
-     - 3.1374 %
-     - 0.52134 % FS
+     - 3.4981 %
+     - 0.37861 % FS
    * - x_tt_rlch_1v62_70c
-     - 2.4424 %
-     - 0.55831 % FS
+     - 2.8472 %
+     - 0.3604 % FS
    * - x_tt_rlch_1v98_0c
-     - 4.6849 %
-     - 0.54792 % FS
+     - 5.1328 %
+     - 0.45898 % FS
    * - x_tt_rlch_1v98_70c
-     - 4.1967 %
-     - 0.61328 % FS
+     - 4.7111 %
+     - 0.45041 % FS
 
 por
 ~~~

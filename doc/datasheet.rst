@@ -16,7 +16,7 @@ pex``), and "extracted core" that the preamp and the feedback bias were extracte
 buffer and injector simulated from their schematics with estimated wire loads, as they were before
 the last four cells were drawn. "Model" means the behavioural model of ``pintail/model.py`` with
 parameters fitted by the ``model`` bench from block runs at the same corner. The main table and the
-power-up and reset figures come from the CI run at cabc2ae, with the extracted channel. The plots and
+power-up and reset figures come from the CI run at 3a7dedb, with the extracted channel. The plots and
 the other figures in the text come from one ``make datasheet`` run started on 2026-12-21, with the
 circuits of commit 31700bf and the extracted core, called the datasheet run below. Three parts were
 run again on the preamp of 2677435, each with the runs of the datasheet's own benches at the commit
@@ -100,10 +100,9 @@ Output load              nfet switch, 1 pF   nfet_01v8_lvt 20/0.15 and a cap_mim
 
 The five corners of the tables are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, R and C high), ss_hot
 (1.62 V, 70 C, R and C high), ff_hot (1.98 V, 70 C, R and C low) and ff_hot_low (1.62 V, 70 C, R
-and C low). Mismatch rows take ten fixed seeds at tt. The short benches were also run at 36
-crossings of the ranges at commit 5ba5759, before the input cascode and the reset cell, which
-``doc/crossings.rst`` lists. That run has not been repeated on the present channel. The reset cell's
-own bench was run at the same crossings at commit 2b35e3e, and every one of its rows is met there.
+and C low). Mismatch rows take ten fixed seeds at tt. The short benches, the reset cell's bench and
+``linearity`` were also run at 36 crossings of the ranges on the circuits of commit 3a7dedb, with
+every cell extracted, and every one of their rows is met there (``doc/crossings.rst``).
 
 The bias reference sets every current of the channel, so the supply power follows it. The power row
 (1.8 mW at tt) holds only up to about 10.3 uA, which is why the reference must be within 2% of
@@ -122,26 +121,31 @@ low end. The figures are at tt and 10 pF, from the datasheet bench ``benches/dat
 Levels
 ------
 
-The idle levels below come from the datasheet run (the ``leakage_sweep`` runs without leakage, the
-``pulse`` runs at 10 pF and the ``linearity`` runs at 10 MIP). At idle
-the feedback transistor carries no current, so ``pre`` sits at the level of ``in``.
+The level of ``in`` and ``pre`` comes from the datasheet run at 31700bf (the ``leakage_sweep`` runs
+without leakage). The levels of ``smp`` come from the CI run at 3a7dedb
+(the ``pulse`` runs for the idle level and the ``linearity`` runs at 10 MIP). At idle the feedback
+transistor carries no current, so ``pre`` sits at the level of ``in``.
 
-==========================  ========  ==========================  ===================
-Node                        tt        Over the five corners       Run
-==========================  ========  ==========================  ===================
-``in`` and ``pre``, idle    0.658 V   0.616 to 0.686 V            ``leakage_sweep``
-``smp``, idle               0.651 V   0.610 to 0.660 V            ``pulse``
-``smp`` at the 10 MIP peak  0.167 V   0.134 to 0.211 V            ``linearity``
-==========================  ========  ==========================  ===================
+===================================  ========  ==========================  ===================
+Node                                 tt        Over the five corners       Run
+===================================  ========  ==========================  ===================
+``in`` and ``pre``, idle             0.658 V   0.616 to 0.686 V            ``leakage_sweep``
+``smp``, idle                        0.773 V   0.737 to 0.777 V            ``pulse``
+``smp`` at the 10 MIP peak, 10 pF    0.267 V   0.231 to 0.322 V            ``linearity``
+``smp`` at the 10 MIP peak, 5 pF     0.244 V   0.202 to 0.302 V            ``linearity``
+===================================  ========  ==========================  ===================
 
 The sampling switch is an nfet with its gate at ``vdd``, so ``out`` stays in the lower half of
-the supply, where the switch keeps its overdrive at ss_cold.
+the supply. At idle at ss_cold the switch's source sits at 0.777 V, 78 mV above its threshold of
+0.764 V (with its body effect), and it conducts 348 ohm, 0.35 ns with the 1 pF; a hit pulls ``out``
+down and raises its overdrive (an operating point of the ``linearity`` deck at ss_cold, CI run at
+3a7dedb).
 
 Main table
 ----------
 
 Every row that CI judges is listed here, with its limit. The figures come from the CI run at
-commit cabc2ae on 2026-12-21 (``.ci/run`` on a clean clone, ``signoff run`` of
+commit 3a7dedb on 2026-12-22 (``.ci/run`` on a clean clone, ``signoff run`` of
 ``signoff/pintail.toml`` and ``signoff/core.toml``, both ending in ``SIGNOFF PASS``), with every
 cell extracted. The plots come from the datasheet run, made at commit 31700bf before the reset
 cell, the entry refresh, the fold bypass and the last four cells' layouts, except where a plot says
@@ -163,367 +167,374 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
    * - ``enc_10pf``
      - ENC at 10 pF, ``.noise``, injector off
      - ≤ 1500 e
-     - 1199
-     - 1386 (ff_hot_low)
+     - 1214
+     - 1405 (ff_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``peaking_20pf``
      - peaking time after the charge, 20 pF
      - ≤ 25 ns
-     - 19.2
-     - 23.3 (ss_hot, 20 pF)
+     - 18.8
+     - 22.9 (ss_hot, 20 pF)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``residue_50ns``
      - residue 50 ns after the peak, 5 and 20 pF
      - ≤ 40 %
-     - 7.60, 11.6
-     - 21.5 (ss_hot, 20 pF)
+     - 7.46, 11.4
+     - 22.1 (ss_hot, 20 pF)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``linearity``
-     - deviation from a line, 0.25 to 10 MIP
+     - deviation from a line, 0.25 to 10 MIP, 10 pF
      - ≤ 2 % FS
-     - 0.646
-     - 1.53 (ff_hot)
+     - 0.341
+     - 0.772 (ff_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
+   * - ``linearity_strips``
+     - the same on a 5 pF and a 20 pF strip
+     - ≤ 2 % FS
+     - 0.564, 0.125
+     - 1.33 (ff_hot, 5 pF)
+     - extracted channel
+     - CI, 3a7dedb
    * - ``leakage_50na``
      - 1 MIP peak drop with 50 nA in the hit's polarity
      - ≤ 10 %
-     - 1.95
-     - 2.68 (ss_cold)
+     - 1.90
+     - 2.65 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``inj_fullscale``
      - code 7 against the strip model, before trim
      - ≤ 10 %
-     - 0.731
-     - 5.86 (ff_hot_low)
+     - 0.451
+     - 6.19 (ff_hot_low)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``inj_steps``
      - linearity of the eight codes
      - ≤ 2 % FS
-     - 0.708
-     - 1.15 (ff_hot)
+     - 0.456
+     - 0.631 (ff_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``power``
      - supply power, tt only
      - ≤ 1.8 mW
-     - 1.748
-     - 1.748 (tt)
+     - 1.750
+     - 1.750 (tt)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``hit_1mip_typ``
      - 1 MIP peak at 10 pF, tt only
      - 40 to 60 mV
-     - 49.7
-     - 49.7 (tt, 10 pF)
+     - 50.7
+     - 50.7 (tt, 10 pF)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``peak_10mip``
      - 10 MIP peak at 10 pF
      - 0.4 to 0.6 V
-     - 0.489
-     - 0.437 (ss_hot)
+     - 0.505
+     - 0.448 (ss_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``testmode``
      - flagged strobes with rising peaks under the controller
      - ≥ 8
      - 8
      - 8 (every corner)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``pm_preamp``
      - phase margin of the preamp loop, 5 and 20 pF
      - ≥ 60 deg
-     - 70.2, 101
-     - 69.2 (ss_cold, 5 pF)
+     - 70.1, 101
+     - 69.1 (ss_cold, 5 pF)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``pm_preamp_open``
      - phase margin of the preamp loop, 0 and 1 pF (no strip, tester)
      - ≥ 45 deg
-     - 51.4, 55.3
+     - 51.5, 55.3
      - 51.1 (ss_cold, 0 pF)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``pm_shaper``
      - phase margin of the shaper loop
      - ≥ 60 deg
      - 102
-     - 98.5 (ss_cold)
+     - 101 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``startup``
      - replica bias and baseline settled after the supply ramp
      - ≤ 200 us
-     - 89.8
+     - 89.2
      - 132 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``linearity_mm``
      - linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.767 (sample 5)
+     - 0.525 (sample 4)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``peak_10mip_mm``
      - 10 MIP peak (mm)
      - 0.4 to 0.6 V
      -
-     - 0.485 (sample 5)
+     - 0.510 (sample 8)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``leakage_50na_mm``
      - leakage row (mm)
      - ≤ 10 %
      -
-     - 2.02 (sample 9)
+     - 3.93 (sample 7)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``inj_fullscale_mm``
      - full-scale injection (mm)
      - ≤ 10 %
      -
-     - 0.908 (sample 5)
+     - 1.08 (sample 9)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``inj_steps_mm``
      - injection code linearity (mm)
      - ≤ 2 % FS
      -
-     - 0.844 (sample 5)
+     - 0.720 (sample 9)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``model_agreement``
      - model against the transistors, 1 MIP peak
      - ≤ 5 %
-     - 0.873
-     - 0.969 (ff_hot_low)
+     - 0.895
+     - 0.946 (ff_hot_low)
      - model and extracted core
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``model_enc_10pf``
      - ENC at 10 pF from the model's noise densities and shaping
      - ≤ 1500 e
-     - 1191
-     - 1375 (ff_hot_low)
+     - 1202
+     - 1386 (ff_hot)
      - model
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_bench``
      - failures of the self-checking controller bench
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_reset``
      - controller outputs unknown after reset
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_reset_idle``
      - controller outputs not idle while reset is held
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_route``
      - routing violations of the controller
      - 0
      - 0
      - one run
      - routed layout, OpenROAD
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_setup_slow``
      - setup slack, slow corner, 5% derate
      - ≥ 0 ns
      - 4.38
      - one run
      - routed layout, OpenROAD
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_hold_slow``
      - hold slack, slow corner, 5% derate
      - ≥ 0 ns
      - 0.413
      - one run
      - routed layout, OpenROAD
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_setup_fast``
      - setup slack, fast corner, 5% derate
      - ≥ 0 ns
      - 4.81
      - one run
      - routed layout, OpenROAD
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``ctl_hold_fast``
      - hold slack, fast corner, 5% derate
      - ≥ 0 ns
      - 0.157
      - one run
      - routed layout, OpenROAD
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``vfb_min``
      - gate of the feedback transistor at idle
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``stray_pulse``
      - largest hit-polarity pulse outside a strobe
      - ≤ 0.25 MIP
-     - 0.0984
-     - 0.187 (ff_hot)
+     - 0.0896
+     - 0.157 (ff_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``inj_powerup``
      - code 7 after the reset's release, seven supply histories, against the operating point
      - ≤ 1 %
-     - 0.00124
-     - 0.00915 (ss_cold)
+     - 0.000715
+     - 0.0100 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``supply_rejection``
      - input charge of 1 mV of supply ripple, worst from 10 kHz to 100 MHz
      - ≤ 250 e/mV
-     - 114
-     - 136 (ss_cold)
+     - 89.2
+     - 116 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``pm_replica``
      - phase margin of the replica amplifier's loop
      - ≥ 60 deg
      - 85.1
      - 85.1 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``preamp_resistor_noise``
      - share of the preamp's poly resistors in the noise at 10 pF
      - ≥ 1 %
-     - 5.78
-     - 5.22 (ss_cold)
+     - 5.81
+     - 5.27 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``preamp_charge_gain``
      - charge gain at ``pre``, preamp alone
      - 1.8 to 2.9 mV/fC
      - 2.31
      - 2.05 (ss_hot)
      - extracted cell
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``fbbias_vfb``
      - ``vfb`` at idle, feedback bias alone
      - ≥ 0.1 V
      - 0.332
      - 0.252 (ss_cold)
      - extracted cell
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``shaper_gain``
      - peak at ``sh`` for a 9.6 mV step at ``pre``, shaper alone
      - 7.8 to 8.9 V/V
-     - 8.46
-     - 8.13 (ff_hot_low)
+     - 8.43
+     - 8.06 (ff_hot_low)
      - extracted cell
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``buffer_gain``
      - small-signal gain at ``sh`` = 0.9 V, buffer alone
      - 0.75 to 1 V/V
-     - 0.799
-     - 0.789 (ff_hot_low)
+     - 0.806
+     - 0.795 (ff_hot_low)
      - extracted cell
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``injector_q7``
      - code-7 charge into a virtual ground, injector alone
      - 34.6 to 42.2 fC
      - 38.0
      - 35.8 (ff_hot_low)
      - extracted cell
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_cell_trip_rise``
      - rising trip on a 1.5 ms ramp, reset cell alone
      - 1.0 to 1.5 V
      - 1.309
      - 1.324 (ss_cold)
      - extracted cell
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_trip_rise``
      - supply at which the reset's comparator trips, rising
      - 1.0 to 1.5 V
      - 1.309
      - 1.324 (ss_cold)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_trip_fall``
      - supply at which it drops again, falling
      - ≥ 1.05 V
      - 1.212
      - 1.171 (ff_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_hysteresis``
      - rising trip less falling trip
      - ≥ 0.05 V
      - 0.096
      - 0.095 (ff_hot_low)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_delay``
      - supply and bias present to the loop's release
      - 20 to 100 us
      - 48.2
      - 42.6 (ff_hot_low)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_ready_delay``
      - loop's release to the rise of ``por_n``
      - 30 to 100 us
      - 56.3
      - 84.5 (ss_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_current``
      - reset cell's supply current after the release
      - ≤ 1 uA
      - 0.229
      - 0.374 (ff_hot)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_dip_restart``
      - a 10 us dip to 1.0 V restarts the reset
      - ≥ 1
      - 1
      - 1 (every corner)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``por_trip_rise_mm``
      - rising trip under mismatch (mm)
      - 1.0 to 1.5 V
      -
      - 1.310 (sample 7)
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``enc_slope`` (stretch)
      - ENC slope from 5 to 20 pF
      - ≤ 60 e/pF
-     - 72.0
-     - 85.0 (ff_hot_low), missed
+     - 72.6
+     - 85.6 (ff_hot), missed
      - extracted channel
-     - CI, cabc2ae
+     - CI, 3a7dedb
    * - ``pileup`` (stretch)
      - largest peak change, 1 MIP at 1 MHz for 300 us
      - ≤ 5 %
-     - 3.08
-     - 4.03 (ss_hot)
+     - 3.04
+     - 4.05 (ss_hot)
      - model
-     - CI, cabc2ae
+     - CI, 3a7dedb
 
 The ENC is an estimate from ``.noise`` at the sampling capacitor with the injector off, divided by
 the simulated peak per electron, because ngspice's devices make no noise in a transient run. The
@@ -561,6 +572,11 @@ Linearity
    Peak against charge from 0.25 to 10 MIP at 10 pF, and the deviation from a straight-line fit
    in % of full scale, at the five corners. From the ``linearity`` bench's waveforms, extracted
    core, ``make datasheet``.
+
+The plot predates the present shaper reference and follower. In the CI run at 3a7dedb, with every
+cell extracted, the deviation reads 0.772% of full scale at worst on a 10 pF strip, 1.33% on 5 pF
+and 0.281% on 20 pF, each at ff_hot. A 5 pF strip at the fast corners gives the fastest step and
+the largest swing: 10 MIP then takes ``smp`` from 0.768 V down to 0.210 V at ff_hot.
 
 Stability against the strip
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -721,7 +737,7 @@ Then to ``por_n``               56.3 us       49.3 to 84.5 us         30 to 100 
 Current after the release       0.23 uA       0.19 to 0.37 uA         1 uA or less
 ==============================  ============  ======================  ==============
 
-The figures come from the ``por`` bench in the CI run at cabc2ae (extracted channel). Ten mismatch
+The figures come from the ``por`` bench in the CI run at 3a7dedb (extracted channel). Ten mismatch
 samples at tt put the rising trip at 1.300 to 1.310 V. The bench reads the trip on a slow supply ramp up and
 down with the bias on, the delays after a ramp and after the bias is stepped on a settled supply,
 and the restart after a 10 us dip to 1.0 V.
@@ -732,19 +748,19 @@ test-mode entry (see Test mode), and code 7 after any supply history matches cod
 operating point. Until the reset releases the controller, a small pfet on ``por_n`` holds
 the keepers' gate at vdd, so that the keepers stay off through power-up. The ``startup`` bench takes the slowest settling of ``smp``, ``pre`` against ``in``
 and ``vfb`` over five cases, and ``inj_powerup`` fires code 7 after the reset's release in those five and in two more.
-Figures from the CI run at cabc2ae, extracted channel, with start-up counted from the ramp's end or
+Figures from the CI run at 3a7dedb, extracted channel, with start-up counted from the ramp's end or
 the bias's arrival:
 
 ===================================  ==========  ================  ==========  ====================
 Case                                 Start-up    Worst             Code 7      Worst
 ===================================  ==========  ================  ==========  ====================
-Ramp of 1 us, bias along             89 us       120 us (ss_hot)   0.0010%     0.0089% (ss_cold)
-Ramp of 200 us, bias along           65 us       79 us (ss_hot)    0.0012%     0.0088% (ss_cold)
-Ramp of 1 ms, bias along             73 us       132 us (ss_cold)  0.0001%     0.0092% (ss_cold)
-Ramp of 10 ms, bias along            29 us       72 us (ss_cold)   0.0006%     0.0088% (ss_cold)
-Bias 100 us after a settled supply   90 us       120 us (ss_hot)   0.0009%     0.0089% (ss_cold)
-10 us dip to 1.0 V after power-up                                  0.0012%     0.0088% (ss_cold)
-Supply moved from 1.62 to 1.98 V                                   0.0000%     0.0020% (ss_cold)
+Ramp of 1 us, bias along             89 us       119 us (ss_hot)   0.0007%     0.0097% (ss_cold)
+Ramp of 200 us, bias along           65 us       79 us (ss_hot)    0.0005%     0.0097% (ss_cold)
+Ramp of 1 ms, bias along             73 us       132 us (ss_cold)  0.0003%     0.0100% (ss_cold)
+Ramp of 10 ms, bias along            29 us       72 us (ss_cold)   0.0005%     0.0097% (ss_cold)
+Bias 100 us after a settled supply   88 us       119 us (ss_hot)   0.0007%     0.0097% (ss_cold)
+10 us dip to 1.0 V after power-up                                  0.0005%     0.0097% (ss_cold)
+Supply moved from 1.62 to 1.98 V                                   0.0004%     0.0047% (ss_hot)
 ===================================  ==========  ================  ==========  ====================
 
 The start-up row allows 200 us and the power-up row 1%. Without the reset cell, a 200 us ramp
@@ -798,14 +814,14 @@ Cell          Width x height (um)  Area (um2)
 ============  ===================  ==========
 ``preamp``    148.9 x 248.3        36,984
 ``fbbias``    98.5 x 129.4         12,740
-``shaper``    99.9 x 66.9          6,690
+``shaper``    104.9 x 66.9         7,023
 ``buffer``    64.8 x 25.1          1,625
 ``injector``  127.1 x 261.9        33,293
 ``por``       133.7 x 69.5         9,289
-Total                              100,621
+Total                              100,954
 ============  ===================  ==========
 
-The areas are bounding boxes of the GDS that ``make layout`` writes at commit 3495f00. The widest
+The areas are bounding boxes of the GDS that ``make layout`` writes at commit 93a3585. The widest
 cell, the preamp, sets the channel's pitch at 148.9 um if the cells are stacked.
 
 .. figure:: img/preamp.png

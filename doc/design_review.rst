@@ -12,7 +12,8 @@ drawn, and rows D1 to D8 from runs of the
 drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
 Rows PO1 to PO5 come from runs of the drawn core from slower supply ramps and from the review of the
 plan for the power-on reset. Row OI1 comes from the review's run of ``stability`` below 5 pF on the
-extracted preamp. Rows W1 to W6 come from runs of the channel as its last four cells were drawn.
+extracted preamp. Rows W1 to W6 come from runs of the channel as its last four cells were drawn. Row L1 comes from the
+linearity row on a 5 pF strip.
 
 .. list-table::
    :header-rows: 1
@@ -190,8 +191,8 @@ extracted preamp. Rows W1 to W6 come from runs of the channel as its last four c
    * - P4
      - The crossings left out the passives against the transistors and the injector's ramps.
      - serious
-     - ``make crossings`` runs ``pulse``, ``leakage``, ``startup`` and ``injection`` at 36 crossings,
-       among them ss with R and C low and ff with R and C high.
+     - ``make crossings`` runs ``pulse``, ``leakage``, ``startup``, ``injection``, ``por`` and
+       ``linearity`` at 36 crossings, among them ss with R and C low and ff with R and C high.
      - ``doc/crossings.rst``
    * - P5
      - The tester's ENC cannot be tested on a transistor record: the test-mode bench gives one
@@ -408,3 +409,9 @@ extracted preamp. Rows W1 to W6 come from runs of the channel as its last four c
      - A pfet on ``por_n`` holds the keepers' gate at vdd until the reset releases the
        controller.
      - ``startup`` at the corners and the crossings, ``inj_powerup``
+   * - L1
+     - On a 5 pF strip at ff_hot, 10 MIP took ``sh`` to 0.13 V, below the OTA's range: 2.53%
+       linearity.
+     - serious
+     - A longer reference diode lifts ``sh``'s idle; ten follower units; a longer RF.
+     - ``linearity_strips``

@@ -31,7 +31,7 @@ format, is [doc/datasheet.rst](doc/datasheet.rst).
 ## Results
 
 The figures below come from one `signoff run` of each configuration, made by `.ci/run` on a clean
-clone of this repository at commit cabc2ae on 2026-12-21 (8 cores, empty HOME, 2875 s). Every
+clone of this repository at commit 3a7dedb on 2026-12-22 (8 cores, empty HOME, 1408 s). Every
 cell of the channel is drawn, and every analog row is simulated with the extracted netlists of all
 six (Magic, capacitance only, written by `make pex`). signoff notes only the kit's buffer cells in
 `testmode` as simulated from SPICE. The rows `model_agreement`, `model_enc_10pf` and `pileup` come
@@ -41,33 +41,33 @@ two detector capacitances: 5 and 20 pF, or 0 and 1 pF for `pm_preamp_open`). "Wo
 nearest to or furthest past its limit over the five corners (tt, ss_cold, ss_hot, ff_hot and
 ff_hot_low) or over the ten mismatch samples at tt. `vfb_min`, `stray_pulse`,
 `preamp_resistor_noise`, `model_enc_10pf`, `ctl_reset_idle`, `inj_powerup`, `supply_rejection`,
-`pm_replica`, `pm_preamp_open` and the `por_` rows are the project's own rows, and the last six are
+`pm_replica`, `pm_preamp_open`, `linearity_strips` and the `por_` rows are the project's own rows, and the last six are
 the rows on each drawn cell alone (`signoff/core.toml`); the rest are the specification's. Both
 configurations end in `SIGNOFF PASS`, and all seven planted faults are caught (five in
 `signoff/pintail.toml`, two layout faults in `signoff/core.toml`).
 
 | Row | Limit | tt | Worst (where) | Status | Source |
 |---|---|---|---|---|---|
-| `enc_10pf` | ≤ 1500 e | 1199 | 1386 (ff_hot_low) | met | extracted channel |
-| `peaking_20pf` | ≤ 25 ns | 19.2 | 23.3 (ss_hot cdet=20p) | met | extracted channel |
-| `residue_50ns` | ≤ 40 % | 7.60, 11.6 | 21.5 (ss_hot cdet=20p) | met | extracted channel |
-| `linearity` | ≤ 2 % FS | 0.646 | 1.53 (ff_hot) | met | extracted channel |
-| `leakage_50na` | ≤ 10 % | 1.95 | 2.68 (ss_cold) | met | extracted channel |
-| `inj_fullscale` | ≤ 10 % | 0.731 | 5.86 (ff_hot_low) | met | extracted channel |
-| `inj_steps` | ≤ 2 % FS | 0.708 | 1.15 (ff_hot) | met | extracted channel |
-| `power` | ≤ 1.8 mW | 1.748 | 1.748 (tt) | met | extracted channel |
-| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 49.7 | 49.7 (tt cdet=10p) | met | extracted channel |
-| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.489 | 0.437 (ss_hot) | met | extracted channel |
+| `enc_10pf` | ≤ 1500 e | 1214 | 1405 (ff_hot) | met | extracted channel |
+| `peaking_20pf` | ≤ 25 ns | 18.8 | 22.9 (ss_hot cdet=20p) | met | extracted channel |
+| `residue_50ns` | ≤ 40 % | 7.46, 11.4 | 22.1 (ss_hot cdet=20p) | met | extracted channel |
+| `linearity` | ≤ 2 % FS | 0.341 | 0.772 (ff_hot) | met | extracted channel |
+| `leakage_50na` | ≤ 10 % | 1.90 | 2.65 (ss_cold) | met | extracted channel |
+| `inj_fullscale` | ≤ 10 % | 0.451 | 6.19 (ff_hot_low) | met | extracted channel |
+| `inj_steps` | ≤ 2 % FS | 0.456 | 0.631 (ff_hot) | met | extracted channel |
+| `power` | ≤ 1.8 mW | 1.750 | 1.750 (tt) | met | extracted channel |
+| `hit_1mip_typ` | ≥ 40 and ≤ 60 mV | 50.7 | 50.7 (tt cdet=10p) | met | extracted channel |
+| `peak_10mip` | ≥ 0.4 and ≤ 0.6 V | 0.505 | 0.448 (ss_hot) | met | extracted channel |
 | `testmode` | ≥ 8 strobes | 8 | 8 (every corner) | met | extracted channel |
-| `pm_preamp` | ≥ 60 deg | 70.2, 101 | 69.2 (ss_cold cdet=5p) | met | extracted channel |
-| `pm_shaper` | ≥ 60 deg | 102 | 98.5 (ss_cold) | met | extracted channel |
-| `startup` | ≤ 200 us | 89.8 | 132 (ss_cold) | met | extracted channel |
-| `linearity_mm` | ≤ 2 % FS |  | 0.767 (tt sample 5) | met | extracted channel |
-| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.485 (tt sample 5) | met | extracted channel |
-| `leakage_50na_mm` | ≤ 10 % |  | 2.02 (tt sample 9) | met | extracted channel |
-| `inj_fullscale_mm` | ≤ 10 % |  | 0.908 (tt sample 5) | met | extracted channel |
-| `inj_steps_mm` | ≤ 2 % FS |  | 0.844 (tt sample 5) | met | extracted channel |
-| `model_agreement` | ≤ 5 % | 0.873 | 0.969 (ff_hot_low) | met | model against extracted channel |
+| `pm_preamp` | ≥ 60 deg | 70.1, 101 | 69.1 (ss_cold cdet=5p) | met | extracted channel |
+| `pm_shaper` | ≥ 60 deg | 102 | 101 (ss_cold) | met | extracted channel |
+| `startup` | ≤ 200 us | 89.2 | 132 (ss_cold) | met | extracted channel |
+| `linearity_mm` | ≤ 2 % FS |  | 0.525 (tt sample 4) | met | extracted channel |
+| `peak_10mip_mm` | ≥ 0.4 and ≤ 0.6 V |  | 0.510 (tt sample 8) | met | extracted channel |
+| `leakage_50na_mm` | ≤ 10 % |  | 3.93 (tt sample 7) | met | extracted channel |
+| `inj_fullscale_mm` | ≤ 10 % |  | 1.08 (tt sample 9) | met | extracted channel |
+| `inj_steps_mm` | ≤ 2 % FS |  | 0.720 (tt sample 9) | met | extracted channel |
+| `model_agreement` | ≤ 5 % | 0.895 | 0.946 (ff_hot_low) | met | model against extracted channel |
 | `ctl_bench` | ≤ 0 failures | 0 | one run | met | Icarus |
 | `ctl_reset` | ≤ 0 outputs | 0 | one run | met | Icarus |
 | `ctl_route` | ≤ 0 violations | 0 | one run | met | OpenROAD flow |
@@ -75,17 +75,18 @@ configurations end in `SIGNOFF PASS`, and all seven planted faults are caught (f
 | `ctl_hold_slow` | ≥ 0 ns | 0.413 | one run | met | OpenROAD flow |
 | `ctl_setup_fast` | ≥ 0 ns | 4.81 | one run | met | OpenROAD flow |
 | `ctl_hold_fast` | ≥ 0 ns | 0.157 | one run | met | OpenROAD flow |
-| `enc_slope` | ≤ 60 e/pF | 72.0 | 85.0 (ff_hot_low) | stretch, missed at 5 of 5 | extracted channel |
-| `pileup` | ≤ 5 % | 3.08 | 4.03 (ss_hot) | stretch, met | model |
+| `enc_slope` | ≤ 60 e/pF | 72.6 | 85.6 (ff_hot) | stretch, missed at 5 of 5 | extracted channel |
+| `pileup` | ≤ 5 % | 3.04 | 4.05 (ss_hot) | stretch, met | model |
 | `vfb_min` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted channel |
-| `stray_pulse` | ≤ 0.25 MIP | 0.0984 | 0.187 (ff_hot) | met | extracted channel |
-| `preamp_resistor_noise` | ≥ 1 % | 5.78 | 5.22 (ss_cold) | met | extracted channel |
-| `model_enc_10pf` | ≤ 1500 e | 1191 | 1375 (ff_hot_low) | met | model |
+| `stray_pulse` | ≤ 0.25 MIP | 0.0896 | 0.157 (ff_hot) | met | extracted channel |
+| `preamp_resistor_noise` | ≥ 1 % | 5.81 | 5.27 (ss_cold) | met | extracted channel |
+| `model_enc_10pf` | ≤ 1500 e | 1202 | 1386 (ff_hot) | met | model |
 | `ctl_reset_idle` | ≤ 0 errors | 0 | one run | met | Icarus |
-| `inj_powerup` | ≤ 1 % | 0.00124 | 0.00915 (ss_cold) | met | extracted channel |
-| `supply_rejection` | ≤ 250 e/mV | 114 | 136 (ss_cold) | met | extracted channel |
+| `inj_powerup` | ≤ 1 % | 0.000715 | 0.0100 (ss_cold) | met | extracted channel |
+| `supply_rejection` | ≤ 250 e/mV | 89.2 | 116 (ss_cold) | met | extracted channel |
 | `pm_replica` | ≥ 60 deg | 85.1 | 85.1 (ss_cold) | met | extracted channel |
-| `pm_preamp_open` | ≥ 45 deg | 51.4, 55.3 | 51.1 (ss_cold cdet=0) | met | extracted channel |
+| `pm_preamp_open` | ≥ 45 deg | 51.5, 55.3 | 51.1 (ss_cold cdet=0) | met | extracted channel |
+| `linearity_strips` | ≤ 2 % FS | 0.564, 0.125 | 1.33 (ff_hot cdet=5p) | met | extracted channel |
 | `por_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.309 | 1.324 (ss_cold) | met | extracted channel |
 | `por_trip_fall` | ≥ 1.05 V | 1.212 | 1.171 (ff_hot) | met | extracted channel |
 | `por_hysteresis` | ≥ 0.05 V | 0.096 | 0.095 (ff_hot_low) | met | extracted channel |
@@ -96,8 +97,8 @@ configurations end in `SIGNOFF PASS`, and all seven planted faults are caught (f
 | `por_trip_rise_mm` | ≥ 1.0 and ≤ 1.5 V |  | 1.310 (tt sample 7) | met | extracted channel |
 | `preamp_charge_gain` | ≥ 1.8 and ≤ 2.9 mV/fC | 2.31 | 2.05 (ss_hot) | met | extracted cell |
 | `fbbias_vfb` | ≥ 0.1 V | 0.332 | 0.252 (ss_cold) | met | extracted cell |
-| `shaper_gain` | ≥ 7.8 and ≤ 8.9 V/V | 8.46 | 8.13 (ff_hot_low) | met | extracted cell |
-| `buffer_gain` | ≥ 0.75 and ≤ 1 V/V | 0.799 | 0.789 (ff_hot_low) | met | extracted cell |
+| `shaper_gain` | ≥ 7.8 and ≤ 8.9 V/V | 8.43 | 8.06 (ff_hot_low) | met | extracted cell |
+| `buffer_gain` | ≥ 0.75 and ≤ 1 V/V | 0.806 | 0.795 (ff_hot_low) | met | extracted cell |
 | `injector_q7` | ≥ 34.6 and ≤ 42.2 fC | 38.0 | 35.8 (ff_hot_low) | met | extracted cell |
 | `por_cell_trip_rise` | ≥ 1.0 and ≤ 1.5 V | 1.309 | 1.324 (ss_cold) | met | extracted cell |
 
@@ -107,12 +108,11 @@ noise in a pulse. The stretch slope row is missed at every corner. The controlle
 slacks are taken at the kit's ss 100 C 1.60 V and ff -40 C 1.95 V Liberty with a 5% derate on
 cells and nets.
 
-The short benches were also run at 36 crossings of the operating range (`make crossings`, outside
-CI) with every cell extracted, at commit 8962deb, and `startup` again at cabc2ae after the fix that
-run led to. Every row of the five benches is met at all 36 (`doc/crossings.rst`), with peaking at
-23.5 ns and start-up at 124 us at worst. The `linearity` bench, run by hand at the crossings of
-lowest and highest gain at cabc2ae, reads 0.409 V for 10 MIP at tt with R low and C high at 1.62 V
-and 70 C, and 1.45% at tt with R high and C low at 1.98 V and 70 C.
+The short benches and `linearity` were also run at 36 crossings of the operating range (`make
+crossings`, outside CI) with every cell extracted, on the circuits of commit 3a7dedb. Every row of
+the six benches is met at all 36 (`doc/crossings.rst`), with peaking at 23.0 ns, linearity at 1.49%
+(5 pF, ss with R and C low, 1.98 V, 0 C), the 10 MIP peak from 0.421 to 0.589 V and start-up at
+118 us at worst.
 
 ## Drawn cells
 
@@ -121,19 +121,19 @@ kit's device generators, with every wire drawn by the script. The preamp, shaper
 injector scripts share four paint primitives (`rect`, `via`, `via4`, `put`) from `layout/paint.tcl`. All six pass Magic's and KLayout's
 DRC with no error and match their schematics in LVS (`signoff run signoff/core.toml`), and every
 analog row is simulated from their extracted netlists. The areas are the bounding boxes of the GDS
-that `make layout` writes at commit 3495f00.
+that `make layout` writes at commit 93a3585.
 
 | Cell | Width x height (um) | Area (um2) | Matching and placement |
 |---|---|---|---|
 | `preamp` | 148.9 x 248.3 | 36,984 | input device in eight rows of 42 fingers with dummy fingers at the row ends, each row followed by 14 fingers of its cascode on the same drain strap; M2's 72 fingers, their degeneration resistors and the local diode in one array; M4 with its resistors and diode likewise; the fold bypass Cbyp above Cf and Ccomp |
 | `fbbias` | 98.5 x 129.4 | 12,740 | Mf and its eight replica units in a 3 x 3 common centroid, Mf in the centre, each in its own well island (Mf's on `in`, the units' on `vrep`), inside a ring of 16 dummies; the loop reset switch at the end of Mf's row, outside the ring |
-| `shaper` | 99.9 x 66.9 | 6,690 | input pair as dummy, M1, M2, M2, M1, dummy in one row; R1 and R2 as one array of 0.35 x 30 um units with a dummy at each end; C2 (3.6 um) inside the 4 x 7 array of C1 units, with `fb` dropping straight to R2's end; 0.27 fF of wiring from `sum` to `fb` and none to `sh` |
-| `buffer` | 64.8 x 25.1 | 1,625 | sink and its mirror in one row of 10 um fingers (dummy, MS, MB2, MS, dummy), one orientation; the follower in seven 1 um fingers beside the `out` trunk |
+| `shaper` | 104.9 x 66.9 | 7,023 | input pair as dummy, M1, M2, M2, M1, dummy in one row; R1 and R2 as one array of 0.35 x 30 um units with a dummy at each end; C2 (3.6 um) inside the 4 x 7 array of C1 units, with `fb` dropping straight to R2's end; 0.27 fF of wiring from `sum` to `fb` and none to `sh` |
+| `buffer` | 64.8 x 25.1 | 1,625 | sink and its mirror in one row of 10 um fingers (dummy, MS, MB2, MS, dummy), one orientation; the follower in ten 1 um fingers beside the `out` trunk |
 | `injector` | 127.1 x 261.9 | 33,293 | the seven units in the 3 x 3 core of a 5 x 5 MIM array, bit 0 in the centre, bit 1 on a diagonal and bit 2 on the cross, inside a ring of dummies; each unit's series gate and keeper beside it, all alike; one switch copy per unit, drawn alike, in two rows under two track bands; `in` on an identical m5 cross over every unit, above a vss shield |
 | `por` | 133.7 x 69.5 | 9,289 | MPS and MPM side by side; the nfets on `ibias` in one row; the two timer pairs side by side; outputs on the top edge, `ibias` and `vbp` on the bottom edge with the timer capacitors |
 
-In the CI run at cabc2ae, Magic extracts 1786 fF of wiring capacitance in the preamp, 691 fF in the feedback bias, 345 fF in
-the shaper, 101 fF in the buffer, 2510 fF in the injector and 751 fF in the reset cell. The channel's cells add up to 100,621 um2. The widest is the preamp at 148.9 um, which sets the
+In the CI run at 3a7dedb, Magic extracts 1786 fF of wiring capacitance in the preamp, 691 fF in the feedback bias, 350 fF in
+the shaper, 104 fF in the buffer, 2510 fF in the injector and 751 fF in the reset cell. The channel's cells add up to 100,954 um2. The widest is the preamp at 148.9 um, which sets the
 channel's pitch if the cells are stacked.
 
 ![preamp layout](doc/img/preamp.png)
@@ -181,13 +181,13 @@ counted from the ramp's end or the bias's arrival.
 
 | Case | Start-up at tt (us) | Worst (us) | Code 7 against `.op` at tt (%) | Worst (%) |
 |---|---|---|---|---|
-| Ramp of 1 us, bias along | 89 | 120 (ss_hot) | 0.0010 | 0.0089 (ss_cold) |
-| Ramp of 200 us, bias along | 65 | 79 (ss_hot) | 0.0012 | 0.0088 (ss_cold) |
-| Ramp of 1 ms, bias along | 73 | 132 (ss_cold) | 0.0001 | 0.0092 (ss_cold) |
-| Ramp of 10 ms, bias along | 29 | 72 (ss_cold) | 0.0006 | 0.0088 (ss_cold) |
-| Bias 100 us after a settled supply | 90 | 120 (ss_hot) | 0.0009 | 0.0089 (ss_cold) |
-| 10 us dip to 1.0 V after power-up | | | 0.0012 | 0.0088 (ss_cold) |
-| Supply moved from 1.62 to 1.98 V | | | 0.0000 | 0.0020 (ss_cold) |
+| Ramp of 1 us, bias along | 89 | 119 (ss_hot) | 0.0007 | 0.0097 (ss_cold) |
+| Ramp of 200 us, bias along | 65 | 79 (ss_hot) | 0.0005 | 0.0097 (ss_cold) |
+| Ramp of 1 ms, bias along | 73 | 132 (ss_cold) | 0.0003 | 0.0100 (ss_cold) |
+| Ramp of 10 ms, bias along | 29 | 72 (ss_cold) | 0.0005 | 0.0097 (ss_cold) |
+| Bias 100 us after a settled supply | 88 | 119 (ss_hot) | 0.0007 | 0.0097 (ss_cold) |
+| 10 us dip to 1.0 V after power-up |  |  | 0.0005 | 0.0097 (ss_cold) |
+| Supply moved from 1.62 to 1.98 V |  |  | 0.0004 | 0.0047 (ss_hot) |
 
 Before the reset cell, a 200 us ramp left `in` high for 288 to 1062 us after the ramp, and code 7
 fired 200 us after it read 97% low. A supply moved from 1.62 to 1.98 V left code 7 0.9 to 1.1%
@@ -197,13 +197,15 @@ The `supply` bench turns ripple on the bench's supply source into the input char
 looks like at `smp`, from 10 kHz to 100 MHz. The input device's drain sits under an NMOS cascode
 whose gate is filtered to `vss`, so the fold's swing with the supply no longer reaches `in`
 through the input device's 840 um of gate-drain overlap. That took the worst figure from 2777 to
-about 57 e/mV when the cascode went in. With every cell drawn, the CI run above reads 94 to 136
-e/mV at worst, near 7 MHz in the shaper's band (63 e/mV at 100 MHz before the last four cells were
-drawn), which meets the project's row of 250 but not its goal of 100 at tt, ss_cold and ss_hot. The
-drawn injector's plates were the largest new path (design note "Plates lifted at power-up"); the
-rest was not traced. The cascode cost the preamp's loop 13 degrees, and with no strip the loop then
-kept only 25 degrees. A bypass across the output cascode and a smaller fold source now give 69.2
-degrees at 5 pF and 51.1 at 0 pF at worst (CI run above; design note "An open input").
+about 57 e/mV when the cascode went in. With every cell drawn, the CI run above reads 70 to 116
+e/mV at worst, at 5.6 to 6.7 MHz in the shaper's band (63 e/mV at 100 MHz before the last four cells
+were drawn), which meets the project's row of 250 everywhere and its goal of 100 at tt, ff_hot and
+ff_hot_low, but not the goal at ss_cold (116) and ss_hot (114). Two paths are known: the drawn
+injector's plates (design note "Plates lifted at power-up"), and ripple on the shaper's reference,
+which the OTA passes to `sh` at its noise gain of 1 + C1/C2 and which a 460 kohm filter resistor
+holds down (design note "Gain against swing"). The rest was not traced. The cascode cost the
+preamp's loop 13 degrees, and with no strip the loop then kept only 25 degrees. A bypass across the
+output cascode and a smaller fold source now give 69.1 degrees at 5 pF and 51.1 at 0 pF at worst (CI run above; design note "An open input").
 
 The preamp is also stable with no strip on `in`, as at wafer test (the tester's test capacitance is
 1 pF) or on an unbonded strip: the project row `pm_preamp_open` holds 45 degrees or more at 0 and
@@ -273,7 +275,8 @@ Two commands on a fresh machine do all the set-up:
 
 Other targets: `make layout` writes the GDS of the drawn cells (never committed) and their
 pictures in `doc/img`, `make pex` the netlists that the benches simulate, and `make crossings` the
-short benches at the crossings of the operating range (33 minutes on 8 cores, outside CI).
+short benches and `linearity` at the crossings of the operating range (24 minutes on 8 cores,
+outside CI).
 `make datasheet` runs the benches behind the datasheet's plots at every corner and draws them (about
 28 minutes, outside CI), `make model-params` refits and stores the model's tt set, and
 `make model-plots` draws the model's plots from it.
@@ -292,7 +295,7 @@ is run at one corner with `signoff sim signoff/pintail.toml BENCH --corner tt`.
 
 `signoff/pending` lists every row that is not met yet and every part of the specification that is
 not built yet, and CI prints it. Every part is built and every binding row is met. The one row in
-the list is the stretch row `enc_slope`, which is missed at every corner (85.0 e/pF at worst
+the list is the stretch row `enc_slope`, which is missed at every corner (85.6 e/pF at worst
 against 60) and gates nothing, with its reason. The full-scale injection row's two attempts are in
 `doc/attempts/inj_fullscale.rst`. Design failures met on the way, with their causes and fixes, are
 in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
@@ -301,8 +304,12 @@ Some checks were not made. The reset cell's recovery when the bias reference dis
 release was not simulated (a leaker then pulls the trip comparator's output low slowly), and
 `startup` and `inj_powerup` have no mismatch rows. No probe or bond inductance was put on `in`,
 no pulse was run at 0 pF, and no row takes the preamp loop's gain margin. The supply rejection
-with every cell drawn (94 to 136 e/mV) meets its row but not the goal of 100 e/mV, and its new
-paths beyond the injector's plates were not traced. The model's stored tt set
+with every cell drawn (70 to 116 e/mV) meets its row but not the goal of 100 e/mV at ss_cold and
+ss_hot, and its paths beyond the injector's plates and the shaper's reference were not traced. The worst
+mismatch sample of `leakage_50na_mm` (3.93% at tt sample 7, against about 1.9% for the other nine)
+comes from a drifting start: in that sample's 50 nA run the operating point needed gmin stepping,
+and `pre` then rises by 7 mV over the 150 ns run (0.3 mV before the charge), which moves the
+measure's baseline. The cause of the drift was not looked into. The model's stored tt set
 (`pintail/data/model_tt.json`, from 7fbfd86) was not refitted; the `model` bench refits it at every
 corner in CI, and its rows are met. The datasheet's plots other than the margin against the strip
 and the power split still come from the datasheet run at 31700bf, before the last four cells were
@@ -327,27 +334,29 @@ When the shaper was first drawn and extracted (commit 0a30a37), one `pulse` run 
 and one `testmode` run at tt 291 s, with four other simulations sharing the machine. With all four
 new cells extracted, `testmode` at tt took 496 s (commit bbc8160, three other simulations running).
 
-The whole of `.ci/run` took 2875 s of wall time on this machine's 8 cores at commit cabc2ae, from a
-clean clone with an empty HOME, past the 30 minutes that CI aims at (2376 s at 2677435, before the
-last four cells were drawn). `signoff run signoff/pintail.toml` spent 1432 s on its spec check (it
-runs the benches in parallel) and 1204 s on its five planted faults, which run side by side. The
-ENC fault reruns the `model` bench at all five corners. `signoff run signoff/core.toml` took under
-a minute with DRC, LVS, the six cell rows and the two layout faults. The wall time of each run in
-that spec check, with every core busy, was (from the times of the run folders' files):
+The whole of `.ci/run` took 1408 s of wall time on this machine's 8 cores at commit 3a7dedb, from a
+clean clone with an empty HOME, within the 30 minutes that CI aims at. `signoff run
+signoff/pintail.toml` spent 727 s on its spec check (it runs the benches in parallel) and 533 s on
+its five planted faults, which run side by side. The ENC fault reruns the `model` bench at all five
+corners. `signoff run signoff/core.toml` took under a minute with DRC, LVS, the six cell rows and
+the two layout faults. The wall time of each run in that spec check, with every core busy, was
+(from the times of the run folders' files; a bench's mismatch samples and detector capacitances
+are runs of their own):
 
-| Bench | Each corner (s) |
+| Bench | Each run (s) |
 |---|---|
-| `testmode` | 778 to 886 |
-| `inj_powerup` | 321 to 365 |
-| `model` | 210 to 384 |
-| `injection` | 85 to 131 |
-| `linearity` | 70 to 113 |
-| `por` | 57 to 97 |
-| `startup` | 55 to 81 |
-| `noise` | 33 to 48 |
-| `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 30 or less |
-| `ctl_flow` | 284 (one run) |
+| `testmode` | 195 to 226 |
+| `inj_powerup` | 180 to 208 |
+| `model` | 99 to 125 |
+| `injection` | 41 to 73 |
+| `linearity` | 32 to 63 |
+| `por` | 25 to 31 |
+| `startup` | 25 to 29 |
+| `noise` | 18 to 23 |
+| `leakage`, `pulse`, `supply`, `stability`, `power`, `pm_replica` | 17 or less |
+| `ctl_flow` | 105 (one run) |
 
-`testmode` is the longest: the extracted injector brings 2.5 pF of wiring in 571 capacitors into
-every step of the channel under the controller, and the run took 2.6 to 2.8 times as long as in
-the CI run at 2677435. A 2-core machine has not run the whole of CI yet.
+The CI run at cabc2ae, with the earlier shaper and buffer, took 2875 s, with `testmode` at
+778 to 886 s a corner and every other bench two to three times as long as here. What else the
+machine was running then was not recorded, and the difference was not looked into. A 2-core
+machine has not run the whole of CI yet.
