@@ -104,12 +104,14 @@ proc odds {nf} { set s {}; for {set j 1} {$j <= $nf} {incr j 2} {lappend s $j}; 
 proc all {nf} { set s {}; for {set j 0} {$j <= $nf} {incr j} {lappend s $j}; return $s }
 
 # poly resistor array in one guard ring; returns the x of each resistor
+set res_pitch 0.83
 proc res_array {name l nx cx cy} {
+    global res_pitch
     box -500um -500um -500um -500um
     magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 $name w 0.35 l $l nx $nx guard 1
     put $name $cx $cy
     set xs {}
-    for {set k 0} {$k < $nx} {incr k} { lappend xs [expr {$cx + ($k - ($nx - 1) / 2.0) * 0.83}] }
+    for {set k 0} {$k < $nx} {incr k} { lappend xs [expr {$cx + ($k - ($nx - 1) / 2.0) * $res_pitch}] }
     return $xs
 }
 
@@ -176,7 +178,7 @@ lappend rows $pair
 set channel {vref vrep sh vdd vbp nm n1 n2 tail vss vbn vlow}
 set pitch_trunk 1.2
 # RF's segments at the left edge, CF beside them
-set rf_half [expr {$size(rf_seg) * 0.83 / 2.0}]
+set rf_half [expr {$size(rf_seg) * $res_pitch / 2.0}]
 set rf_cx [expr {1.425 + $rf_half}]
 set cf_cx [expr {$rf_cx + $rf_half + 3.425 + $size(cf) / 2.0 + 0.93}]
 set channel_x [expr {$cf_cx + $size(cf) / 2.0 + 2.5}]
@@ -232,7 +234,7 @@ set units {
     vss  vss
 }
 set nx [expr {[llength $units] / 2}]
-set res_cx [expr {$trunk(sum) + 1.8 + ($nx - 1) * 0.83 / 2.0}]
+set res_cx [expr {$trunk(sum) + 1.8 + ($nx - 1) * $res_pitch / 2.0}]
 set xs [res_array xr $res_l $nx $res_cx $res_cy]
 set trunk(mid) [expr {[lindex $xs end] + 2.6}]
 set trunk(fb) [expr {[lindex $xs end] + 1.2}]

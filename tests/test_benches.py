@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from pintail import measure
+from pintail import datasheet, measure
 
 T = np.arange(0, 150e-9, 0.05e-9)
 
@@ -236,24 +236,9 @@ def test_main_rejects_unknown_bench(tmp_path):
     assert measure.main(["nonesuch", str(tmp_path)]) == 2
 
 
-SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
-
-
 def tran_stop(line):
     """Stop time in seconds of an ngspice tran line."""
-    words = line.split()
-    number = re.fullmatch(r"([0-9.]+)([fpnum]?)", words[2].lower())
-    if number is None:
-        raise ValueError(f"unreadable stop time: {line}")
-    return float(number.group(1)) * SI[number.group(2)]
-
-
-def test_tran_stop_reads_its_units():
-    assert tran_stop("tran 0.1n 12.8u 0 1n") == pytest.approx(12.8e-6)
-    assert tran_stop("  tran 0.05n 150n") == pytest.approx(150e-9)
-    assert tran_stop("tran 1u 3.7m 0 1u uic") == pytest.approx(3.7e-3)
-    with pytest.raises(ValueError):
-        tran_stop("tran 1u {tstop}")
+    return datasheet.spice_number(line.split()[2])
 
 
 def test_long_records_keep_every_time_step():

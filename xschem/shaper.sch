@@ -83,7 +83,7 @@ C {lab_pin.sym} 1620 230 0 1 {name=l45 lab=vlow}
 C {lab_pin.sym} 1580 260 0 0 {name=l46 lab=vlow}
 C {lab_pin.sym} 1620 290 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1620 260 0 1 {name=l48 lab=vss}
-T {lvt diode, long: sh idles 0.94 V or more, room for 10 MIP on 5 pF} 1640 300 0 0 0.2 0.2 {}
+T {lvt diode, long: sh idles 0.93 V or more, room for 10 MIP on 5 pF} 1640 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 520 0 0 {name=RF W=0.35 L=440 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 490 0 1 {name=l49 lab=vrep}
 C {lab_pin.sym} 0 550 0 1 {name=l50 lab=vref}
