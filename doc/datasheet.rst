@@ -138,8 +138,8 @@ Node                                 tt        Over the five corners       Run
 The sampling switch is an nfet with its gate at ``vdd``, so ``out`` stays in the lower half of
 the supply. At idle at ss_cold the switch's source sits at 0.777 V, 78 mV above its threshold of
 0.764 V (with its body effect), and it conducts 348 ohm, 0.35 ns with the 1 pF; a hit pulls ``out``
-down and raises its overdrive (an operating point of the ``linearity`` deck at ss_cold, CI run at
-3a7dedb).
+down and raises its overdrive (an operating point taken by hand on a copy of the ``linearity``
+deck of the CI run at 3a7dedb, ss_cold, extracted channel).
 
 Main table
 ----------
