@@ -83,20 +83,25 @@ Pin                Direction  Function
 Operating conditions
 --------------------
 
-=======================  ==================  ================================================
-Condition                Value               Note
-=======================  ==================  ================================================
+=======================  ====================  ==================================================
+Condition                Value                 Note
+=======================  ====================  ==================================================
 Supply ``vdd``           1.62 to 1.98 V
 Temperature              0 to 70 C
-Strip capacitance        5 to 20 pF          on ``in``
-Open input               0 to 5 pF           stable, 45 degrees or more; the tester's is 1 pF
-Strip leakage            see Leakage         the readout polarity only, drawn out of ``in``
-Bias reference           10 uA within 2%     into ``ibias``; 8 to 12 uA works, see below
-Injection level          0.5 V               on ``vinj``, through 100 ohm in the benches
-Bunch clock              40 MHz              ``clk``, and the sampling switch's gate
-Test period              16 clocks or more   ``period``
-Output load              nfet switch, 1 pF   nfet_01v8_lvt 20/0.15 and a cap_mim_m3_1
-=======================  ==================  ================================================
+Strip capacitance        5 to 20 pF            on ``in``
+Open input               0 to 5 pF             stable, 45 degrees or more; the tester's is 1 pF
+Strip leakage            see Leakage           the readout polarity only, drawn out of ``in``
+Hit (strip model)        1 ns edges, 3 ns top  a current pulse drawn out of ``in``. Peaking is
+                                               counted from its start. A slower collection peaks
+                                               later.
+Bias reference           10 uA within 2%       into ``ibias``; 8 to 12 uA works, see below
+Injection level          0.5 V                 on ``vinj``, through 100 ohm in the benches
+Bunch clock              40 MHz                ``clk``, and the sampling switch's gate
+Test period              32 clocks or more     ``period``, for calibration. The controller
+                                               accepts 16, which steps the codes but does not
+                                               give the injection rows.
+Output load              nfet switch, 1 pF     nfet_01v8_lvt 20/0.15 and a cap_mim_m3_1
+=======================  ====================  ==================================================
 
 The five corners of the tables are tt (1.80 V, 27 C), ss_cold (1.62 V, 0 C, R and C high), ss_hot
 (1.62 V, 70 C, R and C high), ff_hot (1.98 V, 70 C, R and C low) and ff_hot_low (1.62 V, 70 C, R
@@ -172,7 +177,7 @@ rows marked (stretch) gate nothing, and ``enc_slope`` is missed at every corner.
      - extracted channel
      - CI, 3a7dedb
    * - ``peaking_20pf``
-     - peaking time after the charge, 20 pF
+     - peaking time after the start of a 5 ns charge, 20 pF
      - ≤ 25 ns
      - 18.8
      - 22.9 (ss_hot, 20 pF)
@@ -681,9 +686,10 @@ from 0 to 7, one strobe each period, while the sampling switch follows the bunch
 The plates' ramps make small pulses of the reverse polarity. Entry gives only +14 mV at ``smp``,
 because the plates rise while the loop is held. Each strobe's return to ``vinj`` gives about a
 quarter of that code's peak (+126 mV after code 7, whose peak is -467 mV), at tt in the run of the
-plot. At the shortest period of 16 clocks this tail has not decayed by the next strobe, which
-starts up to 42 mV above the idle baseline. A tester should therefore take each strobe's baseline
-just before the strobe, as the ``testmode`` bench does, or use a longer period.
+plot. At the shortest period of 16 clocks this tail has not decayed by the next strobe, which starts
+up to 42 mV above the idle baseline. At 16 clocks the full-scale code therefore fails the 10% row at
+ss_cold, even with each strobe's baseline taken just before it, so a calibration runs at 32 clocks
+or more.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -934,7 +940,7 @@ Key                   Meaning
 ====================  ========================================================================
 ``die``               name of the die, one word
 ``vinj``              injection level in volts (0.5 nominal)
-``period``            strobe period in bunch clocks (16 or more)
+``period``            strobe period in bunch clocks (32 or more for calibration)
 ``test_capacitance``  capacitance on the channel's input in farads (about 1e-12 on a bare wafer)
 ====================  ========================================================================
 

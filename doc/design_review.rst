@@ -12,8 +12,9 @@ drawn, and rows D1 to D8 from runs of the
 drawn core from a supply ramp and with ripple on the supply, and from a reading of its documents.
 Rows PO1 to PO5 come from runs of the drawn core from slower supply ramps and from the review of the
 plan for the power-on reset. Row OI1 comes from the review's run of ``stability`` below 5 pF on the
-extracted preamp. Rows W1 to W6 come from runs of the channel as its last four cells were drawn. Row L1 comes from the
-linearity row on a 5 pF strip.
+extracted preamp. Rows W1 to W6 come from runs of the channel as its last four cells were drawn.
+Row L1 comes from the linearity row on a 5 pF strip, and row T1 from a reading of the datasheet's
+operating conditions.
 
 .. list-table::
    :header-rows: 1
@@ -415,3 +416,9 @@ linearity row on a 5 pF strip.
      - serious
      - A longer reference diode lifts ``sh``'s idle; ten follower units; a longer RF.
      - ``linearity_strips``
+   * - T1
+     - The datasheet gave 16 clocks as a calibration period, where code 7 fails the 10% row at
+       ss_cold, and did not state the hit's shape.
+     - minor
+     - Calibration at 32 clocks or more; the strip model's pulse stated.
+     - The datasheet's Operating conditions
